@@ -5,12 +5,17 @@
 PDK_ROOT ?= /opt/pdk
 PDK      ?= sky130A
 XSCHEMRC ?= $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-PYTHON   ?= python3
+VENV     = build/venv
+PYTHON   = $(VENV)/bin/python
+PATHVENV = PATH=$(CURDIR)/$(VENV)/bin:$$PATH
+
+# pyenv's shims want a HOME with pyenv in it, so take the interpreter by path
+PYTHON_BASE ?= $(firstword $(wildcard /root/.pyenv/versions/3.11.*/bin/python3) python3)
 
 CELLS    = ona_bias ona_dac ona_sink ona_ota ona_comp ona_ctrl ona_ls ona_bridge
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl test signoff clean
+.PHONY: all netlists rtl test signoff check channel clean
 
 all: netlists rtl
 
@@ -27,6 +32,52 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	  --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no netlist for $*"; cat build/xschem/$*.log; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Sequencer for d_cosim
+# ------------------------------------------------------------------------------
+
+rtl: build/rtl/ona_seq.vvp build/rtl/ona_seq.cosim.spice
+
+build/rtl/ona_seq.vvp: rtl/ona_seq.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -s ona_seq -o $@ $<
+
+# ngspice lowers the case of sim_args and leaves $ROOT unexpanded there, so the
+# model card carries the absolute path and decks reach it by .include $ROOT/...
+build/rtl/ona_seq.cosim.spice: build/rtl/ona_seq.vvp
+	printf '%s\n' '* ona_seq.cosim.spice  Sequencer model card, made by make rtl' \
+	  '.model ona_seq d_cosim simulation="ivlng" sim_args=["$(CURDIR)/$<"]' > $@
+
+# ------------------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------------------
+
+# pinned packages of requirements.txt in a local environment
+$(VENV)/ready: requirements.txt
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+test: $(VENV)/ready
+	$(PYTHON) -m pytest -q tests
+
+# ------------------------------------------------------------------------------
+# Sign-off and the main job
+# ------------------------------------------------------------------------------
+
+# The pending list is printed whatever the verdict, and the verdict decides.
+signoff: all $(VENV)/ready
+	$(PATHVENV) signoff run signoff/onastim.toml; status=$$?; \
+	  echo "--- signoff/pending ---"; cat signoff/pending; exit $$status
+
+check: test signoff
+
+# Four pulses at tt, the imbalance and a plot of the electrode
+channel: all $(VENV)/ready
+	$(PATHVENV) signoff sim signoff/onastim.toml channel --corner tt
+	$(PYTHON) benches/channel_plot.py \
+	  build/signoff/onastim.sim.channel/spec/channel/tt/channel.dat doc/channel_tt.png
 
 clean:
 	rm -rf build

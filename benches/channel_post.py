@@ -1,0 +1,57 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# channel_post.py  Charge figures of the channel bench
+# ------------------------------------------------------------------------------
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+# The sign-off tool runs this from a plain checkout, so the package is found
+# beside the benches rather than installed.
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from onastim.charge import ChargeError, analyse, read_table  # noqa: E402
+
+
+def arguments():
+    parser = argparse.ArgumentParser(description="Charge figures of the channel bench")
+    parser.add_argument("table", nargs="?", help="wrdata table (default $SIGNOFF_DIR/channel.dat)")
+    parser.add_argument("--pulses", type=int, default=4, help="expected number of pulses")
+    parser.add_argument("--charge-nc", type=float, default=7.56, help="expected phase charge in nC")
+    return parser.parse_args()
+
+
+def main():
+    options = arguments()
+    if options.table:
+        path = Path(options.table)
+    elif os.environ.get("SIGNOFF_DIR"):
+        path = Path(os.environ["SIGNOFF_DIR"]) / "channel.dat"
+    else:
+        print("channel_post: no table given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+
+    try:
+        report = analyse(read_table(path), options.pulses, options.charge_nc * 1e-9)
+    except ChargeError as error:
+        print(f"channel_post: {error}", file=sys.stderr)
+        return 1
+
+    figures = [("pulses_ok", report.pulses_ok), ("imbalance_pct", report.imbalance_pct)]
+    figures += [("imbalance1_pct", pulse.imbalance_pct) for pulse in report.pulses]
+    figures += [("q_cath_nC", pulse.q_cath * 1e9) for pulse in report.pulses]
+    figures += [("q_anod_nC", pulse.q_anod * 1e9) for pulse in report.pulses]
+    figures += [("overhead_uA", report.overhead_uA), ("q_check_pct", report.q_check_pct),
+                ("comp_flags", report.comp_flags)]
+    figures += [("q_edge_pC", charge * 1e12) for pulse in report.pulses for charge in pulse.edges.values()]
+    figures += [("window_cath_ns", pulse.window_cath_ns) for pulse in report.pulses]
+    figures += [("window_anod_ns", pulse.window_anod_ns) for pulse in report.pulses]
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,73 @@
+* dac  DAC linearity into the sink reference branch, 64 codes
+* ------------------------------------------------------------------------------
+* dac.sp  DAC differential and integral nonlinearity
+* ------------------------------------------------------------------------------
+
+.param code = 0
+
+* ------------------------------------------------------------------------------
+* Supplies, reference and awake bias
+* ------------------------------------------------------------------------------
+Vdd  vdd  0 {vdd}
+Iref iref 0 1.6u
+Rref iref 0 1G
+Vwk  wk   0 {vdd}
+Vwkb wkb  0 0
+
+* ------------------------------------------------------------------------------
+* Bias, DAC with active-low bit lines, reference branch of the sink
+* ------------------------------------------------------------------------------
+.param b0 = 'code - 2*floor(code/2)'
+.param b1 = 'floor(code/2) - 2*floor(code/4)'
+.param b2 = 'floor(code/4) - 2*floor(code/8)'
+.param b3 = 'floor(code/8) - 2*floor(code/16)'
+.param b4 = 'floor(code/16) - 2*floor(code/32)'
+.param b5 = 'floor(code/32) - 2*floor(code/64)'
+Vd0 db0 0 {vdd*(1-b0)}
+Vd1 db1 0 {vdd*(1-b1)}
+Vd2 db2 0 {vdd*(1-b2)}
+Vd3 db3 0 {vdd*(1-b3)}
+Vd4 db4 0 {vdd*(1-b4)}
+Vd5 db5 0 {vdd*(1-b5)}
+
+xbias vdd 0 iref wk wkb vbpc ibn ib0 ib1 ib2 ib3 ibc ona_bias
+xdac  vdd 0 iref vbpc db0 db1 db2 db3 db4 db5 iout ona_dac
+Vout  iout idac 0
+xsink 0 idac ibn wk wkb vrefd d0 d1 d2 d3 0 0 0 0 sink ona_sink
+Vsink sink 0 2.5
+
+* op-amp and comparator bias loads
+Vib0 ib0 0 0.6
+Vib1 ib1 0 0.6
+Vib2 ib2 0 0.6
+Vib3 ib3 0 0.6
+Vibc ibc 0 0.6
+
+.control
+set num_threads=1
+let icode = vector(64)
+let c = 0
+while c < 64
+  alterparam code = $&c
+  reset
+  op
+  let icode[c] = i(vout)
+  let c = c + 1
+end
+let lsb = (icode[63] - icode[0])/63
+let dnl = vector(63)
+let inl = vector(64)
+let k = 1
+while k < 64
+  let dnl[k-1] = (icode[k] - icode[k-1])/lsb - 1
+  let inl[k] = (icode[k] - icode[0])/lsb - k
+  let k = k + 1
+end
+let dnl_lsb = vecmax(abs(dnl))
+let inl_lsb = vecmax(abs(inl))
+let lsb_nA = lsb*1e9
+echo "lsb_nA = $&lsb_nA"
+echo "dnl_lsb = $&dnl_lsb"
+echo "inl_lsb = $&inl_lsb"
+.endc
+.end

@@ -1,0 +1,121 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst  Findings of the design reviews and their fixes
+.. ----------------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+1 Findings of the first review
+==============================
+
+The plan was read by reviewers who had no part in it, with the requirements and the plan alone.
+Each finding below was worked as a concrete case, fixed in the plan before design started, and is
+covered by the test or run that the last column names. Bench and row names are those of the
+sign-off configuration of the channel.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A make-before-break overlap with the dump switch tied SINK to VDD while MPC and MS1 were
+       closed, so 0.5 mA flowed through the electrode at ff_hot for 10 ns at each of four edges
+       (4.7 pC a pulse, 0.062 %).
+     - serious
+     - MD is a clamp from VDD to SINK, conducting only while the bridge is open. The bridge pairs
+       switch together with no overlap timing.
+     - ``imbalance`` at every corner; ``q_edge_pC`` and the phase windows of the ``channel`` bench
+   * - R2
+     - A cascode gate limit of 1.10 V at ss, 0 C left the g5v0d10v5 cascode in weak inversion and
+       forced a width whose drain capacitance broke the SINK charge budget.
+     - serious
+     - VREFD held at 0.15 V to 0.2 V, operating gate at or below 1.20 V, op-amp reach 1.40 V,
+       VCREF at 1.30 V, SINK capacitance budgeted at 0.5 pF.
+     - ``g_max_V`` and the gate margins of the ``cathodic`` bench at ss_cold; ``comp_flags`` of the
+       ``channel`` bench at every corner
+   * - R3
+     - Imbalance held only at code 63, while about 2 pC a pulse of fixed charge is 0.23 % of the
+       charge at code 8.
+     - moderate
+     - Fixed charge budgeted; the channel at lower codes is a recorded make target; the datasheet
+       gives the code range.
+     - runs that come with the corner work (listed as pending)
+   * - R4
+     - No corner paired 1.62 V with 5.5 V, the largest supply gap and the weakest level-shifter drive.
+     - moderate
+     - ss_hot is ss, 1.62 V, 5.5 V, 70 C.
+     - every bench at ss_hot; the crossing runs that come with the corner work
+   * - R5
+     - With VSTIM up before VDD the level-shifter latches settled by mismatch and could close MPC
+       and MNA together, charging the electrode to about 4.5 V.
+     - moderate
+     - The level shifters power up with their switches off while VDD is absent.
+     - ``powerup`` bench (``q_pC``) at every corner
+   * - R6
+     - The wake and standby rows assumed different sleep states, and a wake at code 1 from a
+       discharged VG took tens of microseconds.
+     - moderate
+     - In sleep the DAC, bias, op-amps and clamp are off and VG is held by a switch. The wake bench
+       starts from a sleep that follows an active period.
+     - ``wake`` at codes 1 and 63; ``standby`` at ff_hot
+   * - R7
+     - The bridge window budget assumed the same timing error in both phases, but the cathodic pair
+       mixes a falling and a rising gate.
+     - moderate
+     - Window error budgeted per phase at 3 ns with (151.2 + 37.8) uA times the error.
+     - ``window_cath_ns`` and ``window_anod_ns`` of the ``channel`` bench
+   * - R8
+     - Budget arithmetic: shares summed to 0.057 %, clamp current 9.6 uA, MS1 a source follower at
+       the cathodic start.
+     - minor
+     - Tables corrected.
+     - none needed beyond the rows above
+
+2 Findings of the second review
+===============================
+
+A second reading of the plan against the specification gave four more cases. They were checked
+by the shortest run that shows each, as the table states.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With MD's gate at VDD for the whole wake, an electrode that cannot take the current (30 kOhm
+       at ss, 0 C, code 63) lets MD catch SINK near 0.5 V and supply the missing current, so the
+       cascodes stay in regulation and COMP never rises.
+     - serious
+     - MDG falls shortly after each phase starts and rises at once when it ends, so MD is off
+       during the phases and the bridge overlaps the clamp at both edges.
+     - ``compliance`` bench at every corner (rise, fall, false flags)
+   * - S2
+     - A long sleep lets the held VG leak away, so the next wake at code 1 must recharge it from
+       0.1 uA and the cathodic phase starts with almost no current.
+     - serious
+     - Not fixed yet. A WAKE-gated buffer from the reference branch is the planned fix.
+     - listed as pending; the wake bench still starts from a short sleep
+   * - S3
+     - A CODE change during a pulse gives its two phases different currents and leaves charge on
+       the electrode.
+     - serious
+     - CODE is latched in ona_ctrl, transparent while WAKE is low and held while it is high.
+     - listed as pending until the channel bench changes CODE in the interphase gap
+   * - S4
+     - E1 and E2 at 0.5 pF each carry about 3.4 pC a pulse at ss_hot, code 32, so half scale misses
+       0.1 % while only code 63 is gated.
+     - moderate
+     - E1 and E2 wire loads estimated at 50 fF each; lower codes listed as pending until their
+       rows run.
+     - listed as pending

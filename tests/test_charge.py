@@ -1,0 +1,290 @@
+# ------------------------------------------------------------------------------
+# test_charge.py  Charge integration and pulse analysis tests
+# ------------------------------------------------------------------------------
+
+import importlib.util
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from onastim.charge import ChargeError, analyse, find_phases, integrate, read_table
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+RELATIVE = 1e-9
+
+# Figures of the synthetic pulses, worked out by hand from the generator's
+# constants (151.2 uA for 50 us and 37.8 uA times a segment factor for 200 us)
+FORWARD = (1.02, 0.99, 1.005, 0.985)
+Q_CATH = 151.2e-6 * 50e-6
+Q_EDGE_LAG = 151.2e-6 * 100e-9
+OVERHEAD_UA = 72 + 20 * 50 / 275
+Q_TOTAL = 4 * Q_CATH
+
+
+def load(name):
+    return read_table(CASES / name)
+
+
+def close(value, expected):
+    return value == pytest.approx(expected, rel=RELATIVE, abs=0)
+
+
+# ------------------------------------------------------------------------------
+# Integration
+# ------------------------------------------------------------------------------
+
+def test_integrate_interpolates_window_ends():
+    time = np.array([0.0, 1.0, 3.0, 4.0])
+    current = np.array([0.0, 2.0, 2.0, 0.0])
+    assert close(integrate(time, current, 0.5, 3.5), 5.5)
+    assert close(integrate(time, current, 0.0, 4.0), 6.0)
+    assert integrate(time, current, 2.0, 2.0) == 0.0
+
+
+def test_integrate_irregular_points():
+    generator = np.random.default_rng(3)
+    time = np.unique(np.concatenate(([0.0, 10.0, 2.0, 7.0], generator.uniform(0, 10, 50))))
+    current = np.interp(time, [0.0, 2.0, 7.0, 10.0], [1.0, 1.0, 3.0, 3.0])
+    assert close(integrate(time, current, 0.0, 10.0), 2 + 10 + 9)
+
+
+@pytest.mark.parametrize("start, stop", [(3.5, 0.5), (-1.0, 2.0), (1.0, 4.5)])
+def test_integrate_rejects_bad_window(start, stop):
+    with pytest.raises(ChargeError):
+        integrate([0.0, 1.0, 3.0, 4.0], [0.0, 2.0, 2.0, 0.0], start, stop)
+
+
+@pytest.mark.parametrize("time, current", [
+    ([0.0, 1.0, 1.0, 2.0], [0.0, 1.0, 1.0, 0.0]),
+    ([0.0, 2.0, 1.0, 3.0], [0.0, 1.0, 1.0, 0.0]),
+    ([0.0, 1.0, 2.0, 3.0], [0.0, np.nan, 1.0, 0.0]),
+    ([0.0], [1.0]),
+    ([0.0, 1.0, 2.0], [0.0, 1.0]),
+])
+def test_integrate_rejects_bad_waveform(time, current):
+    with pytest.raises(ChargeError):
+        integrate(time, current, 0.0, 0.5)
+
+
+# ------------------------------------------------------------------------------
+# Phases
+# ------------------------------------------------------------------------------
+
+def test_phases_cross_at_mid_swing():
+    time = np.array([0.0, 1.0, 2.0, 5.0, 6.0, 8.0])
+    logic = np.array([0.0, 0.0, 1.8, 1.8, 0.0, 0.0])
+    assert find_phases(time, logic) == [(1.5, 5.5)]
+    assert find_phases(time, logic, threshold=0.45) == [(1.25, 5.75)]
+
+
+def test_open_phase_is_truncated():
+    with pytest.raises(ChargeError, match="truncated"):
+        find_phases([0.0, 1.0, 2.0], [0.0, 0.0, 1.8])
+
+
+def test_phase_high_at_start_fails():
+    with pytest.raises(ChargeError):
+        find_phases([0.0, 1.0, 2.0], [1.8, 0.0, 0.0])
+
+
+# ------------------------------------------------------------------------------
+# Synthetic pulse trains
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, factors", [("forward.dat", FORWARD), ("reverse.dat", FORWARD[::-1])])
+def test_exact_pulses(name, factors):
+    report = analyse(load(name))
+    assert [pulse.segment for pulse in report.pulses] == [0, 1, 2, 3]
+    for pulse, factor in zip(report.pulses, factors):
+        assert close(pulse.q_cath, Q_CATH)
+        assert close(pulse.q_anod, factor * Q_CATH)
+        assert pulse.imbalance_pct == pytest.approx(100 * (1 - factor), abs=1e-9)
+        assert pulse.window_cath_ns == pytest.approx(0, abs=1e-6)
+        assert pulse.window_anod_ns == pytest.approx(0, abs=1e-6)
+        for charge in pulse.edges.values():
+            assert charge == pytest.approx(0, abs=1e-20)
+    assert report.imbalance_pct == pytest.approx(0, abs=1e-9)
+    assert report.pulses_ok == 4
+    assert close(report.overhead_uA, OVERHEAD_UA)
+    assert report.q_check_pct == pytest.approx(0, abs=1e-9)
+    assert report.comp_flags == 1
+
+
+def test_worst_pulse_either_order():
+    forward = [pulse.imbalance_pct for pulse in analyse(load("forward.dat")).pulses]
+    reverse = [pulse.imbalance_pct for pulse in analyse(load("reverse.dat")).pulses]
+    assert forward == pytest.approx(reverse[::-1], abs=1e-9)
+    assert min(forward) == pytest.approx(-2, abs=1e-9)
+    assert int(np.argmin(forward)) == 0
+    assert int(np.argmin(reverse)) == 3
+    assert max(map(abs, forward)) == pytest.approx(max(map(abs, reverse)), abs=1e-9)
+
+
+def test_factor_of_two_in_current():
+    table = load("forward.dat")
+    table["ie"] = 2 * table["ie"]
+    report = analyse(table)
+    assert close(report.pulses[0].q_cath, 2 * Q_CATH)
+    assert report.pulses_ok == 0
+
+
+def test_factor_of_two_in_time():
+    table = load("forward.dat")
+    table["time"] = 2 * table["time"]
+    report = analyse(table)
+    assert close(report.pulses[1].q_anod, 2 * FORWARD[1] * Q_CATH)
+    assert report.pulses_ok == 0
+
+
+def test_late_current_edge():
+    report = analyse(load("lagging.dat"))
+    first = report.pulses[0]
+    assert close(first.edges["cath_rise"], -Q_EDGE_LAG)
+    assert first.edges["cath_fall"] == pytest.approx(0, abs=1e-20)
+    assert first.window_cath_ns == pytest.approx(-100, abs=1e-6)
+    assert close(first.q_cath, Q_CATH - Q_EDGE_LAG)
+    assert report.pulses[1].window_cath_ns == pytest.approx(0, abs=1e-6)
+
+
+def test_charge_after_wake_counts():
+    table = load("forward.dat")
+    time, current = table["time"], table["ie"].copy()
+    asleep = np.flatnonzero((time > 290e-6) & (time < 300e-6))
+    index = asleep[len(asleep) // 2]
+    current[index] = -1e-6
+    table["ie"] = current
+    tail = 1e-6 * (time[index + 1] - time[index - 1]) / 2
+    report = analyse(table)
+    assert close(report.pulses[0].q_anod, FORWARD[0] * Q_CATH + tail)
+    assert close(report.pulses[1].q_anod, FORWARD[1] * Q_CATH)
+
+
+def test_swapped_phase_lines_fail():
+    table = load("forward.dat")
+    table["cath"], table["anod"] = table["anod"], table["cath"]
+    with pytest.raises(ChargeError):
+        analyse(table)
+
+
+def test_swapped_current_sign_fails():
+    table = load("forward.dat")
+    table["ie"] = -table["ie"]
+    with pytest.raises(ChargeError, match="sign"):
+        analyse(table)
+
+
+def test_capacitor_cross_check():
+    table = load("forward.dat")
+    table["vc"] = table["vc"].copy()
+    table["vc"][-1] += 1e-3
+    report = analyse(table)
+    assert close(report.q_check_pct, -100 * 7e-9 * 1e-3 / Q_TOTAL)
+
+
+# ------------------------------------------------------------------------------
+# Rotation
+# ------------------------------------------------------------------------------
+
+def test_rotation_may_start_anywhere():
+    table = load("forward.dat")
+    lines = [table[f"seg{index}"] for index in range(4)]
+    for index in range(4):
+        table[f"seg{(index + 2) % 4}"] = lines[index]
+    report = analyse(table)
+    assert [pulse.segment for pulse in report.pulses] == [2, 3, 0, 1]
+    assert report.pulses_ok == 4
+
+
+def test_rotation_out_of_order():
+    table = load("forward.dat")
+    table["seg1"], table["seg2"] = table["seg2"], table["seg1"]
+    report = analyse(table)
+    assert [pulse.segment for pulse in report.pulses] == [0, 2, 1, 3]
+    assert report.pulses_ok == 1
+
+
+def test_two_anodic_segments_fail_their_pulse():
+    table = load("forward.dat")
+    table["seg3"] = np.maximum(table["seg3"], table["seg2"])
+    report = analyse(table)
+    assert report.pulses[2].segment is None
+    assert report.pulses_ok == 2
+
+
+# ------------------------------------------------------------------------------
+# Bad records
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["truncated_phase.dat", "truncated_pulses.dat", "truncated_line.dat"])
+def test_truncated_records_fail(name):
+    with pytest.raises(ChargeError):
+        analyse(load(name))
+
+
+@pytest.mark.parametrize("name", ["garbled_text.dat", "garbled_nan.dat", "garbled_time.dat", "garbled_column.dat"])
+def test_garbled_records_fail(name):
+    with pytest.raises(ChargeError):
+        load(name)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(ChargeError):
+        read_table(tmp_path / "channel.dat")
+
+
+def test_wrong_pulse_count_fails():
+    with pytest.raises(ChargeError, match="pulses"):
+        analyse(load("forward.dat"), pulses=5)
+
+
+# ------------------------------------------------------------------------------
+# Post script and cases
+# ------------------------------------------------------------------------------
+
+def run_post(*arguments, directory=None):
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    if directory is not None:
+        environment["SIGNOFF_DIR"] = str(directory)
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "channel_post.py"), *arguments],
+                          cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
+
+
+def test_post_prints_figures(tmp_path):
+    (tmp_path / "channel.dat").write_text((CASES / "forward.dat").read_text())
+    done = run_post(directory=tmp_path)
+    assert done.returncode == 0, done.stderr
+    figures = {}
+    for line in done.stdout.splitlines():
+        name, value = line.split(" = ")
+        figures.setdefault(name, []).append(float(value))
+    assert figures["pulses_ok"] == [4]
+    assert len(figures["imbalance1_pct"]) == 4
+    assert len(figures["q_edge_pC"]) == 16
+    assert len(figures["window_cath_ns"]) == 4 and len(figures["window_anod_ns"]) == 4
+    for name in ("imbalance_pct", "overhead_uA", "q_check_pct", "comp_flags"):
+        assert len(figures[name]) == 1
+
+
+@pytest.mark.parametrize("arguments", [[str(CASES / "truncated_phase.dat")], [str(CASES / "forward.dat"), "--pulses", "3"]])
+def test_post_fails_on_bad_record(arguments):
+    done = run_post(*arguments)
+    assert done.returncode != 0
+    assert "channel_post:" in done.stderr
+
+
+def test_post_fails_without_table(tmp_path):
+    assert run_post(directory=tmp_path).returncode != 0
+    assert run_post().returncode != 0
+
+
+def test_cases_match_generator():
+    spec = importlib.util.spec_from_file_location("make_cases", CASES / "make_cases.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    for name, content in module.cases().items():
+        assert (CASES / name).read_text() == content, name
