@@ -34,7 +34,7 @@ Vhold hold 0 pwl(0 2.5 25u 2.5 25.1u 0.2 40u 0.2 40.1u 2.5)
 Rhold hold e1 100
 Re2   e2   0 1G
 
-.save v(comp) v(hold)
+.save v(comp) v(hold) v(vdd)
 
 .control
 set num_threads=1
@@ -44,7 +44,7 @@ meas tran hbefore max v(comp) from=12u to=25u
 meas tran hafter  max v(comp) from=50u to=60u
 meas tran trise when v(comp)=$&half rise=1 from=25u
 meas tran tfall when v(comp)=$&half fall=1 from=40u
-let comp_false = (hbefore > half) + (hafter > half)
+let comp_false = (hbefore gt half) + (hafter gt half)
 let comp_rise_us = trise*1e6 - 25.1
 let comp_fall_us = tfall*1e6 - 40.1
 echo "comp_false = $&comp_false"

@@ -29,12 +29,12 @@ Rwkb wkbs wkb 1k
 .param b3 = 'floor(code/8) - 2*floor(code/16)'
 .param b4 = 'floor(code/16) - 2*floor(code/32)'
 .param b5 = 'floor(code/32) - 2*floor(code/64)'
-Bd0 db0 0 v = v(wkb) + {1-b0} * v(wk)
-Bd1 db1 0 v = v(wkb) + {1-b1} * v(wk)
-Bd2 db2 0 v = v(wkb) + {1-b2} * v(wk)
-Bd3 db3 0 v = v(wkb) + {1-b3} * v(wk)
-Bd4 db4 0 v = v(wkb) + {1-b4} * v(wk)
-Bd5 db5 0 v = v(wkb) + {1-b5} * v(wk)
+Bd0 db0 0 v = 'b0*v(wkb) + (1-b0)*vdd'
+Bd1 db1 0 v = 'b1*v(wkb) + (1-b1)*vdd'
+Bd2 db2 0 v = 'b2*v(wkb) + (1-b2)*vdd'
+Bd3 db3 0 v = 'b3*v(wkb) + (1-b3)*vdd'
+Bd4 db4 0 v = 'b4*v(wkb) + (1-b4)*vdd'
+Bd5 db5 0 v = 'b5*v(wkb) + (1-b5)*vdd'
 
 * ------------------------------------------------------------------------------
 * Bias, DAC and core, every segment enabled with WAKE
@@ -51,22 +51,22 @@ Rhold hold sink 100
 .control
 set num_threads=1
 tran 10n 80u
+
+* settling of the sink current after the second rise of WK
 let half = v(vdd)[0]/2
 meas tran twake when v(wk)=$&half rise=2
 meas tran ifinal avg i(vhold) from=75u to=80u
-meas tran iactive avg i(vhold) from=25u to=30u
-let isink = i(vhold)
-let band = abs(isink - ifinal) - 0.01*abs(ifinal)
+let band = abs(i(vhold) - ifinal) - 0.01*abs(ifinal)
 meas tran tlast when band=0 cross=last from=$&twake
 let t_settle_us = (tlast - twake)*1e6
 let i_final_uA = -ifinal*1e6
-let i_active_uA = -iactive*1e6
-print t_settle_us i_final_uA i_active_uA
+echo "t_settle_us = $&t_settle_us"
+echo "i_final_uA = $&i_final_uA"
+
+* held segment gate, before sleep and at its end
+meas tran vgactive find v(xcore.xsink.vg) at=29.9u
 meas tran vgsleep find v(xcore.xsink.vg) at=54.9u
-meas tran vgact find v(xcore.xsink.vg) at=29.9u
-meas tran vgfin find v(xcore.xsink.vg) at=79.9u
-meas tran idacsl find v(idac) at=54.9u
-print vgsleep vgact vgfin idacsl
-wrdata /work/run/h1/wake_trace.txt i(vhold) v(g0) v(xcore.d0) v(xcore.vrefd) v(xcore.xsink.vg) v(idac) v(ibn)
+let vg_drop_mV = (vgactive - vgsleep)*1e3
+echo "vg_drop_mV = $&vg_drop_mV"
 .endc
 .end

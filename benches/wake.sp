@@ -33,7 +33,7 @@ Vhold hold 0 2.5
 Rhold hold e1 100
 Re2   e2   0 1G
 
-.save i(vhold) v(wake)
+.save i(vhold) v(wake) v(vdd)
 
 .control
 set num_threads=1
@@ -43,7 +43,9 @@ meas tran twake when v(wake)=$&half rise=2
 meas tran ifinal avg i(vhold) from=75u to=80u
 let isink = i(vhold)
 let band = abs(isink - ifinal) - 0.01*abs(ifinal)
-meas tran tlast when band=0 cross=last from=$&twake
+* last time point outside the band after WAKE rises
+let outside = (band gt 0) * (time gt twake)
+let tlast = vecmax(time * outside)
 if ( abs(ifinal) > 0 )
   let t_settle_us = (tlast - twake)*1e6
   let i_final_uA = abs(ifinal)*1e6

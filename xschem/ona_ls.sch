@@ -21,7 +21,7 @@ C {lab_pin.sym} 20 30 0 0 {name=l2 lab=VSS}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=IN}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
 T {drives the reset pull-down} 40 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MI1P L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MI1P L=0.25 W=1.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -29,7 +29,7 @@ C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=VDD}
 C {lab_pin.sym} 320 30 0 0 {name=l6 lab=INB}
 C {lab_pin.sym} 280 0 0 0 {name=l7 lab=IN}
 C {lab_pin.sym} 320 0 0 0 {name=l8 lab=VDD}
-T {2:1 for equal edges} 340 40 0 0 0.15 0.15 {}
+T {L=0.25 for leakage at ff, 70 C} 340 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MI2N L=0.4 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -47,7 +47,7 @@ C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=VDD}
 C {lab_pin.sym} 920 30 0 0 {name=l14 lab=INP}
 C {lab_pin.sym} 880 0 0 0 {name=l15 lab=INB}
 C {lab_pin.sym} 920 0 0 0 {name=l16 lab=VDD}
-T {2:1 for equal edges} 940 40 0 0 0.15 0.15 {}
+T {2:1, L=0.4 with MI2N} 940 40 0 0 0.15 0.15 {}
 T {Latch (VSTIM)} 0 200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 400 0 0 {name=MN1 L=0.5 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -131,3 +131,12 @@ C {lab_pin.sym} 920 1230 0 0 {name=l50 lab=OUTB}
 C {lab_pin.sym} 880 1200 0 0 {name=l51 lab=OUT}
 C {lab_pin.sym} 920 1200 0 0 {name=l52 lab=VSTIM}
 T {2:1 for equal edges} 940 1240 0 0 0.15 0.15 {}
+T {Wire estimates} 0 1400 0 0 0.3 0.3 {}
+C {capa.sym} 0 1600 0 0 {name=Cw_OUT value=20f m=1}
+C {lab_pin.sym} 0 1570 0 0 {name=l53 lab=OUT}
+C {lab_pin.sym} 0 1630 0 0 {name=l54 lab=VSS}
+T {to the bridge} 40 1640 0 0 0.15 0.15 {}
+C {capa.sym} 300 1600 0 0 {name=Cw_OUTB value=20f m=1}
+C {lab_pin.sym} 300 1570 0 0 {name=l55 lab=OUTB}
+C {lab_pin.sym} 300 1630 0 0 {name=l56 lab=VSS}
+T {to the bridge} 340 1640 0 0 0.15 0.15 {}

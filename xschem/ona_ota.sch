@@ -85,7 +85,7 @@ C {lab_pin.sym} 920 -30 0 0 {name=l29 lab=VCN}
 C {lab_pin.sym} 920 30 0 0 {name=l30 lab=VSS}
 C {lab_pin.sym} 880 0 0 0 {name=l31 lab=VCN}
 C {lab_pin.sym} 920 0 0 0 {name=l32 lab=VSS}
-T {narrow, leaves about 0.25 V across MN1 and MN2} 940 40 0 0 0.15 0.15 {}
+T {narrow, leaves about 0.3 V across MN1 and MN2} 940 40 0 0 0.15 0.15 {}
 T {Input pair and folding} 0 200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MPT L=2 W=8 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -185,7 +185,7 @@ T {Compensation} 1000 600 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 700 0 0 {name=CC model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 670 0 0 {name=l77 lab=OUT}
 C {lab_pin.sym} 1000 730 0 0 {name=l78 lab=VSS}
-T {sets the loop unity gain near 2 MHz with the cascode gate} 1040 740 0 0 0.15 0.15 {}
+T {with the cascode gate, sets the loop unity gain near 1.5 MHz} 1040 740 0 0 0.15 0.15 {}
 T {Power-down} 1600 -200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -100 0 0 {name=MNO L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -27,7 +27,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VREFD}
 C {lab_pin.sym} 20 30 0 0 {name=l2 lab=VSS}
-C {lab_pin.sym} -20 0 0 0 {name=l3 lab=VG}
+C {lab_pin.sym} -20 0 0 0 {name=l3 lab=IDAC}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
 T {mirror unit, 36 um2 for matching, W/L 4 keeps Vdsat near 0.13 V at 6.3 uA} 40 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MRC L=0.5 W=20 nf=2 mult=1
@@ -39,341 +39,369 @@ C {lab_pin.sym} 20 -70 0 0 {name=l6 lab=VREFD}
 C {lab_pin.sym} -20 -100 0 0 {name=l7 lab=IBN}
 C {lab_pin.sym} 20 -100 0 0 {name=l8 lab=VSS}
 T {wide, weak inversion to narrow the VREFD spread over codes} 40 -60 0 0 0.15 0.15 {}
+T {The reference unit keeps its own diode loop through MRC, so it settles alone after a wake} 0 100 0 0 0.15 0.15 {}
+T {while the segment gates are still held.} 0 120 0 0 0.15 0.15 {}
+T {Gate hold} 300 -200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -100 0 0 {name=MH L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -130 0 0 {name=l9 lab=IDAC}
 C {lab_pin.sym} 320 -70 0 0 {name=l10 lab=VG}
-C {lab_pin.sym} 280 -100 0 0 {name=l11 lab=WK}
+C {lab_pin.sym} 280 -100 0 0 {name=l11 lab=WKD}
 C {lab_pin.sym} 320 -100 0 0 {name=l12 lab=VSS}
 T {hold switch, small for low charge injection and leakage} 340 -60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 100 0 0 {name=MPD L=20 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 70 0 0 {name=l13 lab=WK}
+C {lab_pin.sym} 320 130 0 0 {name=l14 lab=WKD}
+C {lab_pin.sym} 280 100 0 0 {name=l15 lab=VSS}
+C {lab_pin.sym} 320 100 0 0 {name=l16 lab=WK}
+T {long, WKD rises over about 1.5 us} 340 140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=MND L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 170 0 0 {name=l17 lab=WKD}
+C {lab_pin.sym} 320 230 0 0 {name=l18 lab=VSS}
+C {lab_pin.sym} 280 200 0 0 {name=l19 lab=WKB}
+C {lab_pin.sym} 320 200 0 0 {name=l20 lab=VSS}
+T {opens the hold switch at once in sleep} 340 240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 320 0 0 {name=CD model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {lab_pin.sym} 300 290 0 0 {name=l21 lab=WKD}
+C {lab_pin.sym} 300 350 0 0 {name=l22 lab=VSS}
+T {delay capacitor, 0.5 pF} 340 360 0 0 0.15 0.15 {}
+T {The segment drains fall in sleep and pull the held gates down by coupling. MH closes about} 300 420 0 0 0.15 0.15 {}
+T {1.5 us after WK rises, once the segments regulate again and the coupling has reversed,} 300 440 0 0 0.15 0.15 {}
+T {so the reference branch never fights the segment gates.} 300 460 0 0 0.15 0.15 {}
 T {Cascode bias} 600 -200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -100 0 0 {name=MBC L=0.5 W=3.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -130 0 0 {name=l13 lab=IBN}
-C {lab_pin.sym} 620 -70 0 0 {name=l14 lab=NX}
-C {lab_pin.sym} 580 -100 0 0 {name=l15 lab=IBN}
-C {lab_pin.sym} 620 -100 0 0 {name=l16 lab=VSS}
+C {lab_pin.sym} 620 -130 0 0 {name=l23 lab=IBN}
+C {lab_pin.sym} 620 -70 0 0 {name=l24 lab=NX}
+C {lab_pin.sym} 580 -100 0 0 {name=l25 lab=IBN}
+C {lab_pin.sym} 620 -100 0 0 {name=l26 lab=VSS}
 T {MRC density at 6.3 uA, so VREFD tracks NX at full scale} 640 -60 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MBB L=2 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 0 {name=l17 lab=NX}
-C {lab_pin.sym} 620 30 0 0 {name=l18 lab=VSS}
-C {lab_pin.sym} 580 0 0 0 {name=l19 lab=IBN}
-C {lab_pin.sym} 620 0 0 0 {name=l20 lab=VSS}
+C {lab_pin.sym} 620 -30 0 0 {name=l27 lab=NX}
+C {lab_pin.sym} 620 30 0 0 {name=l28 lab=VSS}
+C {lab_pin.sym} 580 0 0 0 {name=l29 lab=IBN}
+C {lab_pin.sym} 620 0 0 0 {name=l30 lab=VSS}
 T {weak, sets NX near 0.16 V} 640 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -100 0 0 {name=MBO L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 -130 0 0 {name=l21 lab=IBN}
-C {lab_pin.sym} 920 -70 0 0 {name=l22 lab=VSS}
-C {lab_pin.sym} 880 -100 0 0 {name=l23 lab=WKB}
-C {lab_pin.sym} 920 -100 0 0 {name=l24 lab=VSS}
-T {cuts MRC at once in sleep, so no charge leaves VG} 940 -60 0 0 0.15 0.15 {}
+C {lab_pin.sym} 920 -130 0 0 {name=l31 lab=IBN}
+C {lab_pin.sym} 920 -70 0 0 {name=l32 lab=VSS}
+C {lab_pin.sym} 880 -100 0 0 {name=l33 lab=WKB}
+C {lab_pin.sym} 920 -100 0 0 {name=l34 lab=VSS}
+T {MRC fully off in sleep} 940 -60 0 0 0.15 0.15 {}
 T {Segment 0} 0 300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M00 L=3 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 570 0 0 {name=l25 lab=D0}
-C {lab_pin.sym} 20 630 0 0 {name=l26 lab=VSS}
-C {lab_pin.sym} -20 600 0 0 {name=l27 lab=VG}
-C {lab_pin.sym} 20 600 0 0 {name=l28 lab=VSS}
+C {lab_pin.sym} 20 570 0 0 {name=l35 lab=D0}
+C {lab_pin.sym} 20 630 0 0 {name=l36 lab=VSS}
+C {lab_pin.sym} -20 600 0 0 {name=l37 lab=VG}
+C {lab_pin.sym} 20 600 0 0 {name=l38 lab=VSS}
 T {unit, six for 1:6} 40 640 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 180 600 0 0 {name=M01 L=3 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 200 570 0 0 {name=l29 lab=D0}
-C {lab_pin.sym} 200 630 0 0 {name=l30 lab=VSS}
-C {lab_pin.sym} 160 600 0 0 {name=l31 lab=VG}
-C {lab_pin.sym} 200 600 0 0 {name=l32 lab=VSS}
+C {lab_pin.sym} 200 570 0 0 {name=l39 lab=D0}
+C {lab_pin.sym} 200 630 0 0 {name=l40 lab=VSS}
+C {lab_pin.sym} 160 600 0 0 {name=l41 lab=VG}
+C {lab_pin.sym} 200 600 0 0 {name=l42 lab=VSS}
 T {unit} 220 640 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 600 0 0 {name=M02 L=3 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 570 0 0 {name=l33 lab=D0}
-C {lab_pin.sym} 380 630 0 0 {name=l34 lab=VSS}
-C {lab_pin.sym} 340 600 0 0 {name=l35 lab=VG}
-C {lab_pin.sym} 380 600 0 0 {name=l36 lab=VSS}
+C {lab_pin.sym} 380 570 0 0 {name=l43 lab=D0}
+C {lab_pin.sym} 380 630 0 0 {name=l44 lab=VSS}
+C {lab_pin.sym} 340 600 0 0 {name=l45 lab=VG}
+C {lab_pin.sym} 380 600 0 0 {name=l46 lab=VSS}
 T {unit} 400 640 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 540 600 0 0 {name=M03 L=3 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 560 570 0 0 {name=l37 lab=D0}
-C {lab_pin.sym} 560 630 0 0 {name=l38 lab=VSS}
-C {lab_pin.sym} 520 600 0 0 {name=l39 lab=VG}
-C {lab_pin.sym} 560 600 0 0 {name=l40 lab=VSS}
+C {lab_pin.sym} 560 570 0 0 {name=l47 lab=D0}
+C {lab_pin.sym} 560 630 0 0 {name=l48 lab=VSS}
+C {lab_pin.sym} 520 600 0 0 {name=l49 lab=VG}
+C {lab_pin.sym} 560 600 0 0 {name=l50 lab=VSS}
 T {unit} 580 640 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 600 0 0 {name=M04 L=3 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 570 0 0 {name=l41 lab=D0}
-C {lab_pin.sym} 740 630 0 0 {name=l42 lab=VSS}
-C {lab_pin.sym} 700 600 0 0 {name=l43 lab=VG}
-C {lab_pin.sym} 740 600 0 0 {name=l44 lab=VSS}
+C {lab_pin.sym} 740 570 0 0 {name=l51 lab=D0}
+C {lab_pin.sym} 740 630 0 0 {name=l52 lab=VSS}
+C {lab_pin.sym} 700 600 0 0 {name=l53 lab=VG}
+C {lab_pin.sym} 740 600 0 0 {name=l54 lab=VSS}
 T {unit} 760 640 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 600 0 0 {name=M05 L=3 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 570 0 0 {name=l45 lab=D0}
-C {lab_pin.sym} 920 630 0 0 {name=l46 lab=VSS}
-C {lab_pin.sym} 880 600 0 0 {name=l47 lab=VG}
-C {lab_pin.sym} 920 600 0 0 {name=l48 lab=VSS}
+C {lab_pin.sym} 920 570 0 0 {name=l55 lab=D0}
+C {lab_pin.sym} 920 630 0 0 {name=l56 lab=VSS}
+C {lab_pin.sym} 880 600 0 0 {name=l57 lab=VG}
+C {lab_pin.sym} 920 600 0 0 {name=l58 lab=VSS}
 T {unit} 940 640 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 400 0 0 {name=MC0 L=0.5 W=60 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 370 0 0 {name=l49 lab=SINK}
-C {lab_pin.sym} 20 430 0 0 {name=l50 lab=D0}
-C {lab_pin.sym} -20 400 0 0 {name=l51 lab=G0}
-C {lab_pin.sym} 20 400 0 0 {name=l52 lab=VSS}
-T {gate near 1.07 V at 37.8 uA, ss, 0 C; 26 fF of drain} 40 440 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 370 0 0 {name=l59 lab=SINK}
+C {lab_pin.sym} 20 430 0 0 {name=l60 lab=D0}
+C {lab_pin.sym} -20 400 0 0 {name=l61 lab=G0}
+C {lab_pin.sym} 20 400 0 0 {name=l62 lab=VSS}
+T {gate 1.07 V at 37.8 uA at ss, 0 C, with 26 fF of drain} 40 440 0 0 0.15 0.15 {}
 T {Segment 1} 1200 300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=M10 L=3 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 570 0 0 {name=l53 lab=D1}
-C {lab_pin.sym} 1220 630 0 0 {name=l54 lab=VSS}
-C {lab_pin.sym} 1180 600 0 0 {name=l55 lab=VG}
-C {lab_pin.sym} 1220 600 0 0 {name=l56 lab=VSS}
+C {lab_pin.sym} 1220 570 0 0 {name=l63 lab=D1}
+C {lab_pin.sym} 1220 630 0 0 {name=l64 lab=VSS}
+C {lab_pin.sym} 1180 600 0 0 {name=l65 lab=VG}
+C {lab_pin.sym} 1220 600 0 0 {name=l66 lab=VSS}
 T {unit, six for 1:6} 1240 640 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1380 600 0 0 {name=M11 L=3 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1400 570 0 0 {name=l57 lab=D1}
-C {lab_pin.sym} 1400 630 0 0 {name=l58 lab=VSS}
-C {lab_pin.sym} 1360 600 0 0 {name=l59 lab=VG}
-C {lab_pin.sym} 1400 600 0 0 {name=l60 lab=VSS}
+C {lab_pin.sym} 1400 570 0 0 {name=l67 lab=D1}
+C {lab_pin.sym} 1400 630 0 0 {name=l68 lab=VSS}
+C {lab_pin.sym} 1360 600 0 0 {name=l69 lab=VG}
+C {lab_pin.sym} 1400 600 0 0 {name=l70 lab=VSS}
 T {unit} 1420 640 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 600 0 0 {name=M12 L=3 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1580 570 0 0 {name=l61 lab=D1}
-C {lab_pin.sym} 1580 630 0 0 {name=l62 lab=VSS}
-C {lab_pin.sym} 1540 600 0 0 {name=l63 lab=VG}
-C {lab_pin.sym} 1580 600 0 0 {name=l64 lab=VSS}
+C {lab_pin.sym} 1580 570 0 0 {name=l71 lab=D1}
+C {lab_pin.sym} 1580 630 0 0 {name=l72 lab=VSS}
+C {lab_pin.sym} 1540 600 0 0 {name=l73 lab=VG}
+C {lab_pin.sym} 1580 600 0 0 {name=l74 lab=VSS}
 T {unit} 1600 640 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1740 600 0 0 {name=M13 L=3 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1760 570 0 0 {name=l65 lab=D1}
-C {lab_pin.sym} 1760 630 0 0 {name=l66 lab=VSS}
-C {lab_pin.sym} 1720 600 0 0 {name=l67 lab=VG}
-C {lab_pin.sym} 1760 600 0 0 {name=l68 lab=VSS}
+C {lab_pin.sym} 1760 570 0 0 {name=l75 lab=D1}
+C {lab_pin.sym} 1760 630 0 0 {name=l76 lab=VSS}
+C {lab_pin.sym} 1720 600 0 0 {name=l77 lab=VG}
+C {lab_pin.sym} 1760 600 0 0 {name=l78 lab=VSS}
 T {unit} 1780 640 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1920 600 0 0 {name=M14 L=3 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1940 570 0 0 {name=l69 lab=D1}
-C {lab_pin.sym} 1940 630 0 0 {name=l70 lab=VSS}
-C {lab_pin.sym} 1900 600 0 0 {name=l71 lab=VG}
-C {lab_pin.sym} 1940 600 0 0 {name=l72 lab=VSS}
+C {lab_pin.sym} 1940 570 0 0 {name=l79 lab=D1}
+C {lab_pin.sym} 1940 630 0 0 {name=l80 lab=VSS}
+C {lab_pin.sym} 1900 600 0 0 {name=l81 lab=VG}
+C {lab_pin.sym} 1940 600 0 0 {name=l82 lab=VSS}
 T {unit} 1960 640 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 600 0 0 {name=M15 L=3 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 570 0 0 {name=l73 lab=D1}
-C {lab_pin.sym} 2120 630 0 0 {name=l74 lab=VSS}
-C {lab_pin.sym} 2080 600 0 0 {name=l75 lab=VG}
-C {lab_pin.sym} 2120 600 0 0 {name=l76 lab=VSS}
+C {lab_pin.sym} 2120 570 0 0 {name=l83 lab=D1}
+C {lab_pin.sym} 2120 630 0 0 {name=l84 lab=VSS}
+C {lab_pin.sym} 2080 600 0 0 {name=l85 lab=VG}
+C {lab_pin.sym} 2120 600 0 0 {name=l86 lab=VSS}
 T {unit} 2140 640 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 400 0 0 {name=MC1 L=0.5 W=60 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1220 370 0 0 {name=l77 lab=SINK}
-C {lab_pin.sym} 1220 430 0 0 {name=l78 lab=D1}
-C {lab_pin.sym} 1180 400 0 0 {name=l79 lab=G1}
-C {lab_pin.sym} 1220 400 0 0 {name=l80 lab=VSS}
-T {gate near 1.07 V at 37.8 uA, ss, 0 C; 26 fF of drain} 1240 440 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1220 370 0 0 {name=l87 lab=SINK}
+C {lab_pin.sym} 1220 430 0 0 {name=l88 lab=D1}
+C {lab_pin.sym} 1180 400 0 0 {name=l89 lab=G1}
+C {lab_pin.sym} 1220 400 0 0 {name=l90 lab=VSS}
+T {gate 1.07 V at 37.8 uA at ss, 0 C, with 26 fF of drain} 1240 440 0 0 0.15 0.15 {}
 T {Segment 2} 2400 300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 600 0 0 {name=M20 L=3 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 570 0 0 {name=l81 lab=D2}
-C {lab_pin.sym} 2420 630 0 0 {name=l82 lab=VSS}
-C {lab_pin.sym} 2380 600 0 0 {name=l83 lab=VG}
-C {lab_pin.sym} 2420 600 0 0 {name=l84 lab=VSS}
+C {lab_pin.sym} 2420 570 0 0 {name=l91 lab=D2}
+C {lab_pin.sym} 2420 630 0 0 {name=l92 lab=VSS}
+C {lab_pin.sym} 2380 600 0 0 {name=l93 lab=VG}
+C {lab_pin.sym} 2420 600 0 0 {name=l94 lab=VSS}
 T {unit, six for 1:6} 2440 640 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2580 600 0 0 {name=M21 L=3 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2600 570 0 0 {name=l85 lab=D2}
-C {lab_pin.sym} 2600 630 0 0 {name=l86 lab=VSS}
-C {lab_pin.sym} 2560 600 0 0 {name=l87 lab=VG}
-C {lab_pin.sym} 2600 600 0 0 {name=l88 lab=VSS}
+C {lab_pin.sym} 2600 570 0 0 {name=l95 lab=D2}
+C {lab_pin.sym} 2600 630 0 0 {name=l96 lab=VSS}
+C {lab_pin.sym} 2560 600 0 0 {name=l97 lab=VG}
+C {lab_pin.sym} 2600 600 0 0 {name=l98 lab=VSS}
 T {unit} 2620 640 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2760 600 0 0 {name=M22 L=3 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2780 570 0 0 {name=l89 lab=D2}
-C {lab_pin.sym} 2780 630 0 0 {name=l90 lab=VSS}
-C {lab_pin.sym} 2740 600 0 0 {name=l91 lab=VG}
-C {lab_pin.sym} 2780 600 0 0 {name=l92 lab=VSS}
+C {lab_pin.sym} 2780 570 0 0 {name=l99 lab=D2}
+C {lab_pin.sym} 2780 630 0 0 {name=l100 lab=VSS}
+C {lab_pin.sym} 2740 600 0 0 {name=l101 lab=VG}
+C {lab_pin.sym} 2780 600 0 0 {name=l102 lab=VSS}
 T {unit} 2800 640 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2940 600 0 0 {name=M23 L=3 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2960 570 0 0 {name=l93 lab=D2}
-C {lab_pin.sym} 2960 630 0 0 {name=l94 lab=VSS}
-C {lab_pin.sym} 2920 600 0 0 {name=l95 lab=VG}
-C {lab_pin.sym} 2960 600 0 0 {name=l96 lab=VSS}
+C {lab_pin.sym} 2960 570 0 0 {name=l103 lab=D2}
+C {lab_pin.sym} 2960 630 0 0 {name=l104 lab=VSS}
+C {lab_pin.sym} 2920 600 0 0 {name=l105 lab=VG}
+C {lab_pin.sym} 2960 600 0 0 {name=l106 lab=VSS}
 T {unit} 2980 640 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3120 600 0 0 {name=M24 L=3 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3140 570 0 0 {name=l97 lab=D2}
-C {lab_pin.sym} 3140 630 0 0 {name=l98 lab=VSS}
-C {lab_pin.sym} 3100 600 0 0 {name=l99 lab=VG}
-C {lab_pin.sym} 3140 600 0 0 {name=l100 lab=VSS}
+C {lab_pin.sym} 3140 570 0 0 {name=l107 lab=D2}
+C {lab_pin.sym} 3140 630 0 0 {name=l108 lab=VSS}
+C {lab_pin.sym} 3100 600 0 0 {name=l109 lab=VG}
+C {lab_pin.sym} 3140 600 0 0 {name=l110 lab=VSS}
 T {unit} 3160 640 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3300 600 0 0 {name=M25 L=3 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3320 570 0 0 {name=l101 lab=D2}
-C {lab_pin.sym} 3320 630 0 0 {name=l102 lab=VSS}
-C {lab_pin.sym} 3280 600 0 0 {name=l103 lab=VG}
-C {lab_pin.sym} 3320 600 0 0 {name=l104 lab=VSS}
+C {lab_pin.sym} 3320 570 0 0 {name=l111 lab=D2}
+C {lab_pin.sym} 3320 630 0 0 {name=l112 lab=VSS}
+C {lab_pin.sym} 3280 600 0 0 {name=l113 lab=VG}
+C {lab_pin.sym} 3320 600 0 0 {name=l114 lab=VSS}
 T {unit} 3340 640 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 400 0 0 {name=MC2 L=0.5 W=60 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 2420 370 0 0 {name=l105 lab=SINK}
-C {lab_pin.sym} 2420 430 0 0 {name=l106 lab=D2}
-C {lab_pin.sym} 2380 400 0 0 {name=l107 lab=G2}
-C {lab_pin.sym} 2420 400 0 0 {name=l108 lab=VSS}
-T {gate near 1.07 V at 37.8 uA, ss, 0 C; 26 fF of drain} 2440 440 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2420 370 0 0 {name=l115 lab=SINK}
+C {lab_pin.sym} 2420 430 0 0 {name=l116 lab=D2}
+C {lab_pin.sym} 2380 400 0 0 {name=l117 lab=G2}
+C {lab_pin.sym} 2420 400 0 0 {name=l118 lab=VSS}
+T {gate 1.07 V at 37.8 uA at ss, 0 C, with 26 fF of drain} 2440 440 0 0 0.15 0.15 {}
 T {Segment 3} 3600 300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 600 0 0 {name=M30 L=3 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3620 570 0 0 {name=l109 lab=D3}
-C {lab_pin.sym} 3620 630 0 0 {name=l110 lab=VSS}
-C {lab_pin.sym} 3580 600 0 0 {name=l111 lab=VG}
-C {lab_pin.sym} 3620 600 0 0 {name=l112 lab=VSS}
+C {lab_pin.sym} 3620 570 0 0 {name=l119 lab=D3}
+C {lab_pin.sym} 3620 630 0 0 {name=l120 lab=VSS}
+C {lab_pin.sym} 3580 600 0 0 {name=l121 lab=VG}
+C {lab_pin.sym} 3620 600 0 0 {name=l122 lab=VSS}
 T {unit, six for 1:6} 3640 640 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3780 600 0 0 {name=M31 L=3 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3800 570 0 0 {name=l113 lab=D3}
-C {lab_pin.sym} 3800 630 0 0 {name=l114 lab=VSS}
-C {lab_pin.sym} 3760 600 0 0 {name=l115 lab=VG}
-C {lab_pin.sym} 3800 600 0 0 {name=l116 lab=VSS}
+C {lab_pin.sym} 3800 570 0 0 {name=l123 lab=D3}
+C {lab_pin.sym} 3800 630 0 0 {name=l124 lab=VSS}
+C {lab_pin.sym} 3760 600 0 0 {name=l125 lab=VG}
+C {lab_pin.sym} 3800 600 0 0 {name=l126 lab=VSS}
 T {unit} 3820 640 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3960 600 0 0 {name=M32 L=3 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3980 570 0 0 {name=l117 lab=D3}
-C {lab_pin.sym} 3980 630 0 0 {name=l118 lab=VSS}
-C {lab_pin.sym} 3940 600 0 0 {name=l119 lab=VG}
-C {lab_pin.sym} 3980 600 0 0 {name=l120 lab=VSS}
+C {lab_pin.sym} 3980 570 0 0 {name=l127 lab=D3}
+C {lab_pin.sym} 3980 630 0 0 {name=l128 lab=VSS}
+C {lab_pin.sym} 3940 600 0 0 {name=l129 lab=VG}
+C {lab_pin.sym} 3980 600 0 0 {name=l130 lab=VSS}
 T {unit} 4000 640 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4140 600 0 0 {name=M33 L=3 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4160 570 0 0 {name=l121 lab=D3}
-C {lab_pin.sym} 4160 630 0 0 {name=l122 lab=VSS}
-C {lab_pin.sym} 4120 600 0 0 {name=l123 lab=VG}
-C {lab_pin.sym} 4160 600 0 0 {name=l124 lab=VSS}
+C {lab_pin.sym} 4160 570 0 0 {name=l131 lab=D3}
+C {lab_pin.sym} 4160 630 0 0 {name=l132 lab=VSS}
+C {lab_pin.sym} 4120 600 0 0 {name=l133 lab=VG}
+C {lab_pin.sym} 4160 600 0 0 {name=l134 lab=VSS}
 T {unit} 4180 640 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4320 600 0 0 {name=M34 L=3 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4340 570 0 0 {name=l125 lab=D3}
-C {lab_pin.sym} 4340 630 0 0 {name=l126 lab=VSS}
-C {lab_pin.sym} 4300 600 0 0 {name=l127 lab=VG}
-C {lab_pin.sym} 4340 600 0 0 {name=l128 lab=VSS}
+C {lab_pin.sym} 4340 570 0 0 {name=l135 lab=D3}
+C {lab_pin.sym} 4340 630 0 0 {name=l136 lab=VSS}
+C {lab_pin.sym} 4300 600 0 0 {name=l137 lab=VG}
+C {lab_pin.sym} 4340 600 0 0 {name=l138 lab=VSS}
 T {unit} 4360 640 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4500 600 0 0 {name=M35 L=3 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4520 570 0 0 {name=l129 lab=D3}
-C {lab_pin.sym} 4520 630 0 0 {name=l130 lab=VSS}
-C {lab_pin.sym} 4480 600 0 0 {name=l131 lab=VG}
-C {lab_pin.sym} 4520 600 0 0 {name=l132 lab=VSS}
+C {lab_pin.sym} 4520 570 0 0 {name=l139 lab=D3}
+C {lab_pin.sym} 4520 630 0 0 {name=l140 lab=VSS}
+C {lab_pin.sym} 4480 600 0 0 {name=l141 lab=VG}
+C {lab_pin.sym} 4520 600 0 0 {name=l142 lab=VSS}
 T {unit} 4540 640 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3600 400 0 0 {name=MC3 L=0.5 W=60 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 3620 370 0 0 {name=l133 lab=SINK}
-C {lab_pin.sym} 3620 430 0 0 {name=l134 lab=D3}
-C {lab_pin.sym} 3580 400 0 0 {name=l135 lab=G3}
-C {lab_pin.sym} 3620 400 0 0 {name=l136 lab=VSS}
-T {gate near 1.07 V at 37.8 uA, ss, 0 C; 26 fF of drain} 3640 440 0 0 0.15 0.15 {}
+C {lab_pin.sym} 3620 370 0 0 {name=l143 lab=SINK}
+C {lab_pin.sym} 3620 430 0 0 {name=l144 lab=D3}
+C {lab_pin.sym} 3580 400 0 0 {name=l145 lab=G3}
+C {lab_pin.sym} 3620 400 0 0 {name=l146 lab=VSS}
+T {gate 1.07 V at 37.8 uA at ss, 0 C, with 26 fF of drain} 3640 440 0 0 0.15 0.15 {}
 T {Wire estimates} 0 1000 0 0 0.3 0.3 {}
 C {capa.sym} 0 1150 0 0 {name=Cw_SINK value=30f m=1}
-C {lab_pin.sym} 0 1120 0 0 {name=l137 lab=SINK}
-C {lab_pin.sym} 0 1180 0 0 {name=l138 lab=VSS}
+C {lab_pin.sym} 0 1120 0 0 {name=l147 lab=SINK}
+C {lab_pin.sym} 0 1180 0 0 {name=l148 lab=VSS}
 T {core to bridge} 20 1150 0 0 0.15 0.15 {}
 C {capa.sym} 200 1150 0 0 {name=Cw_VG value=50f m=1}
-C {lab_pin.sym} 200 1120 0 0 {name=l139 lab=VG}
-C {lab_pin.sym} 200 1180 0 0 {name=l140 lab=VSS}
+C {lab_pin.sym} 200 1120 0 0 {name=l149 lab=VG}
+C {lab_pin.sym} 200 1180 0 0 {name=l150 lab=VSS}
 T {gate line over the array} 220 1150 0 0 0.15 0.15 {}
 C {capa.sym} 400 1150 0 0 {name=Cw_VREFD value=15f m=1}
-C {lab_pin.sym} 400 1120 0 0 {name=l141 lab=VREFD}
-C {lab_pin.sym} 400 1180 0 0 {name=l142 lab=VSS}
+C {lab_pin.sym} 400 1120 0 0 {name=l151 lab=VREFD}
+C {lab_pin.sym} 400 1180 0 0 {name=l152 lab=VSS}
 T {to four op-amps} 420 1150 0 0 0.15 0.15 {}
 C {capa.sym} 600 1150 0 0 {name=Cw_D0 value=15f m=1}
-C {lab_pin.sym} 600 1120 0 0 {name=l143 lab=D0}
-C {lab_pin.sym} 600 1180 0 0 {name=l144 lab=VSS}
+C {lab_pin.sym} 600 1120 0 0 {name=l153 lab=D0}
+C {lab_pin.sym} 600 1180 0 0 {name=l154 lab=VSS}
 T {drain line} 620 1150 0 0 0.15 0.15 {}
 C {capa.sym} 800 1150 0 0 {name=Cw_D1 value=15f m=1}
-C {lab_pin.sym} 800 1120 0 0 {name=l145 lab=D1}
-C {lab_pin.sym} 800 1180 0 0 {name=l146 lab=VSS}
+C {lab_pin.sym} 800 1120 0 0 {name=l155 lab=D1}
+C {lab_pin.sym} 800 1180 0 0 {name=l156 lab=VSS}
 T {drain line} 820 1150 0 0 0.15 0.15 {}
 C {capa.sym} 1000 1150 0 0 {name=Cw_D2 value=15f m=1}
-C {lab_pin.sym} 1000 1120 0 0 {name=l147 lab=D2}
-C {lab_pin.sym} 1000 1180 0 0 {name=l148 lab=VSS}
+C {lab_pin.sym} 1000 1120 0 0 {name=l157 lab=D2}
+C {lab_pin.sym} 1000 1180 0 0 {name=l158 lab=VSS}
 T {drain line} 1020 1150 0 0 0.15 0.15 {}
 C {capa.sym} 1200 1150 0 0 {name=Cw_D3 value=15f m=1}
-C {lab_pin.sym} 1200 1120 0 0 {name=l149 lab=D3}
-C {lab_pin.sym} 1200 1180 0 0 {name=l150 lab=VSS}
+C {lab_pin.sym} 1200 1120 0 0 {name=l159 lab=D3}
+C {lab_pin.sym} 1200 1180 0 0 {name=l160 lab=VSS}
 T {drain line} 1220 1150 0 0 0.15 0.15 {}
 C {capa.sym} 1400 1150 0 0 {name=Cw_G0 value=15f m=1}
-C {lab_pin.sym} 1400 1120 0 0 {name=l151 lab=G0}
-C {lab_pin.sym} 1400 1180 0 0 {name=l152 lab=VSS}
+C {lab_pin.sym} 1400 1120 0 0 {name=l161 lab=G0}
+C {lab_pin.sym} 1400 1180 0 0 {name=l162 lab=VSS}
 T {op-amp to cascode} 1420 1150 0 0 0.15 0.15 {}
 C {capa.sym} 1600 1150 0 0 {name=Cw_G1 value=15f m=1}
-C {lab_pin.sym} 1600 1120 0 0 {name=l153 lab=G1}
-C {lab_pin.sym} 1600 1180 0 0 {name=l154 lab=VSS}
+C {lab_pin.sym} 1600 1120 0 0 {name=l163 lab=G1}
+C {lab_pin.sym} 1600 1180 0 0 {name=l164 lab=VSS}
 T {op-amp to cascode} 1620 1150 0 0 0.15 0.15 {}
 C {capa.sym} 1800 1150 0 0 {name=Cw_G2 value=15f m=1}
-C {lab_pin.sym} 1800 1120 0 0 {name=l155 lab=G2}
-C {lab_pin.sym} 1800 1180 0 0 {name=l156 lab=VSS}
+C {lab_pin.sym} 1800 1120 0 0 {name=l165 lab=G2}
+C {lab_pin.sym} 1800 1180 0 0 {name=l166 lab=VSS}
 T {op-amp to cascode} 1820 1150 0 0 0.15 0.15 {}
 C {capa.sym} 2000 1150 0 0 {name=Cw_G3 value=15f m=1}
-C {lab_pin.sym} 2000 1120 0 0 {name=l157 lab=G3}
-C {lab_pin.sym} 2000 1180 0 0 {name=l158 lab=VSS}
+C {lab_pin.sym} 2000 1120 0 0 {name=l167 lab=G3}
+C {lab_pin.sym} 2000 1180 0 0 {name=l168 lab=VSS}
 T {op-amp to cascode} 2020 1150 0 0 0.15 0.15 {}
