@@ -51,6 +51,9 @@ Rseg3 seg3_s seg3 1k
 Vie  e2 ne 0
 Re   ne nc 6k
 Ce   nc e1 7n
+* 10 GOhm paths give the electrode a defined operating point
+Rcl  nc e1 10G
+Re1  e1 0  10G
 
 .options reltol=1e-4 abstol=1e-13 chgtol=1e-17
 .save i(vie) v(nc) v(e1) v(wake) v(cath) v(anod) v(seg0) v(seg1) v(seg2) v(seg3)
@@ -58,7 +61,7 @@ Ce   nc e1 7n
 
 .control
 set num_threads=1
-tran 10n 1210u
+tran 100n 1210u
 set wr_singlescale
 set wr_vecnames
 set numdgt=15

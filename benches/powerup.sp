@@ -51,6 +51,9 @@ Ccomp comp 0 20f
 Rel   e1    emid  6k
 Vel   emid  ecap  0
 Cel   ecap  e2    7n
+* 10 GOhm paths give the electrode a defined operating point
+Rcl   ecap  e2    10G
+Re2   e2    0     10G
 
 .save i(Vel) v(ecap) v(e2)
 .tran 100n 200u

@@ -28,6 +28,9 @@ Rseg3 0 seg3 1k
 Vie  e2 ne 0
 Re   ne nc 6k
 Ce   nc e1 7n
+* 10 GOhm paths give the electrode a defined operating point
+Rcl  nc e1 10G
+Re1  e1 0  10G
 
 .save i(vdd) i(vstim)
 

@@ -24,3 +24,33 @@ to the weight), so all units share one model bin. Code 1 then gave 0.1004 uA at 
 The bit switches were minimum-length PMOS devices. At ff, 70 C their off leakage into the
 reference branch was 0.1 uA, a whole LSB. The switches are now 1 um long, and code 0 gives
 picoamperes at every corner.
+
+2 Sink and op-amp
+=================
+
+2.1 Held VG sagged in sleep
+---------------------------
+With the hold switch open, the segment drains fell to 0 V in sleep and pulled the isolated
+mirror gates down by 40 mV to 65 mV through their overlap capacitance. When the switch closed at
+wake, the reference branch fought the recovery and code 1 took 5.6 us to settle in a bench with
+ideal enable lines. The reference unit now keeps its own diode loop on the IDAC node, and the hold
+switch closes about 1.5 us after WAKE, once the segments regulate again.
+
+2.2 Op-amp tail starved at ss, 0 C
+----------------------------------
+With a pfet_01v8 input pair and its inputs near 0.17 V, the tail node sat at 86 mV at ss, 0 C,
+1.62 V, and the tail source left saturation. The input pair is now pfet_01v8_lvt.
+
+3 Control and level shifters
+============================
+
+3.1 Control leaked 618 nA in sleep at ff_hot
+--------------------------------------------
+Minimum-length pfet_01v8 devices leak about 32 nA per micron when off at 1.98 V, ff, 70 C. Every
+PMOS of ona_ctrl is now 0.25 um long or longer, and the cell draws 0.32 nA in sleep at ff_hot.
+
+3.2 Level-shifter window error of 1.2 ns
+----------------------------------------
+The latch node rose slowly through a weak PMOS pull-up, so the rising and falling delays
+differed by 1.2 ns. Stronger pull-ups (W = 1 um, L = 0.5 um) and a deliberately slower second
+input inverter bring the difference under 0.35 ns at every corner.

@@ -59,7 +59,7 @@ C {lab_pin.sym} 320 70 0 0 {name=l13 lab=WK}
 C {lab_pin.sym} 320 130 0 0 {name=l14 lab=WKD}
 C {lab_pin.sym} 280 100 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 320 100 0 0 {name=l16 lab=WK}
-T {long, WKD rises over about 1.5 us} 340 140 0 0 0.15 0.15 {}
+T {long, WKD rises over about 3 us} 340 140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=MND L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -69,13 +69,14 @@ C {lab_pin.sym} 320 230 0 0 {name=l18 lab=VSS}
 C {lab_pin.sym} 280 200 0 0 {name=l19 lab=WKB}
 C {lab_pin.sym} 320 200 0 0 {name=l20 lab=VSS}
 T {opens the hold switch at once in sleep} 340 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 320 0 0 {name=CD model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 320 0 0 {name=CD model=cap_mim_m3_1 W=16 L=32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 290 0 0 {name=l21 lab=WKD}
 C {lab_pin.sym} 300 350 0 0 {name=l22 lab=VSS}
-T {delay capacitor, 0.5 pF} 340 360 0 0 0.15 0.15 {}
-T {The segment drains fall in sleep and pull the held gates down by coupling. MH closes about} 300 420 0 0 0.15 0.15 {}
-T {1.5 us after WK rises, once the segments regulate again and the coupling has reversed,} 300 440 0 0 0.15 0.15 {}
-T {so the reference branch never fights the segment gates.} 300 460 0 0 0.15 0.15 {}
+T {delay capacitor, 1 pF} 340 360 0 0 0.15 0.15 {}
+T {The segment drains fall in sleep and pull the held gates down by coupling. MH closes 1.1 us} 300 420 0 0 0.15 0.15 {}
+T {(ff, 70 C) to 3.5 us (ss, 0 C) after WK rises, once the segments regulate again and the coupling} 300 440 0 0 0.15 0.15 {}
+T {has reversed. The op-amp inputs kick VREFD up at wake and drive the reference gate above the held} 300 460 0 0 0.15 0.15 {}
+T {VG for about 0.7 us, so an earlier close leaves VG high by 1 mV (2% at code 1) for several us.} 300 480 0 0 0.15 0.15 {}
 T {Cascode bias} 600 -200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -100 0 0 {name=MBC L=0.5 W=3.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

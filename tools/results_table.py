@@ -1,0 +1,101 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# results_table.py  README results table from a sign-off run
+# ------------------------------------------------------------------------------
+
+import argparse
+import csv
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
+START = "<!-- results: made by tools/results_table.py -->"
+END = "<!-- /results -->"
+
+
+def read_values(path):
+    values = {}
+    with open(path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            where = record["where"].split()
+            corner = where[0]
+            label = " ".join(where[1:]).replace("code=", "code ")
+            text = f"{float(record['value']):.4g}"
+            if label:
+                text = f"{text} ({label})"
+            values.setdefault(record["row"], {}).setdefault(corner, []).append(text)
+    return values
+
+
+def read_status(path):
+    status = {}
+    for line in Path(path).read_text().splitlines()[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) == 8:
+            status[cells[0]] = cells[7]
+    return status
+
+
+def limit_text(spec):
+    parts = []
+    if "min" in spec:
+        parts.append(f">= {spec['min']}")
+    if "max" in spec:
+        parts.append(f"<= {spec['max']}")
+    return " and ".join(parts)
+
+
+def table(limits, values, status, pending):
+    lines = [
+        "| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Status |",
+        "|---|---|---|" + "---|" * len(CORNERS) + "---|",
+    ]
+    for spec in limits["spec"]:
+        name = spec["name"]
+        corners = spec.get("corners", CORNERS)
+        cells = []
+        for corner in CORNERS:
+            if corner not in corners:
+                cells.append("")
+            else:
+                cells.append(", ".join(values.get(name, {}).get(corner, ["no figure"])))
+        state = status.get(spec.get("about", ""), "not run")
+        if f"onastim:spec:{name}" in pending:
+            state = "pending"
+        if spec.get("stretch"):
+            state += " (stretch)"
+        lines.append(
+            f"| {name} | {limit_text(spec)} | {spec.get('unit', '')} | "
+            + " | ".join(cells)
+            + f" | {state} |"
+        )
+    return "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", help="spec folder of a sign-off run (values.csv, table.md)")
+    parser.add_argument("--readme", default="README.md")
+    parser.add_argument("--limits", default="signoff/onastim.limits.toml")
+    parser.add_argument("--note", required=True, help="sentence naming the run")
+    options = parser.parse_args()
+
+    run = Path(options.run)
+    limits = tomllib.loads(Path(options.limits).read_text())
+    pending = {line.split()[0] for line in Path("signoff/pending").read_text().splitlines() if line.strip()}
+    body = table(limits, read_values(run / "values.csv"), read_status(run / "table.md"), pending)
+
+    readme = Path(options.readme).read_text()
+    pattern = re.compile(re.escape(START) + ".*?" + re.escape(END), re.S)
+    if not pattern.search(readme):
+        print("results_table: no results markers in the README", file=sys.stderr)
+        return 1
+    block = f"{START}\n{options.note}\n\n{body}\n{END}"
+    Path(options.readme).write_text(pattern.sub(lambda _: block, readme))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

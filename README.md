@@ -35,7 +35,8 @@ Verilog.
 
 ## 2 Results
 
-RESULTS
+<!-- results: made by tools/results_table.py -->
+<!-- /results -->
 
 ## 3 Use
 
