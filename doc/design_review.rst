@@ -105,13 +105,14 @@ by the shortest run that shows each, as the table states.
        0.1 uA and the cathodic phase starts with almost no current.
      - serious
      - Not fixed yet. A WAKE-gated buffer from the reference branch is the planned fix.
-     - listed as pending; the wake bench still starts from a short sleep
+     - ``wakelong`` bench (one second of sleep) and its row ``wake_long_sleep``, which fails at
+       code 1 and is listed as pending
    * - S3
      - A CODE change during a pulse gives its two phases different currents and leaves charge on
        the electrode.
      - serious
      - CODE is latched in ona_ctrl, transparent while WAKE is low and held while it is high.
-     - listed as pending until the channel bench changes CODE in the interphase gap
+     - ``codegap`` bench, which pulls CODE5 low in the gap, and its row ``code_latch``
    * - S4
      - E1 and E2 at 0.5 pF each carry about 3.4 pC a pulse at ss_hot, code 32, so half scale misses
        0.1 % while only code 63 is gated.

@@ -54,3 +54,28 @@ PMOS of ona_ctrl is now 0.25 um long or longer, and the cell draws 0.32 nA in sl
 The latch node rose slowly through a weak PMOS pull-up, so the rising and falling delays
 differed by 1.2 ns. Stronger pull-ups (W = 1 um, L = 0.5 um) and a deliberately slower second
 input inverter bring the difference under 0.35 ns at every corner.
+
+4 Benches
+=========
+
+4.1 Trapezoidal ringing on the electrode nodes
+----------------------------------------------
+In the wake bench the code-1 sink current alternated between 1.90 uA and 2.87 uA from one time
+point to the next for tens of microseconds after WAKE, so single points left the 1% band until
+the end of the run and the settling time read 25 us. E1 is held through 100 Ohm with only tens of
+femtofarads on it, and the trapezoidal rule barely damps such a node. Every bench now runs with
+Gear integration (the configuration's spice options), and the same circuit settles in 0.5 us.
+
+4.2 Electrode with no operating point
+-------------------------------------
+The 7 nF electrode capacitor had no DC path, so the operating point left an arbitrary voltage on
+it. In the cathodic bench at ss_cold that voltage pulled SINK down to 0.31 V, the cascodes left
+saturation and the gate rose to 1.14 V. A 10 GOhm resistor across the capacitor and another from
+E1 to VSS now fix the starting state. Their current is below 0.5 nA.
+
+4.3 One segment carried 0.1% more than a quarter of four
+---------------------------------------------------------
+The four-pulse imbalance of the first channel run was -0.099% at tt, because the anodic segment
+alone carried 37.633 uA while each of the four cathodic segments carried 37.598 uA. The mirror
+units sat close to the edge of saturation at VREFD = 0.162 V, and the op-amp held D_k to VREFD
+within 0.2 mV with a shift of 78 uV between the phases, which moved the current by 0.1%.

@@ -164,11 +164,11 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 400 0 0 {name=MC0 L=0.5 W=60 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 370 0 0 {name=l59 lab=SINK}
+C {lab_pin.sym} 20 370 0 0 {name=l59 lab=SHIELD}
 C {lab_pin.sym} 20 430 0 0 {name=l60 lab=D0}
 C {lab_pin.sym} -20 400 0 0 {name=l61 lab=G0}
 C {lab_pin.sym} 20 400 0 0 {name=l62 lab=VSS}
-T {gate 1.07 V at 37.8 uA at ss, 0 C, with 26 fF of drain} 40 440 0 0 0.15 0.15 {}
+T {gate 1.12 V at 37.8 uA at ss, 0 C, with 26 fF of drain} 40 440 0 0 0.15 0.15 {}
 T {Segment 1} 1200 300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=M10 L=3 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -228,11 +228,11 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 400 0 0 {name=MC1 L=0.5 W=60 nf=6 mult=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1220 370 0 0 {name=l87 lab=SINK}
+C {lab_pin.sym} 1220 370 0 0 {name=l87 lab=SHIELD}
 C {lab_pin.sym} 1220 430 0 0 {name=l88 lab=D1}
 C {lab_pin.sym} 1180 400 0 0 {name=l89 lab=G1}
 C {lab_pin.sym} 1220 400 0 0 {name=l90 lab=VSS}
-T {gate 1.07 V at 37.8 uA at ss, 0 C, with 26 fF of drain} 1240 440 0 0 0.15 0.15 {}
+T {gate 1.12 V at 37.8 uA at ss, 0 C, with 26 fF of drain} 1240 440 0 0 0.15 0.15 {}
 T {Segment 2} 2400 300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 600 0 0 {name=M20 L=3 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -292,11 +292,11 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 400 0 0 {name=MC2 L=0.5 W=60 nf=6 mult=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 2420 370 0 0 {name=l115 lab=SINK}
+C {lab_pin.sym} 2420 370 0 0 {name=l115 lab=SHIELD}
 C {lab_pin.sym} 2420 430 0 0 {name=l116 lab=D2}
 C {lab_pin.sym} 2380 400 0 0 {name=l117 lab=G2}
 C {lab_pin.sym} 2420 400 0 0 {name=l118 lab=VSS}
-T {gate 1.07 V at 37.8 uA at ss, 0 C, with 26 fF of drain} 2440 440 0 0 0.15 0.15 {}
+T {gate 1.12 V at 37.8 uA at ss, 0 C, with 26 fF of drain} 2440 440 0 0 0.15 0.15 {}
 T {Segment 3} 3600 300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 600 0 0 {name=M30 L=3 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -356,11 +356,25 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3600 400 0 0 {name=MC3 L=0.5 W=60 nf=6 mult=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 3620 370 0 0 {name=l143 lab=SINK}
+C {lab_pin.sym} 3620 370 0 0 {name=l143 lab=SHIELD}
 C {lab_pin.sym} 3620 430 0 0 {name=l144 lab=D3}
 C {lab_pin.sym} 3580 400 0 0 {name=l145 lab=G3}
 C {lab_pin.sym} 3620 400 0 0 {name=l146 lab=VSS}
-T {gate 1.07 V at 37.8 uA at ss, 0 C, with 26 fF of drain} 3640 440 0 0 0.15 0.15 {}
+T {gate 1.12 V at 37.8 uA at ss, 0 C, with 26 fF of drain} 3640 440 0 0 0.15 0.15 {}
+T {Cascode shield} 4800 300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4800 400 0 0 {name=MSH L=0.5 W=120 nf=12 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 4820 370 0 0 {name=l169 lab=SINK}
+C {lab_pin.sym} 4820 430 0 0 {name=l170 lab=SHIELD}
+C {lab_pin.sym} 4780 400 0 0 {name=l171 lab=WK}
+C {lab_pin.sym} 4820 400 0 0 {name=l172 lab=VSS}
+T {one for all four segments, twice a cascode's width so SHIELD sits near 0.6 V at ss, 0 C} 4840 440 0 0 0.15 0.15 {}
+T {The shield takes the SINK swing, so the cascode drains stay near WK less one gate voltage.} 4800 500 0 0 0.15 0.15 {}
+T {With SINK on the cascodes, impact ionization above 3 V added up to 0.2% to the anodic current} 4800 520 0 0 0.15 0.15 {}
+T {and none to the cathodic one, which rotation cannot cancel. It also keeps the cascode drains} 4800 540 0 0 0.15 0.15 {}
+T {from stepping with SINK at each phase edge.} 4800 560 0 0 0.15 0.15 {}
 T {Wire estimates} 0 1000 0 0 0.3 0.3 {}
 C {capa.sym} 0 1150 0 0 {name=Cw_SINK value=30f m=1}
 C {lab_pin.sym} 0 1120 0 0 {name=l147 lab=SINK}
@@ -406,3 +420,7 @@ C {capa.sym} 2000 1150 0 0 {name=Cw_G3 value=15f m=1}
 C {lab_pin.sym} 2000 1120 0 0 {name=l167 lab=G3}
 C {lab_pin.sym} 2000 1180 0 0 {name=l168 lab=VSS}
 T {op-amp to cascode} 2020 1150 0 0 0.15 0.15 {}
+C {capa.sym} 2200 1150 0 0 {name=Cw_SHIELD value=30f m=1}
+C {lab_pin.sym} 2200 1120 0 0 {name=l173 lab=SHIELD}
+C {lab_pin.sym} 2200 1180 0 0 {name=l174 lab=VSS}
+T {along the cascode row} 2220 1150 0 0 0.15 0.15 {}
