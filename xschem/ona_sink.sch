@@ -371,10 +371,10 @@ C {lab_pin.sym} 4820 430 0 0 {name=l170 lab=SHIELD}
 C {lab_pin.sym} 4780 400 0 0 {name=l171 lab=WK}
 C {lab_pin.sym} 4820 400 0 0 {name=l172 lab=VSS}
 T {one for all four segments, twice a cascode's width so SHIELD sits near 0.6 V at ss, 0 C} 4840 440 0 0 0.15 0.15 {}
-T {The shield takes the SINK swing, so the cascode drains stay near WK less one gate voltage.} 4800 500 0 0 0.15 0.15 {}
-T {With SINK on the cascodes, impact ionization above 3 V added up to 0.2% to the anodic current} 4800 520 0 0 0.15 0.15 {}
-T {and none to the cathodic one, which rotation cannot cancel. It also keeps the cascode drains} 4800 540 0 0 0.15 0.15 {}
-T {from stepping with SINK at each phase edge.} 4800 560 0 0 0.15 0.15 {}
+T {The shield gate sits at WK, so the cascode drains stay near WK less one gate voltage whatever SINK does.} 4800 500 0 0 0.15 0.15 {}
+T {A cascode drain taken above about 3 V adds impact-ionization body current to the sink current in} 4800 520 0 0 0.15 0.15 {}
+T {whichever phase holds SINK high (0.2% at 3.5 V), and rotation cannot cancel that. The shield also} 4800 540 0 0 0.15 0.15 {}
+T {stops the drains stepping with SINK at each phase edge and cuts the cascodes off SINK in sleep.} 4800 560 0 0 0.15 0.15 {}
 T {Wire estimates} 0 1000 0 0 0.3 0.3 {}
 C {capa.sym} 0 1150 0 0 {name=Cw_SINK value=30f m=1}
 C {lab_pin.sym} 0 1120 0 0 {name=l147 lab=SINK}
