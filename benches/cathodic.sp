@@ -71,5 +71,6 @@ if ( iavg > 0 )
 else
   echo "no cathodic current"
 end
+rusage time
 .endc
 .end

@@ -70,5 +70,6 @@ let vc = v(nc) - v(e1)
 let ivdd = -i(vdd)
 let ivstim = -i(vstim)
 wrdata channel.dat ie vc wake cath anod seg0 seg1 seg2 seg3 ivdd ivstim comp
+rusage time
 .endc
 .end

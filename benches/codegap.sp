@@ -64,5 +64,6 @@ if ( qc > 0 )
 else
   echo "no cathodic charge"
 end
+rusage time
 .endc
 .end

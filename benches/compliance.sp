@@ -50,5 +50,6 @@ let comp_fall_us = tfall*1e6 - 40.1
 echo "comp_false = $&comp_false"
 echo "comp_rise_us = $&comp_rise_us"
 echo "comp_fall_us = $&comp_fall_us"
+rusage time
 .endc
 .end

@@ -69,5 +69,6 @@ let q_pc = q_el * 1e12
 let v_cap_mv = v_el * 1e3
 echo "q_pC = $&q_pc"
 echo "v_cap_mV = $&v_cap_mv"
+rusage time
 .endc
 .end

@@ -41,5 +41,6 @@ meas tran idd avg i(vdd) from=100u to=200u
 meas tran ist avg i(vstim) from=100u to=200u
 let i_nA = -(idd + ist)*1e9
 echo "i_nA = $&i_nA"
+rusage time
 .endc
 .end

@@ -54,5 +54,6 @@ if ( abs(ifinal) > 0 )
 else
   echo "no sink current"
 end
+rusage time
 .endc
 .end

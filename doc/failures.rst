@@ -73,9 +73,21 @@ it. In the cathodic bench at ss_cold that voltage pulled SINK down to 0.31 V, th
 saturation and the gate rose to 1.14 V. A 10 GOhm resistor across the capacitor and another from
 E1 to VSS now fix the starting state. Their current is below 0.5 nA.
 
-4.3 One segment carried 0.1% more than a quarter of four
----------------------------------------------------------
-The four-pulse imbalance of the first channel run was -0.099% at tt, because the anodic segment
-alone carried 37.633 uA while each of the four cathodic segments carried 37.598 uA. The mirror
-units sat close to the edge of saturation at VREFD = 0.162 V, and the op-amp held D_k to VREFD
-within 0.2 mV with a shift of 78 uV between the phases, which moved the current by 0.1%.
+4.3 One segment carried more than a quarter of four
+---------------------------------------------------
+The four-pulse imbalance of the first channel runs was -0.099% at tt and +0.30% at ff_hot, and
+the code-gap bench gave the same figure for a single pulse, so the error was a gain difference
+between one conducting segment and four, which rotation cannot cancel. The cause was impact
+ionization in the g5v0d10v5 cascodes. With their drains on SINK, any drain above about 3 V added
+body current to the sink current (0.02% at 3.0 V, 0.12% at 3.4 V and 0.5% at 3.8 V in a DC sweep
+at tt), and SINK sits higher in one phase than in the other. A longer cascode made it worse.
+A shield device (MSH, nfet_g5v0d10v5 with its gate on WK) now stands between SINK and the four
+cascode drains, which stay near 0.6 V to 1.0 V whatever SINK does. The single-pulse figure fell to
+0.010% at tt and 0.040% at ss_hot.
+
+4.4 Cathodic current still settling 1 us into the phase
+-------------------------------------------------------
+At ss_cold the cathodic current rose by 0.24% from 1 us after the phase start to its end. SINK
+steps by about 2.3 V at the start, which kicked D_k up by 66 mV through the cascodes, and the
+kick coupled into VG, which took about 0.3 us to recover. With the shield the cascode drains no
+longer step, and the droop figure is 0.021% at ss_cold.
