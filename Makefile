@@ -73,9 +73,10 @@ signoff: all $(VENV)/ready
 
 check: test signoff
 
-# Four pulses at tt, the imbalance and a plot of the electrode
+# Four pulses at tt, the imbalance and a plot of the electrode. A missed row
+# makes signoff sim exit 1, which must not stop the plot.
 channel: all $(VENV)/ready
-	$(PATHVENV) signoff sim signoff/onastim.toml channel --corner tt
+	-$(PATHVENV) signoff sim signoff/onastim.toml channel --corner tt
 	$(PYTHON) benches/channel_plot.py \
 	  build/signoff/onastim.sim.channel/spec/channel/tt/channel.dat doc/channel_tt.png
 

@@ -17,15 +17,25 @@ END = "<!-- /results -->"
 
 def read_values(path):
     values = {}
+    samples = {}
     with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
             where = record["where"].split()
             corner = where[0]
             label = " ".join(where[1:]).replace("code=", "code ")
-            text = f"{float(record['value']):.4g}"
+            value = float(record["value"])
+            if label.startswith("sample"):
+                samples.setdefault((record["row"], corner), []).append(value)
+                continue
+            text = f"{value:.4g}"
             if label:
                 text = f"{text} ({label})"
             values.setdefault(record["row"], {}).setdefault(corner, []).append(text)
+
+    # mismatch samples are summarised by their range
+    for (row, corner), numbers in samples.items():
+        text = f"{min(numbers):.4g} to {max(numbers):.4g} ({len(numbers)} samples)"
+        values.setdefault(row, {}).setdefault(corner, []).append(text)
     return values
 
 
@@ -36,6 +46,14 @@ def read_status(path):
         if len(cells) == 8:
             status[cells[0]] = cells[7]
     return status
+
+
+def join_values(texts):
+    # one value a segment or a pulse is given as its range
+    if len(texts) > 2 and all("(" not in text for text in texts):
+        numbers = [float(text) for text in texts]
+        return f"{min(numbers):.4g} to {max(numbers):.4g}"
+    return ", ".join(texts)
 
 
 def limit_text(spec):
@@ -60,11 +78,11 @@ def table(limits, values, status, pending):
             if corner not in corners:
                 cells.append("")
             else:
-                cells.append(", ".join(values.get(name, {}).get(corner, ["no figure"])))
+                cells.append(join_values(values.get(name, {}).get(corner, ["no figure"])))
         state = status.get(spec.get("about", ""), "not run")
         if f"onastim:spec:{name}" in pending:
             state = "pending"
-        if spec.get("stretch"):
+        if spec.get("stretch") and "stretch" not in state:
             state += " (stretch)"
         lines.append(
             f"| {name} | {limit_text(spec)} | {spec.get('unit', '')} | "
@@ -79,11 +97,14 @@ def main():
     parser.add_argument("run", help="spec folder of a sign-off run (values.csv, table.md)")
     parser.add_argument("--readme", default="README.md")
     parser.add_argument("--limits", default="signoff/onastim.limits.toml")
+    parser.add_argument("--config", default="signoff/onastim.toml")
     parser.add_argument("--note", required=True, help="sentence naming the run")
     options = parser.parse_args()
 
     run = Path(options.run)
     limits = tomllib.loads(Path(options.limits).read_text())
+    own = tomllib.loads(Path(options.config).read_text())
+    limits["spec"] = limits["spec"] + own.get("spec", [])
     pending = {line.split()[0] for line in Path("signoff/pending").read_text().splitlines() if line.strip()}
     body = table(limits, read_values(run / "values.csv"), read_status(run / "table.md"), pending)
 
