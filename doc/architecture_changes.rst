@@ -36,10 +36,13 @@ rises within 1 ns of the phase's end, before the bridge opens.
 CODE is latched in ona_ctrl, transparent while WAKE is low and held while it is high, so both
 phases of a pulse use one code.
 
-4 Hold switch timing
-====================
+4 VG follower and hold switch timing
+====================================
 
-The hold switch between the reference branch and VG closes about 1 us (ff_hot) to 3.5 us
-(ss_cold) after WAKE rises, through a slow delay inside ona_sink, and the reference unit keeps its
-own diode connection on the IDAC node. Closing at once dumped the charge that the op-amp inputs
-kick onto the reference node into VG.
+The architecture holds VG on the mirror gates alone in sleep, and VG leaks away in a long sleep.
+ona_sink now has a VDD pin and a follower (lvt PMOS input pair, NMOS mirror loads at the current
+density of a mirror unit at code 1) that copies the reference gate on the IDAC node onto VG
+through a small switch at each wake. A slow ramp inside the cell, squared by two skewed inverters,
+then opens that switch and closes the hold switch between the IDAC node and VG, about 1 us
+(ff_hot) to 3.5 us (ss_cold) after WAKE rises. The reference unit keeps its own diode connection
+on the IDAC node. The follower draws about 4 uA while awake and nothing in sleep.

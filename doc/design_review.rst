@@ -104,9 +104,9 @@ by the shortest run that shows each, as the table states.
      - A long sleep lets the held VG leak away, so the next wake at code 1 must recharge it from
        0.1 uA and the cathodic phase starts with almost no current.
      - serious
-     - Not fixed yet. A WAKE-gated buffer from the reference branch is the planned fix.
-     - ``wakelong`` bench (one second of sleep) and its row ``wake_long_sleep``, which fails at
-       code 1 and is listed as pending
+     - A follower inside ona_sink, on while awake, copies the reference gate onto VG at each
+       wake and hands over to the hold switch once the segments regulate.
+     - ``wakelong`` bench (one second of sleep) and its row ``wake_long_sleep`` at codes 1 and 63
    * - S3
      - A CODE change during a pulse gives its two phases different currents and leaves charge on
        the electrode.

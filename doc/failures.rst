@@ -91,3 +91,27 @@ At ss_cold the cathodic current rose by 0.24% from 1 us after the phase start to
 steps by about 2.3 V at the start, which kicked D_k up by 66 mV through the cascodes, and the
 kick coupled into VG, which took about 0.3 us to recover. With the shield the cascode drains no
 longer step, and the droop figure is 0.021% at ss_cold.
+
+5 Wake after a long sleep
+=========================
+
+5.1 VG lost in one second of sleep
+----------------------------------
+After one second of sleep the code-1 sink current took 12.9 us to 19.5 us to settle, because VG,
+held only on the mirror gates, leaked away and the 0.1 uA of the DAC had to recharge about 8 pF.
+A follower now copies the reference gate onto VG at each wake.
+
+5.2 Follower offset and hand-over kicks
+---------------------------------------
+Left connected, the follower's offset of about 4 mV at code 63 set the current to 145 uA. Cutting
+its tail or letting it fade out at the hand-over kicked VG by 5 mV to 7 mV through the input pair's
+gate charge. The follower now stays on while awake, drives VG through a switch that opens before
+the hold switch closes, and its loads run at the current density of a mirror unit at code 1, so
+its offset there is within 0.05 mV. A slow, ramp-driven hold switch took 7 us at ss_hot to remove
+the code-63 offset, so the ramp is squared by two skewed inverters.
+
+5.3 DAC settling after a long sleep
+-----------------------------------
+At ss_hot, code 1, the reference current itself was still 105 nA against 98.4 nA final 1.7 us
+after wake, so no VG scheme can settle faster than the DAC. The code-1 wake at ff_hot is 4.5 us
+for this reason, against the 3 us design target and the 5 us limit.

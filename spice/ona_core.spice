@@ -6,7 +6,7 @@
 + ENB0 ENB1 ENB2 ENB3 SINK G0 G1 G2 G3
 
 * mirror array and cascodes
-xsink VSS IDAC IBN WK WKB VREFD D0 D1 D2 D3 G0 G1 G2 G3 SINK ona_sink
+xsink VDD VSS IDAC IBN WK WKB VREFD D0 D1 D2 D3 G0 G1 G2 G3 SINK ona_sink
 
 * regulation op-amps, segment drain against the reference drain
 xota0 VDD VSS D0 VREFD G0 IB0 EN0 ENB0 ona_ota

@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {ona_sink.sch  Four-segment regulated-cascode sink} -400 -420 0 0 0.3 0.3 {}
+C {iopin.sym} -400 -340 0 0 {name=p0 lab=VDD}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=VSS}
 C {ipin.sym} -400 -260 0 0 {name=p2 lab=IDAC}
 C {ipin.sym} -400 -220 0 0 {name=p3 lab=IBN}
@@ -48,9 +49,9 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -130 0 0 {name=l9 lab=IDAC}
 C {lab_pin.sym} 320 -70 0 0 {name=l10 lab=VG}
-C {lab_pin.sym} 280 -100 0 0 {name=l11 lab=WKD}
+C {lab_pin.sym} 280 -100 0 0 {name=l11 lab=WKDD}
 C {lab_pin.sym} 320 -100 0 0 {name=l12 lab=VSS}
-T {hold switch, small for low charge injection and leakage} 340 -60 0 0 0.15 0.15 {}
+T {hold switch, small for low charge injection} 340 -60 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 100 0 0 {name=MPD L=20 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -73,10 +74,141 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 320 0 0 {name=CD model=cap_mim_m3_1 W=16 L
 C {lab_pin.sym} 300 290 0 0 {name=l21 lab=WKD}
 C {lab_pin.sym} 300 350 0 0 {name=l22 lab=VSS}
 T {delay capacitor, 1 pF} 340 360 0 0 0.15 0.15 {}
-T {The segment drains fall in sleep and pull the held gates down by coupling. MH closes 1.1 us} 300 420 0 0 0.15 0.15 {}
-T {(ff, 70 C) to 3.5 us (ss, 0 C) after WK rises, once the segments regulate again and the coupling} 300 440 0 0 0.15 0.15 {}
-T {has reversed. The op-amp inputs kick VREFD up at wake and drive the reference gate above the held} 300 460 0 0 0.15 0.15 {}
-T {VG for about 0.7 us, so an earlier close leaves VG high by 1 mV (2% at code 1) for several us.} 300 480 0 0 0.15 0.15 {}
+T {WKD rises slowly after WK, and MH closes sharply once WKD trips MV1P and MV1N (0.69 V at ss, 0 C,} 300 420 0 0 0.15 0.15 {}
+T {to 1.03 V at ff, 70 C). By then the segments regulate again, and the gate buffer has brought VG} 300 440 0 0 0.15 0.15 {}
+T {onto the reference gate.} 300 460 0 0 0.15 0.15 {}
+T {Gate buffer} 300 -1000 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -900 0 0 {name=MBP L=0.5 W=3.2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -930 0 0 {name=lb1 lab=PB}
+C {lab_pin.sym} 280 -900 0 0 {name=lb2 lab=IBN}
+C {lab_pin.sym} 320 -870 0 0 {name=lb3 lab=NQ}
+C {lab_pin.sym} 320 -900 0 0 {name=lb4 lab=VSS}
+T {copy of MBC} 340 -860 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -800 0 0 {name=MBQ L=2 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -830 0 0 {name=lb5 lab=NQ}
+C {lab_pin.sym} 280 -800 0 0 {name=lb6 lab=IBN}
+C {lab_pin.sym} 320 -770 0 0 {name=lb7 lab=VSS}
+C {lab_pin.sym} 320 -800 0 0 {name=lb8 lab=VSS}
+T {copy of MBB, 1 uA} 340 -760 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -650 0 0 {name=MPB L=2 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -680 0 0 {name=lb9 lab=VDD}
+C {lab_pin.sym} 280 -650 0 0 {name=lb10 lab=PB}
+C {lab_pin.sym} 320 -620 0 0 {name=lb11 lab=PB}
+C {lab_pin.sym} 320 -650 0 0 {name=lb12 lab=VDD}
+T {tail mirror diode} 340 -610 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -500 0 0 {name=MPW L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -530 0 0 {name=lb13 lab=VDD}
+C {lab_pin.sym} 280 -500 0 0 {name=lb14 lab=WK}
+C {lab_pin.sym} 320 -470 0 0 {name=lb15 lab=PB}
+C {lab_pin.sym} 320 -500 0 0 {name=lb16 lab=VDD}
+T {tail off in sleep} 340 -460 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -900 0 0 {name=MPT L=2 W=9 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 -930 0 0 {name=lb17 lab=VDD}
+C {lab_pin.sym} 680 -900 0 0 {name=lb18 lab=PB}
+C {lab_pin.sym} 720 -870 0 0 {name=lb19 lab=TAIL}
+C {lab_pin.sym} 720 -900 0 0 {name=lb20 lab=VDD}
+T {tail, 3 uA slews 8 pF} 740 -860 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -750 0 0 {name=MSW L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 -780 0 0 {name=lb21 lab=OUT}
+C {lab_pin.sym} 1280 -750 0 0 {name=lb22 lab=WKDB}
+C {lab_pin.sym} 1320 -720 0 0 {name=lb23 lab=VG}
+C {lab_pin.sym} 1320 -750 0 0 {name=lb24 lab=VSS}
+T {small, for little charge at opening} 1340 -710 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -900 0 0 {name=MV1P L=1 W=8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 -930 0 0 {name=lb25 lab=VDD}
+C {lab_pin.sym} 1580 -900 0 0 {name=lb26 lab=WKD}
+C {lab_pin.sym} 1620 -870 0 0 {name=lb27 lab=WKDB}
+C {lab_pin.sym} 1620 -900 0 0 {name=lb28 lab=VDD}
+T {strong, trips at 0.69 to 1.03 V} 1640 -860 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -750 0 0 {name=MV1N L=8 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 -780 0 0 {name=lb29 lab=WKDB}
+C {lab_pin.sym} 1580 -750 0 0 {name=lb30 lab=WKD}
+C {lab_pin.sym} 1620 -720 0 0 {name=lb31 lab=VSS}
+C {lab_pin.sym} 1620 -750 0 0 {name=lb32 lab=VSS}
+T {long, limits crossover current} 1640 -710 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -900 0 0 {name=MV2P L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1920 -930 0 0 {name=lb33 lab=VDD}
+C {lab_pin.sym} 1880 -900 0 0 {name=lb34 lab=WKDB}
+C {lab_pin.sym} 1920 -870 0 0 {name=lb35 lab=WKDD}
+C {lab_pin.sym} 1920 -900 0 0 {name=lb36 lab=VDD}
+T {weak, MH closes after MSW opens} 1940 -860 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 -750 0 0 {name=MV2N L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1920 -780 0 0 {name=lb37 lab=WKDD}
+C {lab_pin.sym} 1880 -750 0 0 {name=lb38 lab=WKDB}
+C {lab_pin.sym} 1920 -720 0 0 {name=lb39 lab=VSS}
+C {lab_pin.sym} 1920 -750 0 0 {name=lb40 lab=VSS}
+T {strong} 1940 -710 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -750 0 0 {name=MIA L=2 W=8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 720 -780 0 0 {name=lb41 lab=TAIL}
+C {lab_pin.sym} 680 -750 0 0 {name=lb42 lab=IDAC}
+C {lab_pin.sym} 720 -720 0 0 {name=lb43 lab=BA}
+C {lab_pin.sym} 720 -750 0 0 {name=lb44 lab=VDD}
+T {lvt pair, inputs near 0.45 V} 740 -710 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -750 0 0 {name=MIB L=2 W=8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 -780 0 0 {name=lb45 lab=TAIL}
+C {lab_pin.sym} 980 -750 0 0 {name=lb46 lab=OUT}
+C {lab_pin.sym} 1020 -720 0 0 {name=lb47 lab=OUT}
+C {lab_pin.sym} 1020 -750 0 0 {name=lb48 lab=VDD}
+T {unity-gain feedback} 1040 -710 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -600 0 0 {name=MLA L=1 W=120 nf=12 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 -630 0 0 {name=lb49 lab=BA}
+C {lab_pin.sym} 680 -600 0 0 {name=lb50 lab=BA}
+C {lab_pin.sym} 720 -570 0 0 {name=lb51 lab=VSS}
+C {lab_pin.sym} 720 -600 0 0 {name=lb52 lab=VSS}
+T {code-1 density, so BA sits near VG} 740 -560 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -600 0 0 {name=MLB L=1 W=120 nf=12 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -630 0 0 {name=lb53 lab=OUT}
+C {lab_pin.sym} 980 -600 0 0 {name=lb54 lab=BA}
+C {lab_pin.sym} 1020 -570 0 0 {name=lb55 lab=VSS}
+C {lab_pin.sym} 1020 -600 0 0 {name=lb56 lab=VSS}
+T {output, matched to MLA} 1040 -560 0 0 0.15 0.15 {}
+T {VG drifts by up to a few hundred millivolts over a long sleep, and at code 1 the DAC current alone would need} 300 -400 0 0 0.15 0.15 {}
+T {tens of microseconds to recharge it through MH. The buffer copies the reference gate onto VG from WK} 300 -380 0 0 0.15 0.15 {}
+T {through MSW until MH closes, and stays on while awake. Cutting its tail instead of opening MSW kicks VG} 300 -360 0 0 0.15 0.15 {}
+T {and the reference gate by several millivolts through the gate charge of the pair. The loads run at the reference} 300 -340 0 0 0.15 0.15 {}
+T {density of code 1, where the offset left to MH matters most.} 300 -320 0 0 0.15 0.15 {}
 T {Cascode bias} 600 -200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -100 0 0 {name=MBC L=0.5 W=3.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

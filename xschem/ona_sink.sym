@@ -8,53 +8,56 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 80 -20 80 300 {}
-L 4 80 300 -80 300 {}
-L 4 -80 300 -80 -20 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=VSS dir=inout}
+L 4 80 -20 80 320 {}
+L 4 80 320 -80 320 {}
+L 4 -80 320 -80 -20 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=VDD dir=inout}
 L 4 -100 0 -80 0 {}
-T {VSS} -75 -5 0 0 0.15 0.15 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=IDAC dir=in}
+T {VDD} -75 -5 0 0 0.15 0.15 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=VSS dir=inout}
 L 4 -100 20 -80 20 {}
-T {IDAC} -75 15 0 0 0.15 0.15 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=IBN dir=in}
+T {VSS} -75 15 0 0 0.15 0.15 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=IDAC dir=in}
 L 4 -100 40 -80 40 {}
-T {IBN} -75 35 0 0 0.15 0.15 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=WK dir=in}
+T {IDAC} -75 35 0 0 0.15 0.15 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=IBN dir=in}
 L 4 -100 60 -80 60 {}
-T {WK} -75 55 0 0 0.15 0.15 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=WKB dir=in}
+T {IBN} -75 55 0 0 0.15 0.15 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=WK dir=in}
 L 4 -100 80 -80 80 {}
-T {WKB} -75 75 0 0 0.15 0.15 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=VREFD dir=out}
+T {WK} -75 75 0 0 0.15 0.15 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=WKB dir=in}
 L 4 -100 100 -80 100 {}
-T {VREFD} -75 95 0 0 0.15 0.15 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=D0 dir=out}
+T {WKB} -75 95 0 0 0.15 0.15 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=VREFD dir=out}
 L 4 -100 120 -80 120 {}
-T {D0} -75 115 0 0 0.15 0.15 {}
-B 5 -102.5 137.5 -97.5 142.5 {name=D1 dir=out}
+T {VREFD} -75 115 0 0 0.15 0.15 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=D0 dir=out}
 L 4 -100 140 -80 140 {}
-T {D1} -75 135 0 0 0.15 0.15 {}
-B 5 -102.5 157.5 -97.5 162.5 {name=D2 dir=out}
+T {D0} -75 135 0 0 0.15 0.15 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=D1 dir=out}
 L 4 -100 160 -80 160 {}
-T {D2} -75 155 0 0 0.15 0.15 {}
-B 5 -102.5 177.5 -97.5 182.5 {name=D3 dir=out}
+T {D1} -75 155 0 0 0.15 0.15 {}
+B 5 -102.5 177.5 -97.5 182.5 {name=D2 dir=out}
 L 4 -100 180 -80 180 {}
-T {D3} -75 175 0 0 0.15 0.15 {}
-B 5 -102.5 197.5 -97.5 202.5 {name=G0 dir=in}
+T {D2} -75 175 0 0 0.15 0.15 {}
+B 5 -102.5 197.5 -97.5 202.5 {name=D3 dir=out}
 L 4 -100 200 -80 200 {}
-T {G0} -75 195 0 0 0.15 0.15 {}
-B 5 -102.5 217.5 -97.5 222.5 {name=G1 dir=in}
+T {D3} -75 195 0 0 0.15 0.15 {}
+B 5 -102.5 217.5 -97.5 222.5 {name=G0 dir=in}
 L 4 -100 220 -80 220 {}
-T {G1} -75 215 0 0 0.15 0.15 {}
-B 5 -102.5 237.5 -97.5 242.5 {name=G2 dir=in}
+T {G0} -75 215 0 0 0.15 0.15 {}
+B 5 -102.5 237.5 -97.5 242.5 {name=G1 dir=in}
 L 4 -100 240 -80 240 {}
-T {G2} -75 235 0 0 0.15 0.15 {}
-B 5 -102.5 257.5 -97.5 262.5 {name=G3 dir=in}
+T {G1} -75 235 0 0 0.15 0.15 {}
+B 5 -102.5 257.5 -97.5 262.5 {name=G2 dir=in}
 L 4 -100 260 -80 260 {}
-T {G3} -75 255 0 0 0.15 0.15 {}
-B 5 -102.5 277.5 -97.5 282.5 {name=SINK dir=inout}
+T {G2} -75 255 0 0 0.15 0.15 {}
+B 5 -102.5 277.5 -97.5 282.5 {name=G3 dir=in}
 L 4 -100 280 -80 280 {}
-T {SINK} -75 275 0 0 0.15 0.15 {}
-T {@symname} 0 305 0 0 0.2 0.2 {hcenter=true}
+T {G3} -75 275 0 0 0.15 0.15 {}
+B 5 -102.5 297.5 -97.5 302.5 {name=SINK dir=inout}
+L 4 -100 300 -80 300 {}
+T {SINK} -75 295 0 0 0.15 0.15 {}
+T {@symname} 0 325 0 0 0.2 0.2 {hcenter=true}
 T {@name} 0 -45 0 0 0.2 0.2 {hcenter=true}
