@@ -113,5 +113,5 @@ the code-63 offset, so the ramp is squared by two skewed inverters.
 5.3 DAC settling after a long sleep
 -----------------------------------
 At ss_hot, code 1, the reference current itself was still 105 nA against 98.4 nA final 1.7 us
-after wake, so no VG scheme can settle faster than the DAC. The code-1 wake at ff_hot is 4.5 us
-for this reason, against the 3 us design target and the 5 us limit.
+after wake, so no VG scheme can settle faster than the DAC. The slowest code-1 wake is 4.5 us at
+ff_hot, inside the 5 us limit but above the 3 us design target.
