@@ -56,43 +56,43 @@ time, and a change while WAKE is high takes effect at the next wake.
 ## 2 Results
 
 <!-- results: made by tools/results_table.py -->
-X
+The table below was made by `tools/results_table.py` from `signoff run signoff/onastim.toml` in `.ci/run` on a clean clone of commit ef942f0, with every cell simulated from its schematic netlist (no layout yet). Each corner gives the worst value there, or the range over segments and pulses. The verdict was SIGNOFF OPEN: every failing row is on the pending list.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
 | function_tt | >= 4 | pulses | 4 |  |  |  | met on the schematic |
 | function | >= 4 | pulses | 4 | 4 | 4 | 4 | met on the schematic |
 | fullscale | >= 143.64 and <= 158.76 | uA | 150.4 | 150 | 150.4 | 150.7 | met on the schematic |
-| droop | <= 0.1 | % |  | 0.02127 |  |  | met on the schematic |
-| imbalance | >= -0.1 and <= 0.1 | % | 0.009596 | 0.009396 | 0.04227 | 0.01149 | met on the schematic |
+| droop | <= 0.1 | % |  | 0.0206 |  |  | met on the schematic |
+| imbalance | >= -0.1 and <= 0.1 | % | 0.01405 | 0.007305 | 0.04249 | 0.007602 | met on the schematic |
 | imbalance_mismatch | >= -0.1 and <= 0.1 | % | no figure | no figure | no figure | no figure | pending |
-| wake | <= 5 | us | 0.501 (code 1), 1.354 (code 63) | 0.641 (code 1), 1.306 (code 63) | 0.5755 (code 1), 1.423 (code 63) | 1.122 (code 1), 2.278 (code 63) | met on the schematic |
-| standby | <= 200 | nA |  |  |  | 41.37 | met on the schematic |
-| overhead | <= 120 | uA | 41.46 |  |  |  | met on the schematic |
-| phase_margin | >= 55 | deg | 83.49 (code 1), 87.45 (code 63) | 84.04 (code 1), 87.79 (code 63) | 84 (code 1), 87.85 (code 63) | 83.03 (code 1), 87.3 (code 63) | met on the schematic |
+| wake | <= 5 | us | 2.786 (code 1), 1.8 (code 63) | 1.969 (code 1), 3.457 (code 63) | 2.176 (code 1), 3.731 (code 63) | 4.52 (code 1), 2.243 (code 63) | met on the schematic |
+| standby | <= 200 | nA |  |  |  | 41.35 | met on the schematic |
+| overhead | <= 120 | uA | 45.02 |  |  |  | met on the schematic |
+| phase_margin | >= 55 | deg | 83.48 (code 1), 87.45 (code 63) | 84.04 (code 1), 87.79 (code 63) | 84 (code 1), 87.85 (code 63) | 83.02 (code 1), 87.31 (code 63) | met on the schematic |
 | model_agreement | <= 2 | % | no figure | no figure | no figure | no figure | pending |
 | sequencer_bench | <= 0 |  | no figure |  |  |  | pending |
 | sequencer_reset | <= 0 |  | no figure |  |  |  | pending |
 | flow_violations | <= 0 |  | no figure |  |  |  | pending |
 | flow_setup | >= 0 | ns | no figure |  |  |  | pending |
 | flow_hold | >= 0 | ns | no figure |  |  |  | pending |
-| imbalance_stretch | >= -0.02 and <= 0.02 | % | 0.009596 | 0.009396 | 0.04227 | 0.01149 | missed on the schematic (stretch) |
+| imbalance_stretch | >= -0.02 and <= 0.02 | % | 0.01405 | 0.007305 | 0.04249 | 0.007602 | missed on the schematic (stretch) |
 | imbalance_mismatch_stretch | >= -0.02 and <= 0.02 | % | no figure | no figure | no figure | no figure | not measured (stretch) |
 | dnl | <= 0.5 | LSB | 0.04669 to 0.3764 (30 samples) |  |  |  | met on the schematic (stretch) |
-| comp_rise | <= 2 | us | 0.8534 | 0.4844 | 0.4283 | 1.248 | met on the schematic |
-| comp_fall | <= 2 | us | 0.2132 | 0.1108 | 0.1343 | 0.3167 | met on the schematic |
+| comp_rise | <= 2 | us | 0.8532 | 0.4808 | 0.4304 | 1.248 | met on the schematic |
+| comp_fall | <= 2 | us | 0.2132 | 0.1109 | 0.1344 | 0.3168 | met on the schematic |
 | comp_quiet | <= 0 |  | 0 | 0 | 0 | 0 | met on the schematic |
 | gate_headroom | <= 1.2 | V |  | 1.119 |  |  | met on the schematic |
 | gate_below_vcref | >= 30 | mV | 284.4 | 180.8 | 235.6 | 402.1 | met on the schematic |
 | vrefd | >= 0.15 and <= 0.2 | V | 0.1624 | 0.1692 | 0.1941 | 0.1613 | met on the schematic |
 | ugf | >= 1 and <= 3 | MHz | 1.488 (code 1), 1.464 (code 63) | 1.432 (code 1), 1.419 (code 63) | 1.249 (code 1), 1.233 (code 63) | 1.5 (code 1), 1.42 (code 63) | met on the schematic |
 | powerup_charge | >= -1 and <= 1 | pC | -0.008746 | -0.007614 | -0.01155 | -0.01543 | met on the schematic |
-| code_latch | >= -1 and <= 1 | % | 0.01021 | 0.007786 | 0.03997 | 0.009252 | met on the schematic |
+| code_latch | >= -1 and <= 1 | % | 0.01022 | 0.007773 | 0.03985 | 0.009053 | met on the schematic |
 | comp_false | <= 0 |  | 0 | 0 | 0 | 0 | met on the schematic |
-| charge_check | >= -0.005 and <= 0.005 | % | 0.0002292 | 0.0002056 | 0.0002564 | 0.0002665 | met on the schematic |
-| window_cathodic | >= -3 and <= 3 | ns | 5.531 to 5.748 | 4.871 to 5.041 | 5.711 to 5.866 | 6.488 to 6.726 | pending |
-| window_anodic | >= -3 and <= 3 | ns | 5.882 to 5.889 | 6.209 to 6.216 | 4.555 to 4.559 | 6.149 to 6.158 | pending |
-| wake_long_sleep | <= 5 | us | 12.87 (code 1), 4.552 (code 63) | 16.4 (code 1), 9.316 (code 63) | 17.68 (code 1), 8.634 (code 63) | 17.32 (code 1), 2.64 (code 63) | pending |
+| charge_check | >= -0.005 and <= 0.005 | % | 0.0002296 | 0.0002065 | 0.0002573 | 0.0002706 | met on the schematic |
+| window_cathodic | >= -3 and <= 3 | ns | 5.531 to 5.749 | 4.847 to 5.029 | 5.699 to 5.854 | 6.491 to 6.73 | pending |
+| window_anodic | >= -3 and <= 3 | ns | 5.883 to 5.89 | 6.209 to 6.215 | 4.563 to 4.568 | 6.211 to 6.22 | pending |
+| wake_long_sleep | <= 5 | us | 1.696 (code 1), 2.204 (code 63) | 1.578 (code 1), 3.389 (code 63) | 2.258 (code 1), 3.672 (code 63) | 4.559 (code 1), 2.26 (code 63) | met on the schematic |
 <!-- /results -->
 
 The electrode current and the voltage on the 7 nF capacitor over the four pulses of the channel
