@@ -7,7 +7,11 @@ Design faults
 =============
 
 Each entry gives the failure as it was seen in simulation, its cause and the fix that the design
-now carries.
+now carries. Figures of a failing state were read from development runs of the schematic netlists
+at the corner named, on cells as they stood before the fix; those states and their scratch decks
+were not committed. Figures of the fixed design come from the sign-off run of commit ef942f0
+(``signoff run signoff/onastim.toml`` in ``.ci/run`` on a clean clone) unless the entry names
+another run.
 
 1 DAC
 =====
@@ -55,6 +59,14 @@ The latch node rose slowly through a weak PMOS pull-up, so the rising and fallin
 differed by 1.2 ns. Stronger pull-ups (W = 1 um, L = 0.5 um) and a deliberately slower second
 input inverter bring the difference under 0.35 ns at every corner.
 
+2.3 Hold switch closed onto the op-amps' kick
+---------------------------------------------
+When the op-amp inputs turned on at wake they kicked VREFD up to 0.55 V to 0.66 V, and the
+reference gate rose by up to 0.45 V for about 0.7 us. The hold switch closed 0.5 us after WAKE
+and passed that charge onto VG, so the code-1 current at ff_hot started 2% high and relaxed with
+a time constant of about 2 us (3.2 us to settle). The delay capacitor of the hold switch's gate
+was doubled, so the switch now closes after the kick has died away.
+
 4 Benches
 =========
 
@@ -64,7 +76,8 @@ In the wake bench the code-1 sink current alternated between 1.90 uA and 2.87 uA
 point to the next for tens of microseconds after WAKE, so single points left the 1% band until
 the end of the run and the settling time read 25 us. E1 is held through 100 Ohm with only tens of
 femtofarads on it, and the trapezoidal rule barely damps such a node. Every bench now runs with
-Gear integration (the configuration's spice options), and the same circuit settles in 0.5 us.
+Gear integration (the configuration's spice options). In a development run at tt the circuit of
+that time then settled in 0.5 us at code 1.
 
 4.2 Electrode with no operating point
 -------------------------------------
