@@ -33,7 +33,7 @@ Vd5 db5 0 {vdd*(1-b5)}
 xbias vdd 0 iref wk wkb vbpc ibn ib0 ib1 ib2 ib3 ibc ona_bias
 xdac  vdd 0 iref vbpc db0 db1 db2 db3 db4 db5 iout ona_dac
 Vout  iout idac 0
-xsink vdd 0 idac ibn wk wkb vrefd d0 d1 d2 d3 0 0 0 0 sink ona_sink
+xsink vdd 0 idac ibn wk wkb vrefd d0 d1 d2 d3 0 0 0 0 sink wk ona_sink
 Vsink sink 0 2.5
 
 * op-amp and comparator bias loads

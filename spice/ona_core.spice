@@ -3,10 +3,10 @@
 * ------------------------------------------------------------------------------
 
 .subckt ona_core VDD VSS IDAC IBN IB0 IB1 IB2 IB3 WK WKB EN0 EN1 EN2 EN3
-+ ENB0 ENB1 ENB2 ENB3 SINK G0 G1 G2 G3
++ ENB0 ENB1 ENB2 ENB3 SINK G0 G1 G2 G3 SHG
 
 * mirror array and cascodes
-xsink VDD VSS IDAC IBN WK WKB VREFD D0 D1 D2 D3 G0 G1 G2 G3 SINK ona_sink
+xsink VDD VSS IDAC IBN WK WKB VREFD D0 D1 D2 D3 G0 G1 G2 G3 SINK SHG ona_sink
 
 * regulation op-amps, segment drain against the reference drain
 xota0 VDD VSS D0 VREFD G0 IB0 EN0 ENB0 ona_ota

@@ -16,7 +16,7 @@ xdac  VDD VSS IREF VBPC DB0 DB1 DB2 DB3 DB4 DB5 IDAC ona_dac
 
 * sink segments and their op-amps
 xcore VDD VSS IDAC IBN IB0 IB1 IB2 IB3 WK WKB EN0 EN1 EN2 EN3 ENB0 ENB1 ENB2 ENB3
-+ SINK G0 G1 G2 G3 ona_core
++ SINK G0 G1 G2 G3 WK ona_core
 
 * compliance flag
 xcomp VDD VSS G0 G1 G2 G3 VCREF IBC WK WKB COMP ona_comp

@@ -21,6 +21,7 @@ C {ipin.sym} -400 140 0 0 {name=p12 lab=G1}
 C {ipin.sym} -400 180 0 0 {name=p13 lab=G2}
 C {ipin.sym} -400 220 0 0 {name=p14 lab=G3}
 C {iopin.sym} -400 260 0 0 {name=p15 lab=SINK}
+C {ipin.sym} -400 300 0 0 {name=p16 lab=SHG}
 T {Reference branch} 0 -200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MR L=3 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -500,7 +501,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 4820 370 0 0 {name=l169 lab=SINK}
 C {lab_pin.sym} 4820 430 0 0 {name=l170 lab=SHIELD}
-C {lab_pin.sym} 4780 400 0 0 {name=l171 lab=WK}
+C {lab_pin.sym} 4780 400 0 0 {name=l171 lab=SHG}
 C {lab_pin.sym} 4820 400 0 0 {name=l172 lab=VSS}
 T {one for all four segments, twice a cascode's width so SHIELD sits near 0.6 V at ss, 0 C} 4840 440 0 0 0.15 0.15 {}
 T {The shield gate sits at WK, so the cascode drains stay near WK less one gate voltage whatever SINK does.} 4800 500 0 0 0.15 0.15 {}

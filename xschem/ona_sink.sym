@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 80 -20 80 320 {}
-L 4 80 320 -80 320 {}
-L 4 -80 320 -80 -20 {}
+L 4 80 -20 80 340 {}
+L 4 80 340 -80 340 {}
+L 4 -80 340 -80 -20 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=VDD dir=inout}
 L 4 -100 0 -80 0 {}
 T {VDD} -75 -5 0 0 0.15 0.15 {}
@@ -59,5 +59,8 @@ T {G3} -75 275 0 0 0.15 0.15 {}
 B 5 -102.5 297.5 -97.5 302.5 {name=SINK dir=inout}
 L 4 -100 300 -80 300 {}
 T {SINK} -75 295 0 0 0.15 0.15 {}
-T {@symname} 0 325 0 0 0.2 0.2 {hcenter=true}
+B 5 -102.5 317.5 -97.5 322.5 {name=SHG dir=in}
+L 4 -100 320 -80 320 {}
+T {SHG} -75 315 0 0 0.15 0.15 {}
+T {@symname} 0 345 0 0 0.2 0.2 {hcenter=true}
 T {@name} 0 -45 0 0 0.2 0.2 {hcenter=true}
