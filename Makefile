@@ -12,7 +12,7 @@ PATHVENV = PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 # pyenv's shims want a HOME with pyenv in it, so take the interpreter by path
 PYTHON_BASE ?= $(firstword $(wildcard /root/.pyenv/versions/3.11.*/bin/python3) python3)
 
-CELLS    = ona_bias ona_dac ona_sink ona_ota ona_comp ona_ctrl ona_ls ona_bridge
+CELLS    = ona_bias ona_dac ona_sink ona_ota ona_comp ona_ctrl ona_ls ona_bridge ona_core
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists rtl test signoff check channel clean
@@ -50,6 +50,28 @@ build/rtl/ona_seq.cosim.spice: build/rtl/ona_seq.vvp
 	  '.model ona_seq d_cosim simulation="ivlng" sim_args=["$(CURDIR)/$<"]' > $@
 
 # ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+
+# the EDA tools' Python has the klayout module
+PYTHON_EXE ?= $(firstword $(wildcard /opt/eda/bin/python3) python3)
+
+.PHONY: layout layout-png
+all: layout
+layout: build/layout/ona_core.gds
+
+# the core's netlist holds the sink and op-amp subcircuits
+build/xschem/ona_core.spice: xschem/ona_sink.sch xschem/ona_sink.sym xschem/ona_ota.sch xschem/ona_ota.sym
+
+build/layout/ona_core.gds: layout/ona_core.py
+	@mkdir -p build/layout
+	$(PYTHON_EXE) layout/ona_core.py $@
+
+# the committed picture is made here only
+layout-png: build/layout/ona_core.gds
+	$(PYTHON_EXE) layout/ona_core_png.py $< doc/ona_core_layout.png
+
+# ------------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------------
 
@@ -73,12 +95,59 @@ signoff: all $(VENV)/ready
 
 check: test signoff
 
-# Four pulses at tt, the imbalance and a plot of the electrode. A missed row
-# makes signoff sim exit 1, which must not stop the plot.
+# ------------------------------------------------------------------------------
+# Main job, plots and the code sweep
+# ------------------------------------------------------------------------------
+
+.PHONY: plots codesweep
+
+CHANNEL_SPEC  = build/signoff/onastim.sim.channel/spec
+CHANNEL_TABLE = $(CHANNEL_SPEC)/channel/tt/channel.dat
+RUN_COMMIT    = $(shell git diff --quiet HEAD -- benches spice xschem rtl onastim signoff layout 2>/dev/null \
+                  && git rev-parse --short HEAD || echo "to be filled")
+
+# Four pulses at tt: the figures, each row met or missed against
+# signoff/pending, and a plot under build/channel. signoff sim exits 1 on any
+# missed row, pending or not, so its log goes to the verdict instead.
 channel: all $(VENV)/ready
-	-$(PATHVENV) signoff sim signoff/onastim.toml channel --corner tt
-	$(PYTHON) benches/channel_plot.py \
-	  build/signoff/onastim.sim.channel/spec/channel/tt/channel.dat doc/channel_tt.png
+	@mkdir -p build/channel
+	$(PATHVENV) signoff sim signoff/onastim.toml channel --corner tt -j 1 2>&1 | tee build/channel/signoff.log
+	$(PYTHON) benches/channel_plot.py $(CHANNEL_TABLE) build/channel/channel_tt.png \
+	  --values $(CHANNEL_SPEC)/values.csv --title "channel bench at tt, code 63, commit $(RUN_COMMIT)"
+	$(PYTHON) -m onastim.verdict build/channel/signoff.log signoff/pending
+
+# The committed picture of the channel, from a fresh run of the main job
+plots: channel
+	$(PYTHON) benches/channel_plot.py $(CHANNEL_TABLE) doc/channel_tt.png \
+	  --values $(CHANNEL_SPEC)/values.csv --title "channel bench at tt, code 63, commit $(RUN_COMMIT)"
+
+# Imbalance at codes 1 to 63 at tt and ss_hot, two runs at a time, into
+# doc/codesweep.rst and doc/codesweep.png
+codesweep: all $(VENV)/ready
+	$(PATHVENV) python3 tools/codesweep.py --jobs 2
+
+# ------------------------------------------------------------------------------
+# Records outside CI: crossings of the ranges, channel mismatch
+# ------------------------------------------------------------------------------
+
+.PHONY: crossings crossings-doc channel-mismatch channel-mismatch-doc
+
+MISMATCH_SAMPLES ?= 5
+
+# Each block's shortest bench at every crossing, two runs at a time. A missed
+# row goes into doc/crossings.rst and does not stop the target.
+crossings: all $(VENV)/ready
+	$(PATHVENV) python3 crossings/run.py
+
+crossings-doc:
+	$(PYTHON_BASE) crossings/report.py
+
+# The whole channel at fixed mismatch seeds, into doc/mismatch.rst
+channel-mismatch: all $(VENV)/ready
+	$(PATHVENV) python3 crossings/mismatch.py run $(MISMATCH_SAMPLES)
+
+channel-mismatch-doc:
+	$(PYTHON_BASE) crossings/mismatch.py
 
 clean:
 	rm -rf build

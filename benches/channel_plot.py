@@ -3,6 +3,8 @@
 # channel_plot.py  Electrode current and voltage of the channel bench
 # ------------------------------------------------------------------------------
 
+import argparse
+import csv
 import sys
 from pathlib import Path
 
@@ -16,13 +18,31 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from onastim.charge import ChargeError, read_table  # noqa: E402
 
 
+def arguments():
+    parser = argparse.ArgumentParser(description="Electrode current and voltage of the channel bench")
+    parser.add_argument("table", help="wrdata table of the channel bench")
+    parser.add_argument("png", help="picture to write")
+    parser.add_argument("--title", help="run named above the plot (bench, corner, commit)")
+    parser.add_argument("--values", help="values.csv of the run, whose netlist kind joins the title")
+    return parser.parse_args()
+
+
+def netlist_kind(path):
+    with open(path, newline="") as handle:
+        kinds = sorted({record["netlist"] for record in csv.DictReader(handle)})
+    if not kinds:
+        raise ChargeError(f"{path}: no rows")
+    return " and ".join(kinds) + " netlists"
+
+
 def main():
-    if len(sys.argv) != 3:
-        print("usage: channel_plot.py TABLE PNG", file=sys.stderr)
-        return 2
+    options = arguments()
+    title = options.title
     try:
-        table = read_table(Path(sys.argv[1]))
-    except ChargeError as error:
+        table = read_table(Path(options.table))
+        if options.values:
+            title = ", ".join(filter(None, [title, netlist_kind(options.values)]))
+    except (ChargeError, OSError, KeyError) as error:
         print(f"channel_plot: {error}", file=sys.stderr)
         return 1
 
@@ -35,8 +55,13 @@ def main():
     voltage.set_xlabel("time (us)")
     for axis in (current, voltage):
         axis.grid(True, linewidth=0.3)
+    if title:
+        current.set_title(title, fontsize=9)
     figure.tight_layout()
-    figure.savefig(sys.argv[2], dpi=100)
+
+    Path(options.png).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(options.png, dpi=100)
+    print(f"channel_plot: wrote {options.png}")
     return 0
 
 

@@ -3,6 +3,11 @@
 * loop.sp  Segment loop gain broken at each cascode gate
 * ------------------------------------------------------------------------------
 
+* Sink and op-amp schematics, because the drawn core joins each op-amp to its
+* cascode gate inside and leaves no place to break the loop
+.include $ROOT/build/xschem/ona_sink.spice
+.include $ROOT/build/xschem/ona_ota.spice
+
 .param code = 63
 
 * ------------------------------------------------------------------------------

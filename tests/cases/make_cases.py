@@ -17,7 +17,8 @@ COLUMNS = ("time", "ie", "vc", "wake", "cath", "anod",
 # ------------------------------------------------------------------------------
 
 VDD         = 1.8
-SEGMENT     = 37.8e-6
+FULL_CODE   = 63
+UNIT        = 0.1e-6 * 6
 FORWARD     = (1.02, 0.99, 1.005, 0.985)
 CAPACITANCE = 7e-9
 VC_START    = 0.3
@@ -66,10 +67,11 @@ def wave(knots, time):
     return np.interp(time, moments, levels)
 
 
-def record(factors=FORWARD, pulses=4, lag=0.0, seed=1):
+def record(factors=FORWARD, pulses=4, lag=0.0, seed=1, code=FULL_CODE):
     """Channel table as arrays; lag delays the current at the first cathodic rise."""
     wakes = wake_times(pulses)
-    cathodic_current = SEGMENT * sum(factors)
+    segment_current = UNIT * code
+    cathodic_current = segment_current * sum(factors)
 
     lines = {}
     lines["wake"] = pulse_line([(start, start + SLEEP) for start in wakes])
@@ -87,7 +89,7 @@ def record(factors=FORWARD, pulses=4, lag=0.0, seed=1):
     anodic = [(0.0, 0.0)]
     overhead = [(0.0, SLEEP_DRAW)]
     for number, start in enumerate(wakes):
-        anodic_current = SEGMENT * factors[number % 4]
+        anodic_current = segment_current * factors[number % 4]
         delay = lag if number == 0 else 0.0
         step(current, start + CATH_START, 0.0, cathodic_current, delay)
         step(current, start + CATH_END, cathodic_current, 0.0)
@@ -155,6 +157,7 @@ def cases():
         "forward.dat": text(forward, "four pulses, segment factors 1.02 0.99 1.005 0.985"),
         "reverse.dat": text(reverse, "four pulses, segment factors in reverse order"),
         "lagging.dat": text(lagging, "first cathodic current rise 100 ns after CATH"),
+        "code8.dat": text(record(FORWARD, code=8), "four pulses at code 8, segment factors 1.02 0.99 1.005 0.985"),
     }
 
     # Truncated records
