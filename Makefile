@@ -12,7 +12,7 @@ PATHVENV = PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 # pyenv's shims want a HOME with pyenv in it, so take the interpreter by path
 PYTHON_BASE ?= $(firstword $(wildcard /root/.pyenv/versions/3.11.*/bin/python3) python3)
 
-CELLS    = ona_bias ona_dac ona_sink ona_ota ona_comp ona_ctrl ona_ls ona_bridge
+CELLS    = ona_bias ona_dac ona_sink ona_ota ona_comp ona_ctrl ona_ls ona_bridge ona_shg
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists rtl test signoff check channel clean

@@ -30,7 +30,7 @@ Vd3 db3 0 {vdd*(1-b3)}
 Vd4 db4 0 {vdd*(1-b4)}
 Vd5 db5 0 {vdd*(1-b5)}
 
-xbias vdd 0 iref wk wkb vbpc ibn ib0 ib1 ib2 ib3 ibc ona_bias
+xbias vdd 0 iref wk wkb vbpc ibn ib0 ib1 ib2 ib3 ibc ibs ona_bias
 xdac  vdd 0 iref vbpc db0 db1 db2 db3 db4 db5 iout ona_dac
 Vout  iout idac 0
 xsink vdd 0 idac ibn wk wkb vrefd d0 d1 d2 d3 0 0 0 0 sink wk ona_sink
@@ -42,6 +42,7 @@ Vib1 ib1 0 0.6
 Vib2 ib2 0 0.6
 Vib3 ib3 0 0.6
 Vibc ibc 0 0.6
+Vibs ibs 0 0.6
 
 .control
 set num_threads=1

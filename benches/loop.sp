@@ -9,6 +9,7 @@
 * Supplies, reference and awake controls through 1 kOhm
 * ------------------------------------------------------------------------------
 Vdd  vdd  0 {vdd}
+Vstim vstim 0 {vstim}
 Iref iref 0 1.6u
 Rref iref 0 100meg
 Vhi  hi   0 {vdd}
@@ -36,9 +37,10 @@ Vd5 db5 0 {vdd*(1-b5)}
 * ------------------------------------------------------------------------------
 * Bias, DAC, sink and the four op-amps
 * ------------------------------------------------------------------------------
-xbias vdd 0 iref wk wkb vbpc ibn ib0 ib1 ib2 ib3 ibc ona_bias
+xbias vdd 0 iref wk wkb vbpc ibn ib0 ib1 ib2 ib3 ibc ibs ona_bias
 xdac  vdd 0 iref vbpc db0 db1 db2 db3 db4 db5 idac ona_dac
-xsink vdd 0 idac ibn wk wkb vrefd d0 d1 d2 d3 g0 g1 g2 g3 sink wk ona_sink
+xsink vdd 0 idac ibn wk wkb vrefd d0 d1 d2 d3 g0 g1 g2 g3 sink shg ona_sink
+xshg  vdd vstim 0 ibs wkb shg ona_shg
 xota0 vdd 0 d0 vrefd o0 ib0 en enb ona_ota
 xota1 vdd 0 d1 vrefd o1 ib1 en enb ona_ota
 xota2 vdd 0 d2 vrefd o2 ib2 en enb ona_ota

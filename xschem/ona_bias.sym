@@ -47,5 +47,8 @@ T {IB3} 75 95 0 1 0.15 0.15 {}
 B 5 97.5 117.5 102.5 122.5 {name=IBC dir=out}
 L 4 80 120 100 120 {}
 T {IBC} 75 115 0 1 0.15 0.15 {}
+B 5 97.5 137.5 102.5 142.5 {name=IBS dir=out}
+L 4 80 140 100 140 {}
+T {IBS} 75 135 0 1 0.15 0.15 {}
 T {@symname} 0 190 0 0 0.2 0.2 {hcenter=true}
 T {@name} 0 -40 0 0 0.2 0.2 {hcenter=true}

@@ -115,7 +115,7 @@ C {lab_pin.sym} 280 -500 0 0 {name=lb14 lab=WK}
 C {lab_pin.sym} 320 -470 0 0 {name=lb15 lab=PB}
 C {lab_pin.sym} 320 -500 0 0 {name=lb16 lab=VDD}
 T {tail off in sleep} 340 -460 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -900 0 0 {name=MPT L=2 W=9 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 700 -900 0 0 {name=MPT L=2 W=36 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -123,16 +123,25 @@ C {lab_pin.sym} 720 -930 0 0 {name=lb17 lab=VDD}
 C {lab_pin.sym} 680 -900 0 0 {name=lb18 lab=PB}
 C {lab_pin.sym} 720 -870 0 0 {name=lb19 lab=TAIL}
 C {lab_pin.sym} 720 -900 0 0 {name=lb20 lab=VDD}
-T {tail, 3 uA slews 8 pF} 740 -860 0 0 0.15 0.15 {}
+T {tail, 12 uA, so VG follows the reference through the wake kicks} 740 -860 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -750 0 0 {name=MSW L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 -780 0 0 {name=lb21 lab=OUT}
+C {lab_pin.sym} 1320 -780 0 0 {name=lb21 lab=OUTS}
 C {lab_pin.sym} 1280 -750 0 0 {name=lb22 lab=WKDB}
 C {lab_pin.sym} 1320 -720 0 0 {name=lb23 lab=VG}
 C {lab_pin.sym} 1320 -750 0 0 {name=lb24 lab=VSS}
 T {small, for little charge at opening} 1340 -710 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -1050 0 0 {name=MSW2 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 -1080 0 0 {name=lb21a lab=OUT}
+C {lab_pin.sym} 1280 -1050 0 0 {name=lb22a lab=WK}
+C {lab_pin.sym} 1320 -1020 0 0 {name=lb23a lab=OUTS}
+C {lab_pin.sym} 1320 -1050 0 0 {name=lb24a lab=VSS}
+T {open in sleep, so the unpowered buffer cannot drain VG} 1340 -1010 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -900 0 0 {name=MV1P L=1 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -169,7 +178,7 @@ C {lab_pin.sym} 1880 -750 0 0 {name=lb38 lab=WKDB}
 C {lab_pin.sym} 1920 -720 0 0 {name=lb39 lab=VSS}
 C {lab_pin.sym} 1920 -750 0 0 {name=lb40 lab=VSS}
 T {strong} 1940 -710 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -750 0 0 {name=MIA L=2 W=8 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -750 0 0 {name=MIA L=4 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -178,7 +187,7 @@ C {lab_pin.sym} 680 -750 0 0 {name=lb42 lab=IDAC}
 C {lab_pin.sym} 720 -720 0 0 {name=lb43 lab=BA}
 C {lab_pin.sym} 720 -750 0 0 {name=lb44 lab=VDD}
 T {lvt pair, inputs near 0.45 V} 740 -710 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -750 0 0 {name=MIB L=2 W=8 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -750 0 0 {name=MIB L=4 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -187,7 +196,7 @@ C {lab_pin.sym} 980 -750 0 0 {name=lb46 lab=OUT}
 C {lab_pin.sym} 1020 -720 0 0 {name=lb47 lab=OUT}
 C {lab_pin.sym} 1020 -750 0 0 {name=lb48 lab=VDD}
 T {unity-gain feedback} 1040 -710 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -600 0 0 {name=MLA L=1 W=120 nf=12 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 700 -600 0 0 {name=MLA L=1 W=480 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -196,7 +205,7 @@ C {lab_pin.sym} 680 -600 0 0 {name=lb50 lab=BA}
 C {lab_pin.sym} 720 -570 0 0 {name=lb51 lab=VSS}
 C {lab_pin.sym} 720 -600 0 0 {name=lb52 lab=VSS}
 T {code-1 density, so BA sits near VG} 740 -560 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -600 0 0 {name=MLB L=1 W=120 nf=12 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -600 0 0 {name=MLB L=1 W=480 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -229,15 +238,6 @@ C {lab_pin.sym} 620 30 0 0 {name=l28 lab=VSS}
 C {lab_pin.sym} 580 0 0 0 {name=l29 lab=IBN}
 C {lab_pin.sym} 620 0 0 0 {name=l30 lab=VSS}
 T {weak, sets NX near 0.16 V} 640 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -100 0 0 {name=MBO L=0.15 W=0.42 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 -130 0 0 {name=l31 lab=IBN}
-C {lab_pin.sym} 920 -70 0 0 {name=l32 lab=VSS}
-C {lab_pin.sym} 880 -100 0 0 {name=l33 lab=WKB}
-C {lab_pin.sym} 920 -100 0 0 {name=l34 lab=VSS}
-T {MRC fully off in sleep} 940 -60 0 0 0.15 0.15 {}
 T {Segment 0} 0 300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M00 L=3 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -495,7 +495,7 @@ C {lab_pin.sym} 3580 400 0 0 {name=l145 lab=G3}
 C {lab_pin.sym} 3620 400 0 0 {name=l146 lab=VSS}
 T {gate 1.12 V at 37.8 uA at ss, 0 C, with 26 fF of drain} 3640 440 0 0 0.15 0.15 {}
 T {Cascode shield} 4800 300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4800 400 0 0 {name=MSH L=0.5 W=120 nf=12 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4800 400 0 0 {name=MSH L=0.5 W=60 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -503,7 +503,7 @@ C {lab_pin.sym} 4820 370 0 0 {name=l169 lab=SINK}
 C {lab_pin.sym} 4820 430 0 0 {name=l170 lab=SHIELD}
 C {lab_pin.sym} 4780 400 0 0 {name=l171 lab=SHG}
 C {lab_pin.sym} 4820 400 0 0 {name=l172 lab=VSS}
-T {one for all four segments, twice a cascode's width so SHIELD sits near 0.6 V at ss, 0 C} 4840 440 0 0 0.15 0.15 {}
+T {one for all four segments, a cascode's width, since the shield gate now has a volt of drive to spare} 4840 440 0 0 0.15 0.15 {}
 T {The shield gate sits at WK, so the cascode drains stay near WK less one gate voltage whatever SINK does.} 4800 500 0 0 0.15 0.15 {}
 T {A cascode drain taken above about 3 V adds impact-ionization body current to the sink current in} 4800 520 0 0 0.15 0.15 {}
 T {whichever phase holds SINK high (0.2% at 3.5 V), and rotation cannot cancel that. The shield also} 4800 540 0 0 0.15 0.15 {}
