@@ -12,7 +12,7 @@ PATHVENV = PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 # pyenv's shims want a HOME with pyenv in it, so take the interpreter by path
 PYTHON_BASE ?= $(firstword $(wildcard /root/.pyenv/versions/3.11.*/bin/python3) python3)
 
-CELLS    = ona_bias ona_dac ona_sink ona_ota ona_comp ona_ctrl ona_ls ona_bridge ona_shg
+CELLS    = ona_bias ona_dac ona_sink ona_ota ona_comp ona_ctrl ona_ls ona_bridge ona_shg ona_core
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists rtl test signoff check channel clean
@@ -50,6 +50,28 @@ build/rtl/ona_seq.cosim.spice: build/rtl/ona_seq.vvp
 	  '.model ona_seq d_cosim simulation="ivlng" sim_args=["$(CURDIR)/$<"]' > $@
 
 # ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+
+# the EDA tools' Python has the klayout module
+PYTHON_EXE ?= $(firstword $(wildcard /opt/eda/bin/python3) python3)
+
+.PHONY: layout layout-png
+all: layout
+layout: build/layout/ona_core.gds
+
+# the core's netlist holds the sink and op-amp subcircuits
+build/xschem/ona_core.spice: xschem/ona_sink.sch xschem/ona_sink.sym xschem/ona_ota.sch xschem/ona_ota.sym
+
+build/layout/ona_core.gds: layout/ona_core.py
+	@mkdir -p build/layout
+	$(PYTHON_EXE) layout/ona_core.py $@
+
+# the committed picture is made here only
+layout-png: build/layout/ona_core.gds
+	$(PYTHON_EXE) layout/ona_core_png.py $< doc/ona_core_layout.png
+
+# ------------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------------
 
@@ -66,10 +88,15 @@ test: $(VENV)/ready
 # Sign-off and the main job
 # ------------------------------------------------------------------------------
 
-# The pending list is printed whatever the verdict, and the verdict decides.
+# Every configuration runs whole, the pending list is printed whatever the
+# verdicts, and any failed verdict fails the target.
+CONFIGS = signoff/onastim.toml signoff/ona_core.toml
+
 signoff: all $(VENV)/ready
-	$(PATHVENV) signoff run signoff/onastim.toml; status=$$?; \
-	  echo "--- signoff/pending ---"; cat signoff/pending; exit $$status
+	status=0; for config in $(CONFIGS); do \
+	  $(PATHVENV) signoff run $$config || status=1; \
+	done; \
+	echo "--- signoff/pending ---"; cat signoff/pending; exit $$status
 
 check: test signoff
 

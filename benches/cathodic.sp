@@ -3,7 +3,6 @@
 * cathodic.sp  Cathodic current, droop and cascode gate margins
 * ------------------------------------------------------------------------------
 
-.include $ROOT/spice/ona_core.spice
 .include $ROOT/spice/onastim.spice
 
 .param code = 63

@@ -3,7 +3,6 @@
 * channel.sp  Whole channel into 6 kOhm and 7 nF, sequencer in Icarus
 * ------------------------------------------------------------------------------
 
-.include $ROOT/spice/ona_core.spice
 .include $ROOT/spice/onastim.spice
 .include $ROOT/build/rtl/ona_seq.cosim.spice
 

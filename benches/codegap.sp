@@ -3,7 +3,6 @@
 * codegap.sp  Code latch holds both phases of a pulse at one code
 * ------------------------------------------------------------------------------
 
-.include $ROOT/spice/ona_core.spice
 .include $ROOT/spice/onastim.spice
 
 .param code = 63

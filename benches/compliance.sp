@@ -3,7 +3,6 @@
 * compliance.sp  Compliance flag delay in the cathodic phase
 * ------------------------------------------------------------------------------
 
-.include $ROOT/spice/ona_core.spice
 .include $ROOT/spice/onastim.spice
 
 .param code = 63

@@ -3,6 +3,9 @@
 * dac.sp  DAC differential and integral nonlinearity
 * ------------------------------------------------------------------------------
 
+* The sink's schematic, because the drawn core has no port for its cascode gates
+.include $ROOT/build/xschem/ona_sink.spice
+
 .param code = 0
 
 * ------------------------------------------------------------------------------

@@ -3,6 +3,11 @@
 * loop.sp  Segment loop gain broken at each cascode gate
 * ------------------------------------------------------------------------------
 
+* Sink and op-amp schematics, because the drawn core joins each op-amp to its
+* cascode gate inside and leaves no place to break the loop
+.include $ROOT/build/xschem/ona_sink.spice
+.include $ROOT/build/xschem/ona_ota.spice
+
 .param code = 63
 
 * ------------------------------------------------------------------------------
@@ -40,11 +45,23 @@ Vd5 db5 0 {vdd*(1-b5)}
 xbias vdd 0 iref wk wkb vbpc ibn ib0 ib1 ib2 ib3 ibc ibs ona_bias
 xdac  vdd 0 iref vbpc db0 db1 db2 db3 db4 db5 idac ona_dac
 xsink vdd 0 idac ibn wk wkb vrefd d0 d1 d2 d3 g0 g1 g2 g3 sink shg ona_sink
-xshg  vdd vstim 0 ibs wkb shg ona_shg
+xshg  vdd vstim 0 ibs wkb shg shc ona_shg
 xota0 vdd 0 d0 vrefd o0 ib0 en enb ona_ota
 xota1 vdd 0 d1 vrefd o1 ib1 en enb ona_ota
 xota2 vdd 0 d2 vrefd o2 ib2 en enb ona_ota
 xota3 vdd 0 d3 vrefd o3 ib3 en enb ona_ota
+
+* Wire loads taken from the capacitance extraction of the drawn core, since
+* these schematics carry none
+Cx_d0 d0 0 192f
+Cx_d1 d1 0 199f
+Cx_d2 d2 0 191f
+Cx_d3 d3 0 224f
+Cx_g0 g0 0 124f
+Cx_g1 g1 0 131f
+Cx_g2 g2 0 139f
+Cx_g3 g3 0 134f
+Cx_vrefd vrefd 0 176f
 
 * comparator bias output parked on a diode-level source
 Vibc ibc 0 0.6

@@ -3,7 +3,6 @@
 * powerup.sp  Bridge state and electrode charge at power-up
 * ------------------------------------------------------------------------------
 
-.include $ROOT/spice/ona_core.spice
 .include $ROOT/spice/onastim.spice
 
 .param tvstim = 10u

@@ -3,7 +3,6 @@
 * standby.sp  Standby current from VDD and VSTIM
 * ------------------------------------------------------------------------------
 
-.include $ROOT/spice/ona_core.spice
 .include $ROOT/spice/onastim.spice
 
 .param code = 63

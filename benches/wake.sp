@@ -3,7 +3,6 @@
 * wake.sp  Wake-up time of the sink current, output held at 2.5 V
 * ------------------------------------------------------------------------------
 
-.include $ROOT/spice/ona_core.spice
 .include $ROOT/spice/onastim.spice
 
 .param code = 63

@@ -3,7 +3,6 @@
 * wakelong.sp  Wake-up after a long sleep, output held at 2.5 V
 * ------------------------------------------------------------------------------
 
-.include $ROOT/spice/ona_core.spice
 .include $ROOT/spice/onastim.spice
 
 .param code = 63

@@ -19,7 +19,7 @@ xcore VDD VSS IDAC IBN IB0 IB1 IB2 IB3 WK WKB EN0 EN1 EN2 EN3 ENB0 ENB1 ENB2 ENB
 + SINK G0 G1 G2 G3 SHG ona_core
 
 * shield gate one gate voltage above VDD, from VSTIM
-xshg VDD VSTIM VSS IBS WKB SHG ona_shg
+xshg VDD VSTIM VSS IBS WKB SHG SHC ona_shg
 
 * compliance flag
 xcomp VDD VSS G0 G1 G2 G3 VCREF IBC WK WKB COMP ona_comp
@@ -30,10 +30,10 @@ xls_s1 VDD VSTIM VSS CP GS1  LSS1B ona_ls
 xls_na VDD VSTIM VSS AP GNA  LSNAB ona_ls
 xls_s2 VDD VSTIM VSS AP GS2  LSS2B ona_ls
 
-* clamp supply switch, on between phases while awake
+* clamp gate, on between phases while awake
 xls_md VDD VSTIM VSS MDG LSMD GMD ona_ls
 
 * H-bridge and clamp
-xbridge VDD VSTIM VSS E1 E2 SINK GPC GNA GS1 GS2 SHG GMD ona_bridge
+xbridge VDD VSTIM VSS E1 E2 SINK GPC GNA GS1 GS2 SHC GMD ona_bridge
 
 .ends onastim

@@ -48,22 +48,32 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 0 0 0 {name=MD L=0.5 W=20 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=DD}
+C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=VSTIM}
 C {lab_pin.sym} 1220 30 0 0 {name=l18 lab=SINK}
-C {lab_pin.sym} 1180 0 0 0 {name=l19 lab=MDG}
+C {lab_pin.sym} 1180 0 0 0 {name=l19 lab=MDH}
 C {lab_pin.sym} 1220 0 0 0 {name=l20 lab=VSS}
-T {follower from the shield gate level, so SINK waits near 2 V between phases} 1240 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 0 0 0 {name=MPD L=0.5 W=10 nf=2 mult=1
+T {follower from SHC, so SINK waits near 2 V between phases} 1240 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 0 0 0 {name=MPH L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1520 -30 0 0 {name=l17a lab=VSTIM}
-C {lab_pin.sym} 1520 30 0 0 {name=l18a lab=DD}
+C {lab_pin.sym} 1520 -30 0 0 {name=l17a lab=SHC}
+C {lab_pin.sym} 1520 30 0 0 {name=l18a lab=MDH}
 C {lab_pin.sym} 1480 0 0 0 {name=l19a lab=GMD}
 C {lab_pin.sym} 1520 0 0 0 {name=l20a lab=VSTIM}
-T {clamp supply, open during each phase so MD never feeds the sink there} 1540 40 0 0 0.15 0.15 {}
-T {Between phases the sink current flows from VSTIM through MPD and MD. SINK then sits one gate} 1200 100 0 0 0.15 0.15 {}
-T {voltage below the shield gate, next to its level in either phase, so little charge moves at each edge.} 1200 120 0 0 0.15 0.15 {}
+T {clamp gate to SHC between phases, a few ns} 1540 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 0 0 0 {name=MNH L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1820 -30 0 0 {name=l17b lab=MDH}
+C {lab_pin.sym} 1820 30 0 0 {name=l18b lab=VSS}
+C {lab_pin.sym} 1780 0 0 0 {name=l19b lab=GMD}
+C {lab_pin.sym} 1820 0 0 0 {name=l20b lab=VSS}
+T {clamp gate to VSS for the whole phase} 1840 40 0 0 0.15 0.15 {}
+T {Between phases the sink current flows from VSTIM through MD. SINK then sits one gate voltage below} 1200 100 0 0 0.15 0.15 {}
+T {SHC, near the shield's own level, so SHIELD holds still at each edge. In a phase MD's gate is at VSS,} 1200 120 0 0 0.15 0.15 {}
+T {because at low codes the anodic SINK lies below the clamp level.} 1200 140 0 0 0.15 0.15 {}
 T {Wire estimates} 0 300 0 0 0.3 0.3 {}
 C {capa.sym} 0 450 0 0 {name=Cw_E1 value=50f m=1}
 C {lab_pin.sym} 0 420 0 0 {name=l21 lab=E1}
@@ -87,5 +97,5 @@ C {ipin.sym} -400 -60 0 0 {name=p7 lab=GPC}
 C {ipin.sym} -400 -20 0 0 {name=p8 lab=GNA}
 C {ipin.sym} -400 20 0 0 {name=p9 lab=GS1}
 C {ipin.sym} -400 60 0 0 {name=p10 lab=GS2}
-C {ipin.sym} -400 100 0 0 {name=p11 lab=MDG}
+C {ipin.sym} -400 100 0 0 {name=p11 lab=SHC}
 C {ipin.sym} -400 140 0 0 {name=p12 lab=GMD}

@@ -41,9 +41,9 @@ T {GS1} -75 155 0 0 0.15 0.15 {}
 B 5 -102.5 177.5 -97.5 182.5 {name=GS2 dir=in}
 L 4 -100 180 -80 180 {}
 T {GS2} -75 175 0 0 0.15 0.15 {}
-B 5 -102.5 197.5 -97.5 202.5 {name=MDG dir=in}
+B 5 -102.5 197.5 -97.5 202.5 {name=SHC dir=in}
 L 4 -100 200 -80 200 {}
-T {MDG} -75 195 0 0 0.15 0.15 {}
+T {SHC} -75 195 0 0 0.15 0.15 {}
 B 5 -102.5 217.5 -97.5 222.5 {name=GMD dir=in}
 L 4 -100 220 -80 220 {}
 T {GMD} -75 215 0 0 0.15 0.15 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 80 -20 80 120 {}
-L 4 80 120 -80 120 {}
-L 4 -80 120 -80 -20 {}
+L 4 80 -20 80 140 {}
+L 4 80 140 -80 140 {}
+L 4 -80 140 -80 -20 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=VDD dir=inout}
 L 4 -100 0 -80 0 {}
 T {VDD} -75 -5 0 0 0.15 0.15 {}
@@ -29,5 +29,8 @@ T {WKB} -75 75 0 0 0.15 0.15 {}
 B 5 -102.5 97.5 -97.5 102.5 {name=SHG dir=out}
 L 4 -100 100 -80 100 {}
 T {SHG} -75 95 0 0 0.15 0.15 {}
-T {@symname} 0 125 0 0 0.2 0.2 {hcenter=true}
+B 5 -102.5 117.5 -97.5 122.5 {name=SHC dir=out}
+L 4 -100 120 -80 120 {}
+T {SHC} -75 115 0 0 0.15 0.15 {}
+T {@symname} 0 145 0 0 0.2 0.2 {hcenter=true}
 T {@name} 0 -45 0 0 0.2 0.2 {hcenter=true}

@@ -196,7 +196,7 @@ C {lab_pin.sym} 980 -750 0 0 {name=lb46 lab=OUT}
 C {lab_pin.sym} 1020 -720 0 0 {name=lb47 lab=OUT}
 C {lab_pin.sym} 1020 -750 0 0 {name=lb48 lab=VDD}
 T {unity-gain feedback} 1040 -710 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -600 0 0 {name=MLA L=1 W=480 nf=24 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 700 -600 0 0 {name=MLA L=1 W=480 nf=48 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -205,7 +205,7 @@ C {lab_pin.sym} 680 -600 0 0 {name=lb50 lab=BA}
 C {lab_pin.sym} 720 -570 0 0 {name=lb51 lab=VSS}
 C {lab_pin.sym} 720 -600 0 0 {name=lb52 lab=VSS}
 T {code-1 density, so BA sits near VG} 740 -560 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -600 0 0 {name=MLB L=1 W=480 nf=24 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -600 0 0 {name=MLB L=1 W=480 nf=48 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -508,52 +508,3 @@ T {The shield gate sits at WK, so the cascode drains stay near WK less one gate 
 T {A cascode drain taken above about 3 V adds impact-ionization body current to the sink current in} 4800 520 0 0 0.15 0.15 {}
 T {whichever phase holds SINK high (0.2% at 3.5 V), and rotation cannot cancel that. The shield also} 4800 540 0 0 0.15 0.15 {}
 T {stops the drains stepping with SINK at each phase edge and cuts the cascodes off SINK in sleep.} 4800 560 0 0 0.15 0.15 {}
-T {Wire estimates} 0 1000 0 0 0.3 0.3 {}
-C {capa.sym} 0 1150 0 0 {name=Cw_SINK value=30f m=1}
-C {lab_pin.sym} 0 1120 0 0 {name=l147 lab=SINK}
-C {lab_pin.sym} 0 1180 0 0 {name=l148 lab=VSS}
-T {core to bridge} 20 1150 0 0 0.15 0.15 {}
-C {capa.sym} 200 1150 0 0 {name=Cw_VG value=50f m=1}
-C {lab_pin.sym} 200 1120 0 0 {name=l149 lab=VG}
-C {lab_pin.sym} 200 1180 0 0 {name=l150 lab=VSS}
-T {gate line over the array} 220 1150 0 0 0.15 0.15 {}
-C {capa.sym} 400 1150 0 0 {name=Cw_VREFD value=15f m=1}
-C {lab_pin.sym} 400 1120 0 0 {name=l151 lab=VREFD}
-C {lab_pin.sym} 400 1180 0 0 {name=l152 lab=VSS}
-T {to four op-amps} 420 1150 0 0 0.15 0.15 {}
-C {capa.sym} 600 1150 0 0 {name=Cw_D0 value=15f m=1}
-C {lab_pin.sym} 600 1120 0 0 {name=l153 lab=D0}
-C {lab_pin.sym} 600 1180 0 0 {name=l154 lab=VSS}
-T {drain line} 620 1150 0 0 0.15 0.15 {}
-C {capa.sym} 800 1150 0 0 {name=Cw_D1 value=15f m=1}
-C {lab_pin.sym} 800 1120 0 0 {name=l155 lab=D1}
-C {lab_pin.sym} 800 1180 0 0 {name=l156 lab=VSS}
-T {drain line} 820 1150 0 0 0.15 0.15 {}
-C {capa.sym} 1000 1150 0 0 {name=Cw_D2 value=15f m=1}
-C {lab_pin.sym} 1000 1120 0 0 {name=l157 lab=D2}
-C {lab_pin.sym} 1000 1180 0 0 {name=l158 lab=VSS}
-T {drain line} 1020 1150 0 0 0.15 0.15 {}
-C {capa.sym} 1200 1150 0 0 {name=Cw_D3 value=15f m=1}
-C {lab_pin.sym} 1200 1120 0 0 {name=l159 lab=D3}
-C {lab_pin.sym} 1200 1180 0 0 {name=l160 lab=VSS}
-T {drain line} 1220 1150 0 0 0.15 0.15 {}
-C {capa.sym} 1400 1150 0 0 {name=Cw_G0 value=15f m=1}
-C {lab_pin.sym} 1400 1120 0 0 {name=l161 lab=G0}
-C {lab_pin.sym} 1400 1180 0 0 {name=l162 lab=VSS}
-T {op-amp to cascode} 1420 1150 0 0 0.15 0.15 {}
-C {capa.sym} 1600 1150 0 0 {name=Cw_G1 value=15f m=1}
-C {lab_pin.sym} 1600 1120 0 0 {name=l163 lab=G1}
-C {lab_pin.sym} 1600 1180 0 0 {name=l164 lab=VSS}
-T {op-amp to cascode} 1620 1150 0 0 0.15 0.15 {}
-C {capa.sym} 1800 1150 0 0 {name=Cw_G2 value=15f m=1}
-C {lab_pin.sym} 1800 1120 0 0 {name=l165 lab=G2}
-C {lab_pin.sym} 1800 1180 0 0 {name=l166 lab=VSS}
-T {op-amp to cascode} 1820 1150 0 0 0.15 0.15 {}
-C {capa.sym} 2000 1150 0 0 {name=Cw_G3 value=15f m=1}
-C {lab_pin.sym} 2000 1120 0 0 {name=l167 lab=G3}
-C {lab_pin.sym} 2000 1180 0 0 {name=l168 lab=VSS}
-T {op-amp to cascode} 2020 1150 0 0 0.15 0.15 {}
-C {capa.sym} 2200 1150 0 0 {name=Cw_SHIELD value=30f m=1}
-C {lab_pin.sym} 2200 1120 0 0 {name=l173 lab=SHIELD}
-C {lab_pin.sym} 2200 1180 0 0 {name=l174 lab=VSS}
-T {along the cascode row} 2220 1150 0 0 0.15 0.15 {}

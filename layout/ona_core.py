@@ -1,0 +1,474 @@
+# ------------------------------------------------------------------------------
+# ona_core.py  Layout of the sink segments and their op-amps
+# ------------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+# Shield size, used by the shield alone. It ends its row, so a change of its
+# fingers leaves the cascodes' shape and spacing as they are.
+SHIELD_W  = 60
+SHIELD_NF = 6
+
+# ------------------------------------------------------------------------------
+# Layers and rules (um)
+# ------------------------------------------------------------------------------
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20),
+    "via": (68, 44), "m2": (69, 20), "via2": (69, 44), "m3": (70, 20),
+    "via3": (70, 44), "m4": (71, 20), "m4label": (71, 5), "nsdm": (93, 44),
+    "psdm": (94, 20), "npc": (95, 20), "hvi": (75, 20), "lvtn": (125, 44),
+    "capm": (89, 44),
+}
+
+GRID        = 0.005
+SD          = 0.29     # source or drain strip, as the schematic areas assume
+RISER       = 0.30     # met2 riser width
+TRACK       = 0.34     # met3 track width
+TRACK_STEP  = 0.70
+BUS         = 0.60     # met4 bus line width
+BUS_STEP    = 1.20
+RETURN      = 1.00     # met4 VSS return of one unit or block
+RETURN_STEP = 1.60
+JOIN        = 20.0     # height of the VSS join plate
+UNIT_PITCH  = 10.0     # mirror array
+ARRAY_PITCH = 20.5
+GAP         = 1.50     # between devices of a row
+GAP_HV      = 2.00
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+class Drawing:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.index = {key: self.layout.layer(*spec) for key, spec in LAYERS.items()}
+        self.rise = 0.0
+        self.shift = 0.0
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((snap(x1 + self.shift), snap(x2 + self.shift)))
+        y1, y2 = sorted((snap(y1 + self.rise), snap(y2 + self.rise)))
+        self.top.shapes(self.index[layer]).insert(db.DBox(x1, y1, x2, y2))
+        return (x1, y1, x2, y2)
+
+    def square(self, layer, x, y, size):
+        return self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, text, x, y):
+        self.top.shapes(self.index["m4label"]).insert(db.DText(text, db.DTrans(snap(x), snap(y))))
+
+
+# ------------------------------------------------------------------------------
+# Contacts and vias
+# ------------------------------------------------------------------------------
+
+def column(low, high, size, pitch, margin):
+    """Centres of contacts that fit between low and high."""
+    count = max(1, int((high - low - 2 * margin - size) / pitch + 1e-9) + 1)
+    span = (count - 1) * pitch
+    start = (low + high) / 2 - span / 2
+    return [snap(start + i * pitch) for i in range(count)]
+
+
+def diff_contacts(d, x, y1, y2):
+    """Licon column on diffusion, li and met1 over it, from y1 to y2."""
+    for y in column(y1, y2, 0.17, 0.34, 0.06):
+        d.square("licon", x, y, 0.17)
+    d.box("li", x - 0.085, y1 - 0.06, x + 0.085, y2 + 0.06)
+    for y in column(y1, y2, 0.17, 0.36, 0.06):
+        d.square("mcon", x, y, 0.17)
+    d.box("m1", x - 0.115, y1 - 0.03, x + 0.115, y2 + 0.03)
+
+
+def tap_strip(d, x1, x2, y, kind):
+    """Horizontal tap 0.41 high centred on y with its met1 strip."""
+    d.box("tap", x1, y - 0.205, x2, y + 0.205)
+    d.box("psdm" if kind == "p" else "nsdm", x1 - 0.125, y - 0.33, x2 + 0.125, y + 0.33)
+    d.box("li", x1 + 0.04, y - 0.085, x2 - 0.04, y + 0.085)
+    for x in column(x1, x2, 0.17, 0.34, 0.13):
+        d.square("licon", x, y, 0.17)
+    for x in column(x1 + 0.04, x2 - 0.04, 0.17, 0.36, 0.03):
+        d.square("mcon", x, y, 0.17)
+    d.box("m1", x1, y - 0.15, x2, y + 0.15)
+
+
+def via1(d, x, y):
+    d.square("via", x, y, 0.15)
+    d.box("m1", x - 0.15, y - 0.16, x + 0.15, y + 0.16)
+
+
+def via2(d, x, y):
+    d.square("via2", x, y, 0.2)
+    d.box("m2", x - 0.15, y - 0.185, x + 0.15, y + 0.185)
+    d.box("m3", x - 0.17, y - 0.17, x + 0.17, y + 0.17)
+
+
+def via3(d, x, y):
+    d.square("via3", x, y, 0.2)
+    d.box("m3", x - 0.19, y - 0.17, x + 0.19, y + 0.17)
+    d.box("m4", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+
+class Pin:
+    def __init__(self, net, x, y, layer="m1"):
+        self.net, self.x, self.y, self.layer = net, snap(x), snap(y), layer
+
+
+def mos(d, x0, kind, width, length, fingers, drain, gate, source, body=None):
+    """MOS transistor with its diffusion from y = 0 up; returns pins, right edge and top.
+
+    kind is n, p, pl (low-Vt pfet) or nh (thick-oxide nfet). Sources are the
+    even strips, joined by a met1 bar below, drains the odd strips, joined by a
+    met1 bar above, and gates by a poly bar above the diffusion with one contact
+    at the right.
+    """
+    hv = kind == "nh"
+    finger = snap(width / fingers)
+    pitch = SD + length
+    x = x0 + (1.2 if kind in ("p", "pl") else 0)
+    right = x + fingers * pitch + SD
+    pins = []
+
+    # diffusion, strips and gates
+    d.box("diff", x, 0, right, finger)
+    strips = [snap(x + i * pitch + SD / 2) for i in range(fingers + 1)]
+    for i, xs in enumerate(strips):
+        if i % 2 == 0:
+            diff_contacts(d, xs, 0.06, finger - 0.06)
+            d.box("m1", xs - 0.115, -0.7, xs + 0.115, finger)
+        else:
+            diff_contacts(d, xs, 0.06, finger - 0.06)
+            d.box("m1", xs - 0.115, 0, xs + 0.115, finger + 1.05)
+    for i in range(fingers):
+        gx = x + i * pitch + SD
+        d.box("poly", gx, -0.13 if not hv else -0.2, gx + length, finger + 0.6)
+
+    # gate bar and contact at the right
+    bar_low, bar_high = finger + 0.3, finger + 0.6
+    pad = right + 0.45
+    d.box("poly", x + SD, bar_low, pad + 0.185, bar_high)
+    d.box("poly", pad - 0.185, bar_low, pad + 0.185, bar_low + 0.37)
+    d.square("licon", pad, bar_low + 0.185, 0.17)
+    d.square("npc", pad, bar_low + 0.185, 0.41)
+    d.box("li", pad - 0.085, bar_low + 0.02, pad + 0.085, bar_low + 0.35)
+    d.square("mcon", pad, bar_low + 0.185, 0.17)
+    d.square("m1", pad, bar_low + 0.185, 0.32)
+    pins.append(Pin(gate, pad, bar_low + 0.185))
+
+    # bars and their pins
+    source_strips = strips[0::2]
+    drain_strips = strips[1::2]
+    d.box("m1", source_strips[0] - 0.115, -1.0, source_strips[-1] + 0.115, -0.68)
+    d.box("m1", drain_strips[0] - 0.115, finger + 0.75, drain_strips[-1] + 0.115, finger + 1.07)
+    pins.append(Pin(source, source_strips[0], -0.84))
+    pins.append(Pin(drain, drain_strips[0], finger + 0.91))
+
+    # implants, wells, oxide
+    if kind == "n" or kind == "nh":
+        d.box("nsdm", x - 0.125, -0.125, right + 0.125, finger + 0.125)
+    else:
+        d.box("psdm", x - 0.125, -0.125, right + 0.125, finger + 0.125)
+        d.box("nwell", x0 - 0.2, -2.25, right + 0.3, finger + 0.4)
+        tap_strip(d, x0 + 0.2, right, -1.7, "n")
+        pins.append(Pin(body, x0 + 0.4, -1.7))
+        if kind == "pl":
+            d.box("lvtn", x - 0.18, -0.18, right + 0.18, finger + 0.18)
+    return pins, pad + 0.4, finger + 1.1
+
+
+def mim(d, x0, width, length, top, bottom):
+    """MIM capacitor on met3 with its plates brought to met2 pins above."""
+    d.box("m3", x0, 0, x0 + width + 0.4, length + 0.4)
+    d.box("capm", x0 + 0.2, 0.2, x0 + 0.2 + width, 0.2 + length)
+    for vx in column(x0 + 0.2, x0 + 0.2 + width, 0.2, 2.0, 0.5):
+        for vy in column(0.2, 0.2 + length, 0.2, 2.0, 0.5):
+            d.square("via3", vx, vy, 0.2)
+    d.box("m4", x0 + 0.2, 0.2, x0 + 0.2 + width, 0.2 + length)
+
+    # top plate: met4 strap up past the bottom plate, down to met2
+    tx = x0 + 2.0
+    d.box("m4", tx - 0.5, length, tx + 0.5, length + 2.2)
+    via3(d, tx, length + 1.95)
+    d.square("m3", tx, length + 1.95, 0.5)
+    d.square("via2", tx, length + 1.95, 0.2)
+    d.box("m2", tx - 0.15, length + 1.76, tx + 0.15, length + 2.14)
+
+    # bottom plate: met3 tab at the right, via2 to met2
+    bx = x0 + width + 0.4
+    d.box("m3", bx - 0.2, length - 0.6, bx + 0.8, length + 0.4)
+    via2(d, bx + 0.45, length - 0.1)
+    pins = [Pin(top, tx, length + 1.95, "m2"), Pin(bottom, bx + 0.45, length - 0.1, "m2")]
+    return pins, bx + 1.3, length + 2.2
+
+
+# ------------------------------------------------------------------------------
+# Rows: devices in a line, a channel of met3 tracks above, met2 risers
+# ------------------------------------------------------------------------------
+
+class Core:
+    def __init__(self):
+        self.d = Drawing("ona_core")
+        self.taps = {}      # bus net: list of (track y, track right end)
+        self.edge = 0.0
+
+    def width(self, devices, pitch=None, hv=False):
+        """Width of a row, from a placement on scratch."""
+        drawing, self.d = self.d, Drawing("scratch")
+        x = self.devices(0.0, devices, pitch, hv)[1]
+        self.d = drawing
+        return x
+
+    def row(self, y0, devices, tie, pitch=None, hv=False):
+        """Place devices at height y0, ending at the bus side; returns the top of the channel."""
+        d = self.d
+        d.shift = snap(self.edge - self.width(devices, pitch, hv))
+        pins, x, heights = self.devices(y0, devices, pitch, hv)
+
+        # substrate tie below the row
+        tap_y = y0 - 2.9
+        d.box("tap", -0.8, tap_y - 0.205, x, tap_y + 0.205)
+        d.box("psdm", -0.925, tap_y - 0.33, x + 0.125, tap_y + 0.33)
+        d.box("li", -0.76, tap_y - 0.085, x - 0.04, tap_y + 0.085)
+        for cx in column(-0.8, x, 0.17, 0.34, 0.13):
+            d.square("licon", cx, tap_y, 0.17)
+        for cx in column(-0.76, x - 0.04, 0.17, 0.36, 0.03):
+            d.square("mcon", cx, tap_y, 0.17)
+        d.box("m1", -0.8, tap_y - 0.15, x, tap_y + 0.15)
+        pins.append(Pin(tie, -0.5, tap_y))
+        if hv:
+            d.box("hvi", -1.5, tap_y - 1.0, x + 0.2, y0 + max(heights) + 0.8)
+        top = self.channel(pins, y0 + max(heights) + 1.0)
+        d.shift = 0.0
+        return top
+
+    def devices(self, y0, devices, pitch, hv):
+        d = self.d
+        pins = []
+        x = 0.0
+        heights = []
+        for index, device in enumerate(devices):
+            if pitch is not None:
+                x = index * pitch
+            kind, args = device[0], device[1:]
+            d.rise = y0
+            if kind == "cap":
+                new, right, top = mim(d, x, *args)
+            else:
+                new, right, top = mos(d, x, kind, *args)
+            d.rise = 0.0
+            for pin in new:
+                pin.y = snap(pin.y + y0)
+            pins += new
+            heights.append(top)
+            x = right + (GAP_HV if hv else GAP)
+        return pins, x, heights
+
+    def channel(self, pins, y_low):
+        d = self.d
+        nets = []
+        for pin in pins:
+            if pin.net not in nets:
+                nets.append(pin.net)
+        track_y = {net: snap(y_low + 0.5 + i * TRACK_STEP) for i, net in enumerate(nets)}
+        for pin in pins:
+            if pin.layer == "m1":
+                via1(d, pin.x, pin.y)
+            ty = track_y[pin.net]
+            d.box("m2", pin.x - RISER / 2, pin.y - 0.185, pin.x + RISER / 2, ty + 0.185)
+            via2(d, pin.x, ty)
+        for net in nets:
+            xs = [p.x for p in pins if p.net == net]
+            ty = track_y[net]
+            left, right = min(xs) - 0.17, max(xs) + 0.17
+            if net in self.bus_nets or net.startswith("VSS"):
+                self.taps.setdefault(net, []).append((ty, right + d.shift))
+            d.box("m3", left, ty - TRACK / 2, right, ty + TRACK / 2)
+        return snap(y_low + 0.5 + len(nets) * TRACK_STEP + 3.5)
+
+    def buses(self, ports, join_y):
+        """Met4 bus lines right of the rows, one per net; VSS lines end on the join."""
+        d = self.d
+        x = self.edge + 3.0
+        # Unit returns in array order, so that the two units of a pair land
+        # symmetrically about the reference's return at the join's centre.
+        units = sorted((net for net in self.taps if net.startswith("VSS@u") or net == "VSS@ref"),
+                       key=lambda net: 12 if net == "VSS@ref" else 5 * int(net[5]) + int(net[6]))
+        blocks = [net for net in self.taps if net.startswith("VSS") and net not in units]
+        half = len(blocks) // 2
+        returns = blocks[:half] + units + blocks[half:]
+        others = [net for net in self.taps if not net.startswith("VSS")]
+        first = x
+        for net in returns + others:
+            width, step = (RETURN, RETURN_STEP) if net in returns else (BUS, BUS_STEP)
+            taps = self.taps[net]
+            for ty, right in taps:
+                d.box("m3", right - 0.2, ty - TRACK / 2, x + 0.2, ty + TRACK / 2)
+                via3(d, x, ty)
+            low = join_y if net in returns else min(t for t, _ in taps) - 0.3
+            high = max(t for t, _ in taps) + 0.3
+            d.box("m4", x - width / 2, low, x + width / 2, high)
+            if net in ports:
+                d.label(net, x, high - 0.2)
+            if net == returns[-1]:
+                last = x
+            if net == "VSS@ref":
+                centre = x
+            x += step
+
+        # the one VSS join, labelled at its centre
+        d.box("m4", first - 1.0, join_y - JOIN, last + 1.0, join_y)
+        d.label("VSS", centre, join_y - JOIN / 2)
+
+
+# ------------------------------------------------------------------------------
+# Netlist of the core
+# ------------------------------------------------------------------------------
+
+PORTS = ("VDD VSS IDAC IBN IB0 IB1 IB2 IB3 WK WKB EN0 EN1 EN2 EN3 ENB0 ENB1 ENB2 ENB3 "
+         "SINK G0 G1 G2 G3 SHG").split()
+
+
+def array_plan():
+    """5 by 5 segments about the reference at the centre, each pair point-symmetric."""
+    order = [(0, 0), (0, 1), (0, 2), (0, 3), (0, 4), (1, 0),
+             (1, 1), (1, 2), (1, 3), (1, 4), (2, 0), (2, 1)]
+    segment_of_pair = [0, 1, 2, 3, 2, 3, 0, 1, 1, 0, 3, 2]
+    plan = {(2, 2): "R"}
+    for (r, c), k in zip(order, segment_of_pair):
+        plan[(r, c)] = k
+        plan[(4 - r, 4 - c)] = k
+    return plan
+
+
+def unit(drain, gate, source):
+    return ("n", 12, 3, 2, drain, gate, source)
+
+
+def sink_misc():
+    """Wake delay, follower bias, VG follower, hold switch and reference cascode.
+
+    The follower, the hold switch and the reference cascode end the row, next
+    to the bus lines of VG, IDAC and VREFD.
+    """
+    return [
+        ("cap", 16, 32, "s.WKD", "VSS@misc"),                   # CD
+        ("p", 0.42, 20, 1, "s.WKD", "VSS@misc", "WK", "WK"),    # MPD
+        ("n", 0.42, 0.15, 1, "s.WKD", "WKB", "VSS@misc"),       # MND
+        ("p", 8, 1, 1, "s.WKDB", "s.WKD", "VDD", "VDD"),        # MV1P
+        ("n", 0.42, 8, 1, "s.WKDB", "s.WKD", "VSS@misc"),       # MV1N
+        ("p", 0.42, 1, 1, "s.WKDD", "s.WKDB", "VDD", "VDD"),    # MV2P
+        ("n", 2, 0.15, 1, "s.WKDD", "s.WKDB", "VSS@misc"),      # MV2N
+        ("n", 3.2, 0.5, 1, "IBN", "IBN", "s.NX"),               # MBC
+        ("n", 0.42, 2, 1, "s.NX", "IBN", "VSS@misc"),           # MBB
+        ("n", 3.2, 0.5, 1, "s.PB", "IBN", "s.NQ"),              # MBP
+        ("n", 0.42, 2, 1, "s.NQ", "IBN", "VSS@misc"),           # MBQ
+        ("p", 2, 2, 1, "s.PB", "s.PB", "VDD", "VDD"),           # MPB
+        ("p", 0.42, 0.15, 1, "s.PB", "WK", "VDD", "VDD"),       # MPW
+        ("p", 36, 2, 4, "s.TAIL", "s.PB", "VDD", "VDD"),        # MPT
+        ("pl", 16, 4, 2, "s.BA", "IDAC", "s.TAIL", "VDD"),      # MIA
+        ("pl", 16, 4, 2, "s.OUT", "s.OUT", "s.TAIL", "VDD"),    # MIB
+        ("n", 480, 1, 48, "s.BA", "s.BA", "VSS@misc"),         # MLA
+        ("n", 480, 1, 48, "s.OUT", "s.BA", "VSS@misc"),        # MLB
+        ("n", 0.42, 0.5, 1, "s.OUT", "WK", "s.OUTS"),           # MSW2
+        ("n", 0.42, 0.5, 1, "s.OUTS", "s.WKDB", "VG"),          # MSW
+        ("n", 0.42, 0.5, 1, "IDAC", "s.WKDD", "VG"),            # MH
+        ("n", 20, 0.5, 2, "IDAC", "IBN", "VREFD"),              # MRC
+    ]
+
+
+def ota(k):
+    """One regulation op-amp; its own nets carry the prefix o<k>.
+
+    The output stage and the inputs end the row next to the capacitor and the
+    bus lines, which keeps G_k, D_k and VREFD short.
+    """
+    n = lambda name: f"o{k}.{name}"
+    vss = f"VSS@ota{k}"
+    return [
+        ("n", 1, 0.15, 1, n("NB"), f"EN{k}", f"IB{k}"),         # MSW
+        ("n", 0.42, 0.15, 1, n("NB"), f"ENB{k}", vss),          # MNO
+        ("n", 2, 4, 1, n("NB"), n("NB"), vss),                  # MN0
+        ("n", 2, 4, 1, n("PB"), n("NB"), vss),                  # MN3
+        ("n", 2, 4, 1, n("VCP"), n("NB"), vss),                 # MN4
+        ("n", 0.42, 8, 1, n("VCN"), n("VCN"), vss),             # MNB
+        ("p", 0.42, 0.15, 1, n("PB"), f"EN{k}", "VDD", "VDD"),  # MPO1
+        ("p", 0.42, 0.15, 1, n("VCP"), f"EN{k}", "VDD", "VDD"), # MPO3
+        ("p", 2, 2, 1, n("PB"), n("PB"), "VDD", "VDD"),         # MP0
+        ("p", 0.5, 2, 1, n("VCP"), n("VCP"), "VDD", "VDD"),     # MPB
+        ("p", 2, 2, 1, n("VCN"), n("PB"), "VDD", "VDD"),        # MP5
+        ("p", 8, 2, 4, n("TAIL"), n("PB"), "VDD", "VDD"),       # MPT
+        ("n", 6, 4, 3, n("X1"), n("NB"), vss),                  # MN1
+        ("n", 6, 4, 3, n("X2"), n("NB"), vss),                  # MN2
+        ("n", 2, 0.5, 1, n("Y1"), n("VCN"), n("X1")),           # MNC1
+        ("p", 0.42, 0.15, 1, n("Y1"), f"EN{k}", "VDD", "VDD"),  # MPO2
+        ("p", 2, 2, 1, n("Z1"), n("Y1"), "VDD", "VDD"),         # MP1
+        ("p", 2, 2, 1, n("Z2"), n("Y1"), "VDD", "VDD"),         # MP2
+        ("p", 2, 0.5, 1, n("Y1"), n("VCP"), n("Z1"), "VDD"),    # MPC1
+        ("pl", 2, 2, 1, n("X1"), "VREFD", n("TAIL"), n("TAIL")),  # MIA
+        ("pl", 2, 2, 1, n("X2"), f"D{k}", n("TAIL"), n("TAIL")),  # MIB
+        ("n", 2, 0.5, 1, f"G{k}", n("VCN"), n("X2")),           # MNC2
+        ("p", 2, 0.5, 1, f"G{k}", n("VCP"), n("Z2"), "VDD"),    # MPC2
+        ("n", 0.42, 0.15, 1, f"G{k}", f"ENB{k}", vss),          # MOFF
+        ("cap", 22, 22, f"G{k}", vss),                          # CC
+    ]
+
+
+def cascodes():
+    row = [("nh", 60, 0.5, 6, "s.SHIELD", f"G{k}", f"D{k}") for k in range(4)]
+    row.append(("nh", SHIELD_W, 0.5, SHIELD_NF, "SINK", "SHG", "s.SHIELD"))
+    return row
+
+
+# ------------------------------------------------------------------------------
+# Floorplan, bottom to top: VSS join, array, cascodes, sink, op-amps
+# ------------------------------------------------------------------------------
+
+def build():
+    core = Core()
+    core.bus_nets = set(PORTS) | {"VREFD", "VG", "D0", "D1", "D2", "D3"}
+    plan = array_plan()
+    units = [[unit("VSS", "VSS", "VSS")] * 7]
+    core.edge = max(core.width(units[0], pitch=UNIT_PITCH), core.width(cascodes(), hv=True),
+                    core.width(sink_misc()), core.width(ota(0)))
+    for r in range(-1, 6):
+        base = 8.0 + (r + 1) * ARRAY_PITCH
+        units = []
+        for c in range(-1, 6):
+            who = plan.get((r, c))
+            if who is None:
+                units.append(unit(f"VSS@dummy{r + 1}", f"VSS@dummy{r + 1}", f"VSS@dummy{r + 1}"))
+            elif who == "R":
+                units.append(unit("VREFD", "IDAC", "VSS@ref"))
+            else:
+                units.append(unit(f"D{who}", "VG", f"VSS@u{r}{c}"))
+        y = core.row(base, units, f"VSS@dummy{r + 1}", pitch=UNIT_PITCH)
+        assert r == 5 or y <= base + ARRAY_PITCH, "array rows overlap"
+    y = core.row(y + 1.5, cascodes(), "VSS@cascode", hv=True)
+    y = core.row(y + 1.5, sink_misc(), "VSS@misc")
+    for k in range(4):
+        y = core.row(y, ota(k), f"VSS@ota{k}")
+    core.buses(PORTS, 2.0)
+    return core
+
+
+def main():
+    out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/ona_core.gds")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    build().d.layout.write(str(out))
+
+
+if __name__ == "__main__":
+    main()
