@@ -12,15 +12,33 @@ from pathlib import Path
 # beside the benches rather than installed.
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from onastim.charge import ChargeError, analyse, read_table  # noqa: E402
+from onastim.charge import ChargeError, analyse, read_code, read_table  # noqa: E402
 
 
 def arguments():
     parser = argparse.ArgumentParser(description="Charge figures of the channel bench")
     parser.add_argument("table", nargs="?", help="wrdata table (default $SIGNOFF_DIR/channel.dat)")
     parser.add_argument("--pulses", type=int, default=4, help="expected number of pulses")
-    parser.add_argument("--charge-nc", type=float, default=7.56, help="expected phase charge in nC")
+    parser.add_argument("--code", type=int, help="DAC code of the run (default: channel.code beside the table)")
     return parser.parse_args()
+
+
+def bench_code(options, path):
+    """The code from the command line, or else from the file the deck wrote beside its table."""
+    if options.code is not None:
+        return options.code
+    code = read_code(path.parent / "channel.code")
+
+    # A swept code reaches the environment too, and the two must agree.
+    swept = os.environ.get("SIGNOFF_CODE")
+    if swept is not None:
+        try:
+            agrees = float(swept) == code
+        except ValueError:
+            agrees = False
+        if not agrees:
+            raise ChargeError(f"the deck ran at code {code} but SIGNOFF_CODE is '{swept}'")
+    return code
 
 
 def main():
@@ -34,7 +52,7 @@ def main():
         return 2
 
     try:
-        report = analyse(read_table(path), options.pulses, options.charge_nc * 1e-9)
+        report = analyse(read_table(path), code=bench_code(options, path), pulses=options.pulses)
     except ChargeError as error:
         print(f"channel_post: {error}", file=sys.stderr)
         return 1

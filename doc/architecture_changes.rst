@@ -49,3 +49,55 @@ then opens that switch and closes the hold switch between the IDAC node and VG, 
 (ff_hot) to 3.5 us (ss_cold) after WAKE rises. The reference unit keeps its own diode connection
 on the IDAC node. The follower is off in sleep. With it, the active overhead of the channel bench at tt rose from
 41.5 uA to 45.0 uA (sign-off runs of commits f7f9255 and ef942f0).
+
+5 Shield gate level
+===================
+
+The shield gate no longer sits on WK. A new cell, ona_shg, takes 1 uA from a gated output of
+ona_bias (IBS), mirrors it twice into a pfet_g5v0d10v5 pair on VSTIM and drives 2 uA into a
+diode-connected nfet_g5v0d10v5 whose source is VDD. Its output SHG therefore sits one body-biased
+gate voltage above VDD (3.07 V at ss_hot, 3.27 V at tt and 3.41 V at ff_hot in development runs of
+the cathodic bench), and a pull-down on WKB holds it at VSS in sleep. SHIELD follows at 1.80 V to
+2.25 V, so at the highest cathodic SINK (about 4 V at low codes and 5.5 V) MSH holds under 2.2 V
+and the cascodes under 2.1 V. In a DC sweep of SINK at ss_hot, four segments on, the excess sink
+current at 3.6 V fell from 0.031 % with the gate on WK to 0.0003 %. With the larger drive MSH is now
+a cascode's width (60 um) instead of twice it, which halves its drain on SINK.
+
+6 Clamp level and clamp gate
+============================
+
+With SHIELD near 2 V, a clamp from VDD (SINK near 0.6 V between phases) let SHIELD fall with SINK
+and jump back at each cathodic start. The jump kicked the cascodes, and the cathodic current at
+ss_cold rose by 0.17 % over the phase, against the 0.1 % droop limit. MD's drain is now VSTIM and
+its gate is switched between VSS and a second level SHC, built in ona_shg like SHG but with its own
+1.8 pF MIM capacitor so that charging MD's gate does not pull the shield gate. Between phases SINK
+waits one gate voltage below SHC, about 2 V, close to SHIELD, and the droop figure at ss_cold is
+0.011 %. Because the anodic SINK lies below that level at low codes (about 1.5 V at code 8), MD's
+gate is held at VSS for the whole of each phase by a fifth level shifter and an inverter between
+SHC and VSS (MPH, MNH in ona_bridge), and MDG now falls as each phase starts instead of 50 ns to
+100 ns later. MD is 20 um wide instead of 40 um.
+
+7 Reference branch on in sleep
+==============================
+
+Only standby, with the bench reference off, is limited, so every part of the reference path that
+the bench reference alone feeds stays on in sleep. The DAC keeps its code (the DB lines follow the
+code latch alone), the reference cascode bias IBN and the DAC cascode bias VBPC are no longer
+gated, and the gated bias outputs of ona_bias run into VSS in sleep instead of stopping. A
+stopped output fell into triode, and the charge that its 8 um channel gave back at wake moved the
+IREF gate line, and every DAC unit with it, by 30 mV (ff_hot). In sleep the macro now draws the
+bench reference and up to 15 uA more at code 63 (code-dependent DAC current, the bias dumps and
+IBN), all of it mirrored from the bench reference, and nothing of it in standby.
+
+8 Faster VG follower
+====================
+
+The follower's tail is 12 uA instead of 3 uA, its loads are four times wider (480 um) to keep the
+code-1 current density, and its input pair is 4 um long. A second switch (MSW2, on WK) in series
+with MSW keeps the unpowered follower off VG in sleep. With these, the code-1 wake at ff_hot fell
+from 4.52 us to 1.70 us on the extracted core. The follower's systematic offset at code 63 is
+about 4.5 mV, and at ss_cold it is held until the hold switch closes about 3.9 us after WAKE, so
+the code-63 wake there reads 4.41 us. A shorter hold delay brought ss_cold down to 2.9 us but took
+the code-1 wake at ff_hot to 9.4 us, because the ramp-driven delay is three times shorter at
+ff_hot than at ss_cold, and the follower needs about 1.2 us there to ride out the kick that the
+op-amps give VREFD and the IDAC node at power-up.

@@ -120,3 +120,82 @@ by the shortest run that shows each, as the table states.
      - E1 and E2 wire loads estimated at 50 fF each; lower codes listed as pending until their
        rows run.
      - listed as pending
+
+3 Findings of the review of the channel as built
+================================================
+
+Once the channel ran on schematic transistors at every corner, a reviewer with no part in it read
+the specification, the architecture, the netlists, benches, sequencer and measured results, and
+worked cases by hand. The table gives each case, what was done and the run that covers it. The
+figures after a fix come from development runs of commit 38caaf2 on the extracted core unless the
+row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At ss_hot the shield held about 3 V in the cathodic phase, and its body current, counted in
+       that phase alone, gave most of the 0.0425 % four-pulse imbalance. At code 8 it doubles.
+     - serious
+     - Shield gate from ona_shg, one gate voltage above VDD, so SHIELD sits near 2 V and no device
+       of the sink path holds more than about 2.2 V. Cause confirmed by a DC sweep of SINK at
+       ss_hot (0.031 % excess current at 3.6 V before, 0.0003 % after).
+     - ``imbalance_stretch`` at every corner; ``imbalance_low`` at codes 8, 16 and 32; the crossing
+       at ff, 70 C, 1.62 V, 5.5 V
+   * - C2
+     - The channel bench took 12 CPU minutes a corner, so CI would pass 30 minutes once the lower
+       codes and the model joined.
+     - serious
+     - Sequencer clock kept in the digital domain, step capped for the plateaus, XSPICE's
+       tightened truncation tolerance reset.
+     - ``charge_check`` at every corner; CI time in the README
+   * - C3
+     - A model of static gains cannot see the shield's body current or the edge charge, so its
+       3 sigma row could not fail.
+     - serious
+     - The core mismatch bench sweeps SINK from the clamp level to 4 V with four segments and with
+       one on, per segment, for the model of the next step.
+     - ``coremm`` bench (50 samples); the model itself is listed as pending
+   * - C4
+     - Capacitance-only extraction cannot show a source return shared between segments.
+     - serious
+     - Every unit's source and every op-amp's return has its own metal to one join. The layout
+       notes estimate what is left.
+     - layout notes; the static imbalance row of the ``coremm`` bench on the extracted core
+   * - C5
+     - 0.5 pC to 0.8 pC of SINK, shield and terminal charge a pulse, 0.05 % to 0.08 % at code 8,
+       held the window rows at 4.6 ns to 6.7 ns.
+     - moderate
+     - Shield and clamp halved in width, and SINK waits near 2 V between phases, close to its
+       level in either phase. The cathodic window still reads about 3.3 ns.
+     - ``window_cathodic`` and ``window_anodic`` (the cathodic row listed as pending);
+       ``imbalance_low``
+   * - C6
+     - A reset inside a phase or RUN falling inside a group of four leaves charge.
+     - moderate
+     - Belongs to the sequencer work that follows.
+     - listed as pending with the sequencer's bench
+   * - C7
+     - ona_sink's estimated wire capacitors would show as unmatched devices in LVS.
+     - moderate
+     - Wire loads removed from ona_sink (ona_ota had none). The loop bench, which still needs the
+       schematic to break each loop, carries the extracted capacitances instead.
+     - LVS of ``signoff/ona_core.toml``; ``ugf`` and ``phase_margin``
+   * - C8
+     - The code-1 wake at ff_hot took 4.52 us against 5 us, limited by the DAC's settling.
+     - moderate
+     - Reference path on in sleep, bias outputs dumped instead of stopped, faster follower. Code 1
+       at ff_hot now settles in 1.70 us, but the code-63 wake at ss_cold reads 4.41 us, above the
+       2.5 us target (the follower's offset is held until the ramp-timed hold switch closes).
+     - ``wake`` and ``wake_long_sleep`` at codes 1 and 63; the 2.5 us target listed as pending
+   * - C9
+     - The charge analysis assumed code 63, so a run at another code reported no good pulses.
+     - minor
+     - The bench passes its code to the analysis, and the expected charge follows it.
+     - pytest cases at two codes; the lower-code rows

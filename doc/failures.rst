@@ -45,6 +45,35 @@ switch closes about 1.5 us after WAKE, once the segments regulate again.
 With a pfet_01v8 input pair and its inputs near 0.17 V, the tail node sat at 86 mV at ss, 0 C,
 1.62 V, and the tail source left saturation. The input pair is now pfet_01v8_lvt.
 
+2.4 Shield body current at low VDD and high VSTIM
+-------------------------------------------------
+At ss_hot the single-pulse imbalance read 0.037 % to 0.047 %, three to five times that of the
+other corners, and the stretch row missed at 0.042 %. A DC sweep of SINK with four segments on
+(schematic sink and op-amps, ss_hot) showed the cause: with the shield gate on WK, SHIELD sat at
+0.67 V and the sink current rose by 0.0009 % at SINK = 3.0 V, 0.031 % at 3.6 V and 0.17 % at
+4.0 V, all of it impact-ionization body current of MSH, counted in the cathodic phase alone. With
+the gate at VDD + 0.9 V the rise at 3.6 V was 0.0003 %. The shield gate now comes from ona_shg
+(Architecture changes, section 5). In development runs of the channel bench (schematic netlists,
+commit de69bb7) the four-pulse imbalance at ss_hot fell to 0.011 % and the single-pulse figures to
+0.009 % to 0.015 %.
+
+2.5 Cathodic droop once the shield gate was raised
+--------------------------------------------------
+With SHIELD near 1.8 V and the old clamp from VDD, SHIELD fell to about 0.6 V between phases and
+jumped back at each cathodic start. The jump kicked the cascode gates, and the cathodic current
+at ss_cold rose by 0.166 % from 1 us into the phase to its end (0.139 % at ss_hot), against the
+0.1 % droop limit. The clamp now holds SINK near 2 V between phases (Architecture changes,
+section 6), and the droop figure at ss_cold fell to 0.009 % (schematic) and 0.011 % (extracted
+core, commit 38caaf2).
+
+2.6 Clamp above the anodic SINK at low codes
+--------------------------------------------
+With the clamp raised to about 2 V and its gate fixed, the clamp still conducted during the first
+50 ns to 100 ns of each anodic phase and, through its floating supply switch, for longer, because
+the anodic SINK at code 8 sits near 1.5 V. The channel at ss_hot, code 8, read 0.214 % with an
+anodic charge-equivalent window of -331 ns (1.6 pC a pulse). MD's gate is now held at VSS for the
+whole of each phase and released as the phase ends.
+
 3 Control and level shifters
 ============================
 
@@ -128,3 +157,14 @@ the code-63 offset, so the ramp is squared by two skewed inverters.
 At ss_hot, code 1, the reference current itself was still 105 nA against 98.4 nA final 1.7 us
 after wake, so no VG scheme can settle faster than the DAC. The slowest code-1 wake is 4.5 us at
 ff_hot, inside the 5 us limit but above the 3 us design target.
+
+5.4 Wake kicks on the reference line
+------------------------------------
+After the first wake fixes the code-1 wake at ff_hot still took 4.8 us. The IREF gate line, which
+the DAC units share with the bias mirrors, fell by 30 mV at WAKE and took about 3 us to recover,
+because the gated bias outputs had stopped in sleep, their 8 um mirror devices had fallen into
+triode, and their channel charge returned onto the line when they restarted. The DAC cascode bias
+VBPC restarted from 1.2 V at the same time, and the DAC units' own nodes dumped their charge into
+the IDAC node as their switches closed. The bias outputs now run into VSS in sleep, VBPC and the
+DAC stay on, and the follower is four times faster (Architecture changes, sections 7 and 8). The
+code-1 wake at ff_hot is 1.70 us on the extracted core (development run, commit 38caaf2).

@@ -376,7 +376,6 @@ def sink_misc():
         ("n", 3.2, 0.5, 1, "s.PB", "IBN", "s.NQ"),              # MBP
         ("n", 0.42, 2, 1, "s.NQ", "IBN", "VSS@misc"),           # MBQ
         ("p", 2, 2, 1, "s.PB", "s.PB", "VDD", "VDD"),           # MPB
-        ("p", 0.42, 0.15, 1, "s.PB", "WK", "VDD", "VDD"),       # MPW
         ("p", 36, 2, 4, "s.TAIL", "s.PB", "VDD", "VDD"),        # MPT
         ("pl", 16, 4, 2, "s.BA", "IDAC", "s.TAIL", "VDD"),      # MIA
         ("pl", 16, 4, 2, "s.OUT", "s.OUT", "s.TAIL", "VDD"),    # MIB
@@ -386,6 +385,7 @@ def sink_misc():
         ("n", 0.42, 0.5, 1, "s.OUTS", "s.WKDB", "VG"),          # MSW
         ("n", 0.42, 0.5, 1, "IDAC", "s.WKDD", "VG"),            # MH
         ("n", 20, 0.5, 2, "IDAC", "IBN", "VREFD"),              # MRC
+        ("n", 0.42, 0.5, 1, "IDAC", "WKB", "VG"),               # MH2
     ]
 
 

@@ -14,7 +14,10 @@ COLUMNS = ("time", "ie", "vc", "wake", "cath", "anod",
 SEGMENTS = ("seg0", "seg1", "seg2", "seg3")
 
 CAPACITANCE = 7e-9
-EXPECTED_CHARGE = 7.56e-9
+FULL_CODE = 63
+UNIT_CURRENT = 0.1e-6
+SINK_GAIN = 24
+CATHODIC_PHASE = 50e-6
 CHARGE_TOLERANCE = 0.05
 EDGE_WINDOW = 2e-6
 PLATEAU_FRACTION = 0.8
@@ -25,6 +28,37 @@ NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?|[-+]?nan|[-+]?inf", 
 
 class ChargeError(ValueError):
     """A table or waveform that cannot give a trustworthy figure."""
+
+
+# ------------------------------------------------------------------------------
+# Code
+# ------------------------------------------------------------------------------
+
+def expected_charge(code):
+    """Cathodic charge of one phase at a DAC code: 0.1 uA a step, 1:6 into four segments, 50 us."""
+    if isinstance(code, bool) or not isinstance(code, int) or not 1 <= code <= FULL_CODE:
+        raise ChargeError(f"code {code!r} is not a whole number from 1 to {FULL_CODE}")
+    return code * UNIT_CURRENT * SINK_GAIN * CATHODIC_PHASE
+
+
+def read_code(path):
+    """The code a bench ran at, from the 'code = N' line it wrote beside its table."""
+    path = Path(path)
+    try:
+        lines = [line for line in path.read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise ChargeError(f"{path}: {error.strerror or error}") from None
+    if len(lines) != 1:
+        raise ChargeError(f"{path}: {len(lines)} lines where one 'code = N' line is expected")
+    match = re.fullmatch(r"\s*code\s*=\s*(\S+)\s*", lines[0])
+    if not match or not NUMBER.fullmatch(match.group(1)):
+        raise ChargeError(f"{path}: '{lines[0].strip()}' is not a 'code = N' line")
+    value = float(match.group(1))
+    if not math.isfinite(value) or value != round(value):
+        raise ChargeError(f"{path}: code {match.group(1)} is not a whole number")
+    code = int(round(value))
+    expected_charge(code)
+    return code
 
 
 # ------------------------------------------------------------------------------
@@ -269,8 +303,9 @@ def _edge_charges(charge, window, plateau):
             charge(fall - EDGE_WINDOW, fall + EDGE_WINDOW) - ideal)
 
 
-def analyse(table, pulses=4, expected_charge=EXPECTED_CHARGE, capacitance=CAPACITANCE):
-    """Pulse figures of a channel record, as read by read_table."""
+def analyse(table, *, code, pulses=4, capacitance=CAPACITANCE):
+    """Pulse figures of a channel record, as read by read_table, at the bench's code."""
+    phase_charge = expected_charge(code)
     missing = [name for name in COLUMNS if name not in table]
     if missing:
         raise ChargeError(f"missing column {', '.join(missing)}")
@@ -328,4 +363,4 @@ def analyse(table, pulses=4, expected_charge=EXPECTED_CHARGE, capacitance=CAPACI
     phases = [pulse.cathodic for pulse in found] + [pulse.anodic for pulse in found]
     comp_flags = sum(any(rise <= moment <= fall for rise, fall in phases) for moment in rising)
 
-    return Report(found, expected_charge, overhead_uA, q_check_pct, comp_flags)
+    return Report(found, phase_charge, overhead_uA, q_check_pct, comp_flags)

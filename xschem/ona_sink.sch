@@ -53,6 +53,15 @@ C {lab_pin.sym} 320 -70 0 0 {name=l10 lab=VG}
 C {lab_pin.sym} 280 -100 0 0 {name=l11 lab=WKDD}
 C {lab_pin.sym} 320 -100 0 0 {name=l12 lab=VSS}
 T {hold switch, small for low charge injection} 340 -60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 -1500 0 0 {name=MH2 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 -1530 0 0 {name=l9a lab=IDAC}
+C {lab_pin.sym} 3020 -1470 0 0 {name=l10a lab=VG}
+C {lab_pin.sym} 2980 -1500 0 0 {name=l11a lab=WKB}
+C {lab_pin.sym} 3020 -1500 0 0 {name=l12a lab=VSS}
+T {sleep hold, closed while the reference branch keeps VG right} 3040 -1460 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 100 0 0 {name=MPD L=20 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -106,15 +115,6 @@ C {lab_pin.sym} 280 -650 0 0 {name=lb10 lab=PB}
 C {lab_pin.sym} 320 -620 0 0 {name=lb11 lab=PB}
 C {lab_pin.sym} 320 -650 0 0 {name=lb12 lab=VDD}
 T {tail mirror diode} 340 -610 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -500 0 0 {name=MPW L=0.15 W=0.42 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 -530 0 0 {name=lb13 lab=VDD}
-C {lab_pin.sym} 280 -500 0 0 {name=lb14 lab=WK}
-C {lab_pin.sym} 320 -470 0 0 {name=lb15 lab=PB}
-C {lab_pin.sym} 320 -500 0 0 {name=lb16 lab=VDD}
-T {tail off in sleep} 340 -460 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -900 0 0 {name=MPT L=2 W=36 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
