@@ -89,15 +89,19 @@ IREF gate line, and every DAC unit with it, by 30 mV (ff_hot). In sleep the macr
 bench reference and up to 15 uA more at code 63 (code-dependent DAC current, the bias dumps and
 IBN), all of it mirrored from the bench reference, and nothing of it in standby.
 
-8 Faster VG follower
-====================
+8 VG follower and sleep hold
+============================
 
 The follower's tail is 12 uA instead of 3 uA, its loads are four times wider (480 um) to keep the
-code-1 current density, and its input pair is 4 um long. A second switch (MSW2, on WK) in series
-with MSW keeps the unpowered follower off VG in sleep. With these, the code-1 wake at ff_hot fell
-from 4.52 us to 1.70 us on the extracted core. The follower's systematic offset at code 63 is
-about 4.5 mV, and at ss_cold it is held until the hold switch closes about 3.9 us after WAKE, so
-the code-63 wake there reads 4.41 us. A shorter hold delay brought ss_cold down to 2.9 us but took
-the code-1 wake at ff_hot to 9.4 us, because the ramp-driven delay is three times shorter at
-ff_hot than at ss_cold, and the follower needs about 1.2 us there to ride out the kick that the
-op-amps give VREFD and the IDAC node at power-up.
+code-1 current density, and its input pair is 4 um long. Its bias, like the reference branch's,
+stays on in sleep, and a second hold switch (MH2, on WKB) joins VG to the reference branch while
+WAKE is low, so VG no longer leaks away in a long sleep. A second switch (MSW2, on WK) in series
+with MSW keeps the follower off VG in sleep. At wake MH2 opens, the follower drives VG through the
+op-amps' power-up kick on VREFD and the IDAC node, and the ramp-timed hold switch then hands VG
+back to the reference branch. In development runs of the wake bench on the extracted core (commit
+of this change) the code-1 wake at ff_hot fell from 4.52 us to 2.88 us and the slowest case is
+4.54 us (ss_hot, code 63). The 2.5 us target is missed at ss_cold and ss_hot, where the ramp
+closes the hold switch 3 us to 4 us after WAKE and the follower's systematic offset (about 4.5 mV
+at code 63) and the hand-over kick (about 2 mV at code 1) are removed only then. A shorter ramp
+took the code-1 wake at ff_hot to 9.4 us, because the ramp is three times faster there, and a
+dummy switch against the hand-over charge helped at ss_hot but took ss_cold to 5.8 us.

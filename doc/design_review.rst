@@ -190,9 +190,11 @@ row names another run.
    * - C8
      - The code-1 wake at ff_hot took 4.52 us against 5 us, limited by the DAC's settling.
      - moderate
-     - Reference path on in sleep, bias outputs dumped instead of stopped, faster follower. Code 1
-       at ff_hot now settles in 1.70 us, but the code-63 wake at ss_cold reads 4.41 us, above the
-       2.5 us target (the follower's offset is held until the ramp-timed hold switch closes).
+     - Reference path and follower bias on in sleep, VG held on the reference branch in sleep,
+       bias outputs dumped instead of stopped, faster follower. Code 1 at ff_hot now settles in
+       2.88 us, but ss_cold and ss_hot read up to 4.54 us, above the 2.5 us target, because the
+       follower's offset and the hand-over kick are removed only when the ramp-timed hold switch
+       closes.
      - ``wake`` and ``wake_long_sleep`` at codes 1 and 63; the 2.5 us target listed as pending
    * - C9
      - The charge analysis assumed code 63, so a run at another code reported no good pulses.

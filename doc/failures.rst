@@ -166,5 +166,16 @@ because the gated bias outputs had stopped in sleep, their 8 um mirror devices h
 triode, and their channel charge returned onto the line when they restarted. The DAC cascode bias
 VBPC restarted from 1.2 V at the same time, and the DAC units' own nodes dumped their charge into
 the IDAC node as their switches closed. The bias outputs now run into VSS in sleep, VBPC and the
-DAC stay on, and the follower is four times faster (Architecture changes, sections 7 and 8). The
-code-1 wake at ff_hot is 1.70 us on the extracted core (development run, commit 38caaf2).
+DAC stay on, and the follower is four times faster (Architecture changes, sections 7 and 8).
+
+5.5 Wake on the extracted core
+------------------------------
+The drawn core adds about 0.2 pF to each mirror drain and cascode gate and 0.27 pF to VG. With
+it, a development run of the old circuit read 5.06 us at ss_cold, code 1, over the 5 us limit, and
+the one-second sleep of the long-sleep bench left the code-1 current 5.7 us from settling at
+ff_hot. The sleep hold MH2 keeps VG on the reference branch through any sleep. The wake row now
+reads 1.60 us to 4.54 us and the long-sleep row 1.79 us to 5.43 us; the long-sleep case at ss_hot,
+code 1, stays over its 5 us limit and is listed as pending. Three variants were run: the fast
+follower alone (5.73 us at ff_hot), with the sleep hold (5.43 us at ss_hot) and with a dummy
+switch against the hand-over charge as well (5.71 us at ff_hot, and the wake row itself 5.80 us
+at ss_cold).
