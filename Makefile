@@ -12,7 +12,7 @@ PATHVENV = PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 # pyenv's shims want a HOME with pyenv in it, so take the interpreter by path
 PYTHON_BASE ?= $(firstword $(wildcard /root/.pyenv/versions/3.11.*/bin/python3) python3)
 
-CELLS    = ona_bias ona_dac ona_sink ona_ota ona_comp ona_ctrl ona_ls ona_bridge ona_core
+CELLS    = ona_bias ona_dac ona_sink ona_ota ona_comp ona_ctrl ona_ls ona_bridge ona_shg ona_core
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists rtl test signoff check channel clean
@@ -88,10 +88,15 @@ test: $(VENV)/ready
 # Sign-off and the main job
 # ------------------------------------------------------------------------------
 
-# The pending list is printed whatever the verdict, and the verdict decides.
+# Every configuration runs whole, the pending list is printed whatever the
+# verdicts, and any failed verdict fails the target.
+CONFIGS = signoff/onastim.toml signoff/ona_core.toml
+
 signoff: all $(VENV)/ready
-	$(PATHVENV) signoff run signoff/onastim.toml; status=$$?; \
-	  echo "--- signoff/pending ---"; cat signoff/pending; exit $$status
+	status=0; for config in $(CONFIGS); do \
+	  $(PATHVENV) signoff run $$config || status=1; \
+	done; \
+	echo "--- signoff/pending ---"; cat signoff/pending; exit $$status
 
 check: test signoff
 

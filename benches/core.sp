@@ -3,13 +3,14 @@
 * core.sp  Full-scale current of the extracted core
 * ------------------------------------------------------------------------------
 
-* shield gate level
-.param vshg = {vdd}
+* shield gate level block, as the macro drives the core
+.include $ROOT/build/xschem/ona_shg.spice
 
 * ------------------------------------------------------------------------------
 * Supplies and controls through 1 kOhm: enables at 1 us, wake at 2 us
 * ------------------------------------------------------------------------------
 Vdd  vdd  0 {vdd}
+Vstim vstim 0 {vstim}
 Ven  ens  0 pwl(0 0 1u 0 1.005u {vdd})
 Venb enbs 0 pwl(0 {vdd} 1u {vdd} 1.005u 0)
 Vwk  wks  0 pwl(0 0 2u 0 2.005u {vdd})
@@ -24,17 +25,17 @@ Rnb0 enbs enb0 1k
 Rnb1 enbs enb1 1k
 Rnb2 enbs enb2 1k
 Rnb3 enbs enb3 1k
-Vshg shg  0 {vshg}
 
 * ------------------------------------------------------------------------------
 * Bias currents as the bias block gives them: 1.6 uA reference diode of 16
-* units, 1 uA outputs of 10 units, each behind a switch opened in sleep
+* units, 1 uA outputs of 10 units, IBN always on and the rest behind a switch
+* opened in sleep
 * ------------------------------------------------------------------------------
 Iref iref 0 1.6u
 Rref iref 0 1G
 XMREF iref iref vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=32 nf=16
 + ad=4.64 as=5.22 pd=36.64 ps=41.22 nrd=0.00906 nrs=0.00906
-XMSN  sn  iref vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=20 nf=10
+XMSN  ibn iref vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=20 nf=10
 + ad=2.9 as=3.48 pd=22.9 ps=27.48 nrd=0.0145 nrs=0.0145
 XMS0  s0  iref vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=20 nf=10
 + ad=2.9 as=3.48 pd=22.9 ps=27.48 nrd=0.0145 nrs=0.0145
@@ -44,8 +45,8 @@ XMS2  s2  iref vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=20 nf=10
 + ad=2.9 as=3.48 pd=22.9 ps=27.48 nrd=0.0145 nrs=0.0145
 XMS3  s3  iref vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=20 nf=10
 + ad=2.9 as=3.48 pd=22.9 ps=27.48 nrd=0.0145 nrs=0.0145
-XMWN  ibn wkb sn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XMSS  ss  iref vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=20 nf=10
++ ad=2.9 as=3.48 pd=22.9 ps=27.48 nrd=0.0145 nrs=0.0145
 XMW0  ib0 wkb s0 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 XMW1  ib1 wkb s1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1
@@ -54,6 +55,9 @@ XMW2  ib2 wkb s2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 XMW3  ib3 wkb s3 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XMWS  ibs wkb ss vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xshg  vdd vstim 0 ibs wkb shg shc ona_shg
 
 * ------------------------------------------------------------------------------
 * Code 63 on IDAC: 6.3 uA through 1 GOhm, on with the wake

@@ -9,8 +9,8 @@ import klayout.db as db
 
 # Shield size, used by the shield alone. It ends its row, so a change of its
 # fingers leaves the cascodes' shape and spacing as they are.
-SHIELD_W  = 120
-SHIELD_NF = 12
+SHIELD_W  = 60
+SHIELD_NF = 6
 
 # ------------------------------------------------------------------------------
 # Layers and rules (um)
@@ -373,19 +373,19 @@ def sink_misc():
         ("n", 2, 0.15, 1, "s.WKDD", "s.WKDB", "VSS@misc"),      # MV2N
         ("n", 3.2, 0.5, 1, "IBN", "IBN", "s.NX"),               # MBC
         ("n", 0.42, 2, 1, "s.NX", "IBN", "VSS@misc"),           # MBB
-        ("n", 0.42, 0.15, 1, "IBN", "WKB", "VSS@misc"),         # MBO
         ("n", 3.2, 0.5, 1, "s.PB", "IBN", "s.NQ"),              # MBP
         ("n", 0.42, 2, 1, "s.NQ", "IBN", "VSS@misc"),           # MBQ
         ("p", 2, 2, 1, "s.PB", "s.PB", "VDD", "VDD"),           # MPB
-        ("p", 0.42, 0.15, 1, "s.PB", "WK", "VDD", "VDD"),       # MPW
-        ("p", 9, 2, 1, "s.TAIL", "s.PB", "VDD", "VDD"),         # MPT
-        ("pl", 8, 2, 1, "s.BA", "IDAC", "s.TAIL", "VDD"),       # MIA
-        ("pl", 8, 2, 1, "s.OUT", "s.OUT", "s.TAIL", "VDD"),     # MIB
-        ("n", 120, 1, 12, "s.BA", "s.BA", "VSS@misc"),          # MLA
-        ("n", 120, 1, 12, "s.OUT", "s.BA", "VSS@misc"),         # MLB
-        ("n", 0.42, 0.5, 1, "s.OUT", "s.WKDB", "VG"),           # MSW
+        ("p", 36, 2, 4, "s.TAIL", "s.PB", "VDD", "VDD"),        # MPT
+        ("pl", 16, 4, 2, "s.BA", "IDAC", "s.TAIL", "VDD"),      # MIA
+        ("pl", 16, 4, 2, "s.OUT", "s.OUT", "s.TAIL", "VDD"),    # MIB
+        ("n", 480, 1, 48, "s.BA", "s.BA", "VSS@misc"),         # MLA
+        ("n", 480, 1, 48, "s.OUT", "s.BA", "VSS@misc"),        # MLB
+        ("n", 0.42, 0.5, 1, "s.OUT", "WK", "s.OUTS"),           # MSW2
+        ("n", 0.42, 0.5, 1, "s.OUTS", "s.WKDB", "VG"),          # MSW
         ("n", 0.42, 0.5, 1, "IDAC", "s.WKDD", "VG"),            # MH
         ("n", 20, 0.5, 2, "IDAC", "IBN", "VREFD"),              # MRC
+        ("n", 0.42, 0.5, 1, "IDAC", "WKB", "VG"),               # MH2
     ]
 
 
