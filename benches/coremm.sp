@@ -22,9 +22,6 @@
 .func tup(v) 'tramp*(v - vlow)/(vhigh - vlow)'
 .func tdown(v) '2*tramp - tup(v)'
 
-* shield gate level
-.param vshg = 'vdd'
-
 .csparam vcath = {vcath}
 .csparam vanod = {vanod}
 .csparam vlow = {vlow}
@@ -37,12 +34,12 @@
 * Supplies, bench reference and awake controls through 1 kOhm
 * ------------------------------------------------------------------------------
 Vdd  vdd  0 {vdd}
+Vstim vstim 0 {vstim}
 Iref iref 0 1.6u
 Rref iref 0 1G
 Vhi  hi   0 {vdd}
 Rwk  hi   wk  1k
 Rwkb 0    wkb 1k
-Vshg shg  0 {vshg}
 
 * code 63 into the reference branch
 Idac 0 idac 6.3u
@@ -69,7 +66,8 @@ Renb3 enb3s enb3 1k
 * ------------------------------------------------------------------------------
 * Bias and core
 * ------------------------------------------------------------------------------
-xbias vdd 0 iref wk wkb vbpc ibn ib0 ib1 ib2 ib3 ibc ona_bias
+xbias vdd 0 iref wk wkb vbpc ibn ib0 ib1 ib2 ib3 ibc ibs ona_bias
+xshg  vdd vstim 0 ibs wkb shg shc ona_shg
 xcore vdd 0 idac ibn ib0 ib1 ib2 ib3 wk wkb en0 en1 en2 en3 enb0 enb1 enb2 enb3
 + sink g0 g1 g2 g3 shg ona_core
 
