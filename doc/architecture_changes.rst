@@ -105,3 +105,14 @@ closes the hold switch 3 us to 4 us after WAKE and the follower's systematic off
 at code 63) and the hand-over kick (about 2 mV at code 1) are removed only then. A shorter ramp
 took the code-1 wake at ff_hot to 9.4 us, because the ramp is three times faster there, and a
 dummy switch against the hand-over charge helped at ss_hot but took ss_cold to 5.8 us.
+
+9 Core floorplan
+================
+
+The architecture places each op-amp beside its own cascode and the follower and hold switch beside
+the reference unit. The drawn core stacks the four op-amp rows above the sink row, and the follower
+and hold switch end the sink row, so the drain and gate lines of the four segments differ in
+length (190.9 fF to 223.9 fF on D0 to D3 in the extraction). The source returns follow the
+architecture, each unit and each op-amp on its own metal to one join (Core layout, section 3).
+With the extracted capacitances on the loop bench the regulation loops keep 77 degrees of margin
+and a unity-gain frequency of 1.13 MHz at ss_hot (sign-off run of commit ab4de2e).

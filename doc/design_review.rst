@@ -127,8 +127,8 @@ by the shortest run that shows each, as the table states.
 Once the channel ran on schematic transistors at every corner, a reviewer with no part in it read
 the specification, the architecture, the netlists, benches, sequencer and measured results, and
 worked cases by hand. The table gives each case, what was done and the run that covers it. The
-figures after a fix come from development runs of commit 38caaf2 on the extracted core unless the
-row names another run.
+figures after a fix come from the sign-off run of commit ab4de2e (``.ci/run`` on a clean clone,
+extracted core) unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -145,7 +145,9 @@ row names another run.
      - serious
      - Shield gate from ona_shg, one gate voltage above VDD, so SHIELD sits near 2 V and no device
        of the sink path holds more than about 2.2 V. Cause confirmed by a DC sweep of SINK at
-       ss_hot (0.031 % excess current at 3.6 V before, 0.0003 % after).
+       ss_hot (0.031 % excess current at 3.6 V before, 0.0003 % after). The four-pulse
+       imbalance at ss_hot fell from 0.0425 % to 0.0091 %, and 0.1 % holds at codes 8, 16 and 32 at
+       every corner.
      - ``imbalance_stretch`` at every corner; ``imbalance_low`` at codes 8, 16 and 32; the crossing
        at ff, 70 C, 1.62 V, 5.5 V
    * - C2
@@ -173,7 +175,8 @@ row names another run.
        held the window rows at 4.6 ns to 6.7 ns.
      - moderate
      - Shield and clamp halved in width, and SINK waits near 2 V between phases, close to its
-       level in either phase. The cathodic window still reads about 3.3 ns.
+       level in either phase. The anodic window now meets its row, the cathodic one reads 2.8 ns to
+       4.1 ns, and the four-pulse imbalance at code 8 is at most 0.075 %.
      - ``window_cathodic`` and ``window_anodic`` (the cathodic row listed as pending);
        ``imbalance_low``
    * - C6
@@ -194,8 +197,10 @@ row names another run.
        bias outputs dumped instead of stopped, faster follower. Code 1 at ff_hot now settles in
        2.88 us, but ss_cold and ss_hot read up to 4.54 us, above the 2.5 us target, because the
        follower's offset and the hand-over kick are removed only when the ramp-timed hold switch
-       closes.
-     - ``wake`` and ``wake_long_sleep`` at codes 1 and 63; the 2.5 us target listed as pending
+       closes. After one second of sleep the code-1 wake at ss_hot reads 5.43 us, over its 5 us row,
+       after three recorded attempts (Design faults, section 5.5).
+     - ``wake`` and ``wake_long_sleep`` at codes 1 and 63; the 2.5 us target and the long-sleep case
+       at ss_hot listed as pending
    * - C9
      - The charge analysis assumed code 63, so a run at another code reported no good pulses.
      - minor

@@ -10,7 +10,7 @@ Core layout
 ===========
 
 ``ona_core`` holds the mirror array, the four cascodes and the shield, the rest of the sink cell
-and the four regulation op-amps in one flat cell of 280.7 um by 403.7 um (0.113 mm2). It is drawn
+and the four regulation op-amps in one flat cell of 377.1 um by 404.4 um (0.152 mm2). It is drawn
 by one Python script on klayout.db (``make layout``), with its own transistor, tap, contact and
 MIM capacitor functions. Devices stand in rows. Each row has its substrate tie below it and a
 channel of met3 tracks above it, one track a net, reached by met2 risers from the device
@@ -40,7 +40,7 @@ The rows are listed below from the bottom of the cell.
      - MC0 to MC3, then MSH
      - thick oxide (hvi) over the row and its tie
    * - sink row
-     - wake delay with CD, follower bias, follower, MSW, MH, MRC
+     - wake delay with CD, follower bias, follower, MSW2, MSW, MH, MRC, MH2
      - follower, hold switch and MRC next to the lines of VG, IDAC and VREFD
    * - op-amp rows 0 to 3
      - one op-amp each with its 22 um by 22 um compensation capacitor
@@ -52,8 +52,8 @@ the sink row, and the follower and hold switch end the sink row, so the drain an
 the four segments differ in length (section 4).
 
 MSH takes its width and fingers from two constants at the top of the script and ends its row, so
-a change of its size redraws MSH alone and the cascodes keep their shape and spacing. The
-thick-oxide row was also drawn with W = 60 um and six fingers, and passed both DRC decks.
+a change of its size redraws MSH alone and the cascodes keep their shape and spacing. It is drawn
+at W = 60 um with six fingers, a cascode's width.
 
 2 Mirror array
 ==============
@@ -157,7 +157,7 @@ of a pair's, which keeps the mirror ratio.
 4 Extracted capacitance
 =======================
 
-Magic extracts 3551 fF of wiring capacitance in all, without resistance. The table below gives
+Magic extracts 3808 fF of wiring capacitance in all, without resistance. The table below gives
 the wiring capacitance of the nets that the sink cell used to load with wire estimates, summed
 over every coupling capacitor on the net.
 
@@ -171,32 +171,32 @@ over every coupling capacitor on the net.
      - Extracted, to VSS
    * - SINK
      - 30 fF
-     - 36.1 fF
-     - 10.0 fF
+     - 26.9 fF
+     - 9.1 fF
    * - SHIELD
      - 30 fF
-     - 60.6 fF
-     - 4.4 fF
+     - 52.4 fF
+     - 4.1 fF
    * - D0 to D3
      - 15 fF
-     - 191.8 fF to 224.6 fF
-     - 64.6 fF to 106.6 fF
+     - 190.9 fF to 223.9 fF
+     - 64.6 fF to 106.5 fF
    * - G0 to G3
      - 15 fF
-     - 124.7 fF to 140.1 fF
-     - 62.7 fF to 67.3 fF
+     - 124.0 fF to 139.3 fF
+     - 62.6 fF to 67.3 fF
    * - VREFD
      - 15 fF
-     - 175.6 fF
+     - 176.3 fF
      - 53.3 fF
    * - VG
      - 50 fF
-     - 271.7 fF
-     - 201.9 fF
+     - 277.7 fF
+     - 203.7 fF
 
-Of the 36.1 fF on SINK, 12 fF couple to SHG and 10 fF to SHIELD, mostly inside MSH, whose drain
+Of the 26.9 fF on SINK, part couples to SHG and SHIELD inside MSH, whose drain
 strips run between its gates and its source strips. MSH's drain diffusion is drawn with 0.29 um
-strips, 17.4 um2 in all, which is the area that the schematic assumes. The drain lines carry far
+strips, 8.7 um2 in all, which is the area that the schematic assumes. The drain lines carry far
 more than their former estimates, because each runs through five array rows, most of it beside
 source returns, and up the stack of op-amp rows. D3 reaches the highest op-amp row and carries
 33 fF more than D2. The gate lines G0 to G3 carry nearly the same capacitance to VSS whatever
@@ -206,17 +206,20 @@ capacitor's plates.
 5 Simulation views
 ==================
 
-The channel configuration now lists ``ona_core`` with this layout in place of ``ona_sink`` and
+The channel configuration lists ``ona_core`` with this layout in place of ``ona_sink`` and
 ``ona_ota``, so every channel bench simulates the extracted core, and the sink cell has lost its
 wire estimates. The loop bench needs the op-amp output and the cascode gate apart to break each
 loop at G_k, which the drawn core joins inside, and the DAC bench drives the sink with its
 cascode gates grounded. Both decks therefore include the schematic netlists of ``ona_sink`` and
-``ona_ota`` themselves, and read no layout capacitance.
+``ona_ota`` themselves. The loop bench adds the extracted capacitances of D0 to D3, G0 to G3 and
+VREFD from the table above as its wire loads.
 
 6 Verification
 ==============
 
-The figures above come from the runs below, at commit to be filled.
+The figures above come from the runs below, at commit ab4de2e (``signoff run signoff/ona_core.toml`` in
+``.ci/run`` on a clean clone, except where a row names another run). The extracted capacitances
+in section 4 were read from ``signoff extract`` of the same layout.
 
 .. list-table::
    :header-rows: 1
@@ -232,13 +235,14 @@ The figures above come from the runs below, at commit to be filled.
      - 152 devices and 24 ports match
      - xschem netlist of ona_core
    * - signoff run on ona_core, fullscale_core, bench core
-     - 151.171 uA (tt), 151.161 uA (ss_cold), 151.169 uA (ss_hot), 151.177 uA (ff_hot), limits 143.64 uA to 158.76 uA
+     - 151.172 uA (tt), 151.162 uA (ss_cold), 151.170 uA (ss_hot), 151.180 uA (ff_hot), limits 143.64 uA to 158.76 uA
      - Magic extraction, capacitance only
    * - signoff run on ona_core, fault layout_segment_pair
      - caught by LVS (segment 0 with four units, segment 1 with eight)
      - patched script
-   * - signoff sim of the channel configuration, bench cathodic, tt
-     - 150.4 uA
+   * - signoff run of the channel configuration, bench cathodic, every corner
+     - 149.99 uA to 150.65 uA
      - extracted core, other cells from their schematics
 
-Mismatch was not simulated on the extracted core.
+The core mismatch bench of the channel configuration simulates the extracted core with 50
+mismatch samples at tt (Segment mismatch and rotation).

@@ -5,6 +5,7 @@
 
 import argparse
 import csv
+import fnmatch
 import re
 import sys
 import tomllib
@@ -20,7 +21,7 @@ def read_values(path):
     samples = {}
     with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
-            where = record["where"].split()
+            where = record["where"].replace(",", " ").split()
             corner = where[0]
             label = " ".join(where[1:]).replace("code=", "code ")
             value = float(record["value"])
@@ -49,11 +50,20 @@ def read_status(path):
 
 
 def join_values(texts):
-    # one value a segment or a pulse is given as its range
-    if len(texts) > 2 and all("(" not in text for text in texts):
-        numbers = [float(text) for text in texts]
-        return f"{min(numbers):.4g} to {max(numbers):.4g}"
-    return ", ".join(texts)
+    # one value a segment or a pulse is given as its range, for each code
+    groups = {}
+    for text in texts:
+        number, _, label = text.partition(" (")
+        groups.setdefault(label, []).append(number)
+    parts = []
+    for label, numbers in groups.items():
+        if len(numbers) > 2 and "samples" not in label and "to" not in numbers[0]:
+            values = [float(number) for number in numbers]
+            part = f"{min(values):.4g} to {max(values):.4g}"
+        else:
+            part = ", ".join(numbers)
+        parts.append(f"{part} ({label}" if label else part)
+    return ", ".join(parts)
 
 
 def limit_text(spec):
@@ -80,7 +90,7 @@ def table(limits, values, status, pending):
             else:
                 cells.append(join_values(values.get(name, {}).get(corner, ["no figure"])))
         state = status.get(spec.get("about", ""), "not run")
-        if f"onastim:spec:{name}" in pending:
+        if any(fnmatch.fnmatchcase(f"onastim:spec:{name}", key) for key in pending):
             state = "pending"
         if spec.get("stretch") and "stretch" not in state:
             state += " (stretch)"

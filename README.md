@@ -17,21 +17,30 @@ no trim. Between pulses the macro sleeps, and WAKE raises it 10 us before each p
 The signal path runs from the bench reference to the electrode as follows.
 
 ```
- IREF 1.6 uA --> ona_bias --> ona_dac (6 b) --> IDAC --> ona_sink reference branch (VG, VREFD)
-                    |  op-amp and comparator bias                |
+ IREF 1.6 uA --> ona_bias --> ona_dac (6 b) --> IDAC --> ona_core: ona_sink reference branch (VG, VREFD)
+                    |  op-amp, comparator and shield bias        |
                     v                                            v
-          ona_ota x4 --- G0..G3 ---> g5v0d10v5 cascodes ---> SINK ---> ona_bridge ---> E1, E2
-          (D_k against VREFD)        nfet_01v8 mirrors x6              MPC  VSTIM to E2
-                    |                                                  MNA  VDD to E1
-                    +--- G0..G3 ---> ona_comp ---> COMP                MS1  E1 to SINK
-                                     (G_k against VCREF)               MS2  E2 to SINK
- WAKE CATH ANOD SEG[3:0] CODE[5:0] ---> ona_ctrl ---> ona_ls x4 -----> MD   VDD to SINK (clamp)
+          ona_ota x4 --- G0..G3 ---> g5v0d10v5 cascodes ---> MSH ---> SINK ---> ona_bridge ---> E1, E2
+          (D_k against VREFD)        nfet_01v8 mirrors x6     ^                 MPC  VSTIM to E2
+                    |                                         |                 MNA  VDD to E1
+                    +--- G0..G3 ---> ona_comp ---> COMP      SHG                MS1  E1 to SINK
+                                     (G_k against VCREF)      |                 MS2  E2 to SINK
+          IBS ---> ona_shg (VSTIM) -------------------------- +--- SHC -------> MD   VSTIM to SINK (clamp)
+ WAKE CATH ANOD SEG[3:0] CODE[5:0] ---> ona_ctrl ---> ona_ls x5 -----> bridge gates, clamp gate
 ```
 
-The cells are xschem schematics under `xschem/`, netlisted by `make`. `spice/ona_core.spice` joins
-the sink and its four op-amps, and `spice/onastim.spice` is the macro. The sequencer that drives
-WAKE, CATH, ANOD and SEG is `rtl/ona_seq.sv`, co-simulated in ngspice through `d_cosim` and Icarus
-Verilog.
+The leaf cells are xschem schematics under `xschem/`, netlisted by `make`. `ona_core` (the sink
+and its four op-amps) is also drawn: `layout/ona_core.py` writes its GDS in `make all`, and every
+bench of the channel simulates its capacitance-only extraction. `spice/onastim.spice` is the macro.
+The sequencer that drives WAKE, CATH, ANOD and SEG is `rtl/ona_seq.sv`, co-simulated in ngspice
+through `d_cosim` and Icarus Verilog.
+
+The shield MSH keeps every high-voltage device of the sink path under about 2.2 V. Its gate SHG
+comes from `ona_shg`, one gate voltage above VDD, and the clamp MD holds SINK near 2 V between
+phases from a second level SHC, with its gate at VSS for the whole of each phase. In sleep the
+op-amps, comparator, shield level and clamp are off, while the DAC, the reference branch and the
+VG follower, which the bench reference alone feeds, stay on and hold VG. With the bench reference
+off the macro is in standby and draws only leakage.
 
 The macro's pins are given in the following table.
 
@@ -56,70 +65,92 @@ time, and a change while WAKE is high takes effect at the next wake.
 ## 2 Results
 
 <!-- results: made by tools/results_table.py -->
-The table below was made by `tools/results_table.py` from `signoff run signoff/onastim.toml` in `.ci/run` on a clean clone of commit ef942f0, with every cell simulated from its schematic netlist (no layout yet). Each corner gives the worst value there, or the range over segments and pulses. The verdict was SIGNOFF OPEN: every failing row is on the pending list.
+The table below was made by `tools/results_table.py` from `signoff run signoff/onastim.toml` in `.ci/run` on a clean clone of commit ab4de2e, with `ona_core` simulated from the capacitance-only extraction of its layout and every other cell from its schematic netlist (the loop and DAC benches use the schematics of the sink and op-amps, because the drawn core joins each op-amp to its cascode gate inside). Each corner gives the worst value there, or the range over segments, pulses and samples. The verdict was SIGNOFF FAIL, because the pending list of that commit still named two rows that had come to pass (window_anodic and imbalance_low) and missed wake_long_sleep; the list has been brought up to date since, so every failing row below is on it. The whole of `.ci/run` took 34.5 minutes on 8 cores (224 CPU minutes). In the drawn core's own configuration, `signoff run signoff/ona_core.toml` passed (SIGNOFF PASS): DRC clean in both decks, LVS matched, and fullscale_core read 151.16 uA to 151.18 uA at the four corners on the extracted core. The status words are the sign-off tool's own, which says "on the schematic" for every run in which any cell is simulated from its schematic.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
 | function_tt | >= 4 | pulses | 4 |  |  |  | met on the schematic |
 | function | >= 4 | pulses | 4 | 4 | 4 | 4 | met on the schematic |
-| fullscale | >= 143.64 and <= 158.76 | uA | 150.4 | 150 | 150.4 | 150.7 | met on the schematic |
-| droop | <= 0.1 | % |  | 0.0206 |  |  | met on the schematic |
-| imbalance | >= -0.1 and <= 0.1 | % | 0.01405 | 0.007305 | 0.04249 | 0.007602 | met on the schematic |
+| fullscale | >= 143.64 and <= 158.76 | uA | 150.4 | 150 | 150.4 | 150.6 | met on the schematic |
+| droop | <= 0.1 | % |  | 0.01107 |  |  | met on the schematic |
+| imbalance | >= -0.1 and <= 0.1 | % | 0.009788 | 0.00871 | 0.009132 | 0.001353 | met on the schematic |
 | imbalance_mismatch | >= -0.1 and <= 0.1 | % | no figure | no figure | no figure | no figure | pending |
-| wake | <= 5 | us | 2.786 (code 1), 1.8 (code 63) | 1.969 (code 1), 3.457 (code 63) | 2.176 (code 1), 3.731 (code 63) | 4.52 (code 1), 2.243 (code 63) | met on the schematic |
-| standby | <= 200 | nA |  |  |  | 41.35 | met on the schematic |
-| overhead | <= 120 | uA | 45.02 |  |  |  | met on the schematic |
-| phase_margin | >= 55 | deg | 83.48 (code 1), 87.45 (code 63) | 84.04 (code 1), 87.79 (code 63) | 84 (code 1), 87.85 (code 63) | 83.02 (code 1), 87.31 (code 63) | met on the schematic |
+| wake | <= 5 | us | 2.296 (code 1), 2.533 (code 63) | 3.926 (code 1), 4.368 (code 63) | 4.191 (code 1), 4.545 (code 63) | 2.88 (code 1), 1.597 (code 63) | met on the schematic |
+| standby | <= 200 | nA |  |  |  | 59.97 | met on the schematic |
+| overhead | <= 120 | uA | 55.33 |  |  |  | met on the schematic |
+| phase_margin | >= 55 | deg | 77.5 to 78.58 (code 1), 87.47 to 87.5 (code 63) | 78.41 to 79.4 (code 1), 87.77 to 87.79 (code 63) | 77.97 to 79.03 (code 1), 87.81 to 87.84 (code 63) | 76.55 to 77.75 (code 1), 87.36 to 87.39 (code 63) | met on the schematic |
 | model_agreement | <= 2 | % | no figure | no figure | no figure | no figure | pending |
 | sequencer_bench | <= 0 |  | no figure |  |  |  | pending |
 | sequencer_reset | <= 0 |  | no figure |  |  |  | pending |
 | flow_violations | <= 0 |  | no figure |  |  |  | pending |
 | flow_setup | >= 0 | ns | no figure |  |  |  | pending |
 | flow_hold | >= 0 | ns | no figure |  |  |  | pending |
-| imbalance_stretch | >= -0.02 and <= 0.02 | % | 0.01405 | 0.007305 | 0.04249 | 0.007602 | missed on the schematic (stretch) |
+| imbalance_stretch | >= -0.02 and <= 0.02 | % | 0.009788 | 0.00871 | 0.009132 | 0.001353 | met on the schematic (stretch) |
 | imbalance_mismatch_stretch | >= -0.02 and <= 0.02 | % | no figure | no figure | no figure | no figure | not measured (stretch) |
-| dnl | <= 0.5 | LSB | 0.04669 to 0.3764 (30 samples) |  |  |  | met on the schematic (stretch) |
-| comp_rise | <= 2 | us | 0.8532 | 0.4808 | 0.4304 | 1.248 | met on the schematic |
-| comp_fall | <= 2 | us | 0.2132 | 0.1109 | 0.1344 | 0.3168 | met on the schematic |
+| dnl | <= 0.5 | LSB | 0.0704 to 0.4322 (30 samples) |  |  |  | met on the schematic (stretch) |
+| comp_rise | <= 2 | us | 0.9765 | 0.5985 | 0.5324 | 1.379 | met on the schematic |
+| comp_fall | <= 2 | us | 0.2501 | 0.1418 | 0.1683 | 0.3509 | met on the schematic |
 | comp_quiet | <= 0 |  | 0 | 0 | 0 | 0 | met on the schematic |
-| gate_headroom | <= 1.2 | V |  | 1.119 |  |  | met on the schematic |
-| gate_below_vcref | >= 30 | mV | 284.4 | 180.8 | 235.6 | 402.1 | met on the schematic |
-| vrefd | >= 0.15 and <= 0.2 | V | 0.1624 | 0.1692 | 0.1941 | 0.1613 | met on the schematic |
-| ugf | >= 1 and <= 3 | MHz | 1.488 (code 1), 1.464 (code 63) | 1.432 (code 1), 1.419 (code 63) | 1.249 (code 1), 1.233 (code 63) | 1.5 (code 1), 1.42 (code 63) | met on the schematic |
-| powerup_charge | >= -1 and <= 1 | pC | -0.008746 | -0.007614 | -0.01155 | -0.01543 | met on the schematic |
-| code_latch | >= -1 and <= 1 | % | 0.01022 | 0.007773 | 0.03985 | 0.009053 | met on the schematic |
+| gate_headroom | <= 1.2 | V |  | 1.082 |  |  | met on the schematic |
+| gate_below_vcref | >= 30 | mV | 321.4 | 217.7 | 274.7 | 440.1 | met on the schematic |
+| vrefd | >= 0.15 and <= 0.2 | V | 0.1622 | 0.1688 | 0.1937 | 0.1613 | met on the schematic |
+| ugf | >= 1 and <= 3 | MHz | 1.328 to 1.344 (code 1), 1.329 to 1.346 (code 63) | 1.303 to 1.317 (code 1), 1.308 to 1.323 (code 63) | 1.133 to 1.146 (code 1), 1.136 to 1.149 (code 63) | 1.314 to 1.331 (code 1), 1.27 to 1.289 (code 63) | met on the schematic |
+| powerup_charge | >= -1 and <= 1 | pC | -0.008711 | -0.007589 | -0.01143 | -0.0149 | met on the schematic |
+| code_latch | >= -1 and <= 1 | % | 0.008829 | 0.007826 | 0.008619 | 0.0002788 | met on the schematic |
 | comp_false | <= 0 |  | 0 | 0 | 0 | 0 | met on the schematic |
-| charge_check | >= -0.005 and <= 0.005 | % | 0.0002296 | 0.0002065 | 0.0002573 | 0.0002706 | met on the schematic |
-| window_cathodic | >= -3 and <= 3 | ns | 5.531 to 5.749 | 4.847 to 5.029 | 5.699 to 5.854 | 6.491 to 6.73 | pending |
-| window_anodic | >= -3 and <= 3 | ns | 5.883 to 5.89 | 6.209 to 6.215 | 4.563 to 4.568 | 6.211 to 6.22 | pending |
-| wake_long_sleep | <= 5 | us | 1.696 (code 1), 2.204 (code 63) | 1.578 (code 1), 3.389 (code 63) | 2.258 (code 1), 3.672 (code 63) | 4.559 (code 1), 2.26 (code 63) | met on the schematic |
+| charge_check | >= -0.005 and <= 0.005 | % | 0.0002191 | 0.0002368 | 0.0002728 | 0.0002441 | met on the schematic |
+| window_cathodic | >= -3 and <= 3 | ns | 3.357 to 3.426 | 2.822 to 2.867 | 3.476 to 3.492 | 4.042 to 4.092 | pending |
+| window_anodic | >= -3 and <= 3 | ns | -0.5429 to -0.5328 | -0.1678 to -0.1552 | -2.105 to -2.102 | -0.6389 to -0.6362 | met on the schematic |
+| wake_long_sleep | <= 5 | us | 3.901 (code 1), 2.549 (code 63) | 4.625 (code 1), 4.261 (code 63) | 5.43 (code 1), 4.464 (code 63) | 4.362 (code 1), 1.791 (code 63) | pending |
+| function_low | >= 4 | pulses | 4 (code 8), 4 (code 16), 4 (code 32) | 4 (code 8), 4 (code 16), 4 (code 32) | 4 (code 8), 4 (code 16), 4 (code 32) | 4 (code 8), 4 (code 16), 4 (code 32) | met on the schematic |
+| imbalance_low | >= -0.1 and <= 0.1 | % | 0.0731 (code 8), 0.03659 (code 16), 0.01863 (code 32) | 0.06698 (code 8), 0.03341 (code 16), 0.01695 (code 32) | 0.07497 (code 8), 0.0369 (code 16), 0.01827 (code 32) | 0.004038 (code 8), 0.001846 (code 16), 0.001357 (code 32) | met on the schematic |
+| core_share_0 | <= 0.0033 |  | 0.004904 (sigma/mean of 50 samples) |  |  |  | pending |
+| core_share_1 | <= 0.0033 |  | 0.004811 (sigma/mean of 50 samples) |  |  |  | pending |
+| core_share_2 | <= 0.0033 |  | 0.005497 (sigma/mean of 50 samples) |  |  |  | pending |
+| core_share_3 | <= 0.0033 |  | 0.005277 (sigma/mean of 50 samples) |  |  |  | pending |
+| core_rotation | >= -0.01 and <= 0.01 | % | -0.0004084 to -0.0001354 (50 samples) |  |  |  | met on the schematic |
 <!-- /results -->
 
 The electrode current and the voltage on the 7 nF capacitor over the four pulses of the channel
-bench at tt (code 63, schematic netlists, commit 3ad49da, written by `make channel`) are shown
-below. The narrow spikes at the phase edges are the charging of the SINK, shield and terminal
-capacitance.
+bench at tt are shown below (code 63, schematic netlists of commit 3ad49da, before the shield gate
+level, the raised clamp and the drawn core; `make plots` remakes the picture). The narrow spikes
+at the phase edges are the charging of the SINK, shield and terminal capacitance.
 
 ![Electrode current and capacitor voltage](doc/channel_tt.png)
+
+The drawn core, 24 mirror units and the reference unit in a 5 by 5 array inside a ring of dummies,
+the cascode row, the four op-amps and the follower, is shown below (`make layout-png`). Its floorplan
+and return paths are described in the document Core layout.
+
+![Layout of ona_core](doc/ona_core_layout.png)
 
 ## 3 Use
 
 Two commands do all the set-up on a fresh machine with the tools listed below. Each builds the
-netlists and the sequencer and installs the pinned Python packages of `requirements.txt` into
-`build/venv`.
+netlists, the GDS of the core and the sequencer, and installs the pinned Python packages of
+`requirements.txt` into `build/venv`.
 
-The main job runs four pulses at the typical corner, prints the imbalance and the other channel
-figures, and writes `doc/channel_tt.png` with the electrode current and voltage:
+The main job runs four pulses at the typical corner, prints the channel figures and each row as
+met, pending or missed against `signoff/pending`, and writes `build/channel/channel_tt.png` with
+the electrode current and voltage. It takes about six minutes:
 
     make channel
 
-The tests run pytest on the charge integration, then `signoff run signoff/onastim.toml` whole,
-and print `signoff/pending`:
+The tests run pytest on the charge integration, then `signoff run` whole on
+`signoff/onastim.toml` (the channel, kind models) and `signoff/ona_core.toml` (the drawn core,
+kind analog, with DRC, LVS and extraction), and print `signoff/pending`:
 
     make check
+
+Longer records stay outside CI, and each writes its table into a document of its own. `make codesweep` records the
+imbalance at codes 1 to 63 at tt and ss_hot, `make crossings` runs each block's shortest bench at
+the crossings of the supply and temperature ranges, and `make channel-mismatch` runs the core
+mismatch bench and the channel at five fixed mismatch seeds. `make plots` remakes
+`doc/channel_tt.png` and `make layout-png` the picture of the core.
 
 The project needs `signoff`, the sign-off command installed on this machine, which judges every
 bench against the locked limits of the specification. Only a run whose last line reads
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
-The other tools are xschem, ngspice 45 with `d_cosim`, Icarus Verilog, GNU make, patch and
-Python 3.11 with `venv`, with the SKY130 kit under `$PDK_ROOT`.
+The other tools are xschem, ngspice 45 with `d_cosim`, Icarus Verilog, Magic, Netgen, KLayout
+with its Python module (`$PYTHON_EXE`), GNU make, patch and Python 3.11 with `venv`, with the
+SKY130 kit under `$PDK_ROOT`.
