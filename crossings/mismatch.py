@@ -120,21 +120,11 @@ def core_section():
         "them.",
         "",
     ]
-    out += table(("Figure", "Unit", "Least", "Greatest", "Sigma"), lines)
+    out += report.table(("Figure", "Unit", "Least", "Greatest", "Sigma"), lines)
     out += ["", "The rows of the core mismatch bench gave the following verdicts.", ""]
-    out += table(("Row", "Verdict", "Figure and limit"),
+    out += report.table(("Row", "Verdict", "Figure and limit"),
                  [(row, found.get(row, "no verdict"), found.get(row + ".detail", "")) for row in CORE_ROWS])
     return out + [""]
-
-
-def table(header, lines):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *lines)]
-    rule = "  ".join("=" * width for width in widths)
-    out = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    for line in lines:
-        out.append("  ".join(str(cell).ljust(width) for cell, width in zip(line, widths)).rstrip())
-    out.append(rule)
-    return out
 
 
 def run_stamp():
@@ -199,7 +189,7 @@ def write(path=DOC):
         "the four pulses in order, in percent of the cathodic charge, for each seed.",
         "",
     ]
-    out += table(("Sample", "Seed", "Four pulses (%)", "Single pulses (%)"), lines)
+    out += report.table(("Sample", "Seed", "Four pulses (%)", "Single pulses (%)"), lines)
     out += [""]
     if nominal:
         out += [f"The same run on nominal devices gives a four-pulse imbalance of {nominal[0]:+.4f}%.", ""]
@@ -211,7 +201,7 @@ def write(path=DOC):
     if failures:
         heading = f"{number + 1} Failed runs"
         out += [heading, "=" * len(heading), "", "The following samples gave no figure.", ""]
-        out += table(("Sample", "Seed", "First error"), [(str(n), s, e) for n, s, e in failures])
+        out += report.table(("Sample", "Seed", "First error"), [(str(n), s, e) for n, s, e in failures])
         out += [""]
     path.write_text("\n".join(out).rstrip() + "\n")
     return len(lines), len(failures)

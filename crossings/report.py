@@ -41,7 +41,7 @@ def commit():
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
                            capture_output=True, text=True).stdout.strip()
     if dirty:
-        return f"commit {head.stdout.strip()} with uncommitted changes (commit to be filled)"
+        return f"commit {head.stdout.strip()} with uncommitted changes"
     return f"commit {head.stdout.strip()}"
 
 

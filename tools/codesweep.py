@@ -119,7 +119,7 @@ def commit():
     head = git("rev-parse", "--short", "HEAD") or "unknown"
     changed = git("status", "--porcelain", "--untracked-files=no", "--", "benches", "spice", "xschem",
                   "rtl", "onastim", "signoff", "layout")
-    return f"commit to be filled (run on {head} with uncommitted changes)" if changed else f"commit {head}"
+    return f"commit {head} with uncommitted changes" if changed else f"commit {head}"
 
 
 def number(value, digits=4):
