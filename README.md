@@ -46,13 +46,13 @@ The macro's pins are given in the following table.
 
 | Pin       | Direction | Range          | Function                                                      |
 |-----------|-----------|----------------|---------------------------------------------------------------|
-| VDD       | supply    | 1.62 to 1.98 V | core supply, anodic source and clamp                          |
-| VSTIM     | supply    | 4.5 to 5.5 V   | stimulus supply, cathodic source and level shifters           |
+| VDD       | supply    | 1.62 to 1.98 V | core supply and anodic source                                 |
+| VSTIM     | supply    | 4.5 to 5.5 V   | stimulus supply, cathodic source, clamp, shield gate level    |
 | VSS       | ground    | 0 V            | substrate and sink return                                     |
 | IREF      | input     | analog         | 1.6 uA drawn from the pin by the reference                    |
 | VCREF     | input     | analog         | compliance threshold, 1.30 V                                  |
 | CODE[5:0] | input     | 1.8 V logic    | amplitude, 0.1 uA of DAC current per LSB, latched while WAKE is high |
-| WAKE      | input     | 1.8 V logic    | powers up bias, op-amps, comparator, DAC and clamp            |
+| WAKE      | input     | 1.8 V logic    | powers up op-amps, comparator, shield gate level and clamp    |
 | CATH      | input     | 1.8 V logic    | cathodic phase, E2 to VSTIM and E1 to the sink                |
 | ANOD      | input     | 1.8 V logic    | anodic phase, E1 to VDD and E2 to the sink                    |
 | SEG[3:0]  | input     | 1.8 V logic    | segment enables, all four cathodic and one anodic             |
