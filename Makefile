@@ -118,13 +118,13 @@ channel: all $(VENV)/ready
 	@mkdir -p build/channel
 	$(PATHVENV) signoff sim signoff/onastim.toml channel --corner tt -j 1 2>&1 | tee build/channel/signoff.log
 	$(PYTHON) benches/channel_plot.py $(CHANNEL_TABLE) build/channel/channel_tt.png \
-	  --values $(CHANNEL_SPEC)/values.csv --title "channel bench at tt, code 63, commit $(RUN_COMMIT)"
+	  --values $(CHANNEL_SPEC)/values.csv --title "channel bench at tt, code 63, commit $(RUN_COMMIT), ona_core extracted"
 	$(PYTHON) -m onastim.verdict build/channel/signoff.log signoff/pending
 
 # The committed picture of the channel, from a fresh run of the main job
 plots: channel
 	$(PYTHON) benches/channel_plot.py $(CHANNEL_TABLE) doc/channel_tt.png \
-	  --values $(CHANNEL_SPEC)/values.csv --title "channel bench at tt, code 63, commit $(RUN_COMMIT)"
+	  --values $(CHANNEL_SPEC)/values.csv --title "channel bench at tt, code 63, commit $(RUN_COMMIT), ona_core extracted"
 
 # Imbalance at codes 1 to 63 at tt and ss_hot, two runs at a time, into
 # doc/codesweep.rst and doc/codesweep.png

@@ -32,7 +32,8 @@ def netlist_kind(path):
         kinds = sorted({record["netlist"] for record in csv.DictReader(handle)})
     if not kinds:
         raise ChargeError(f"{path}: no rows")
-    return " and ".join(kinds) + " netlists"
+    # signoff calls a run schematic while any cell is, so the kind is quoted as its own
+    return "signoff netlist kind " + " and ".join(kinds)
 
 
 def main():

@@ -112,9 +112,9 @@ The table below was made by `tools/results_table.py` from `signoff run signoff/o
 <!-- /results -->
 
 The electrode current and the voltage on the 7 nF capacitor over the four pulses of the channel
-bench at tt are shown below (code 63, schematic netlists of commit 3ad49da, before the shield gate
-level, the raised clamp and the drawn core; `make plots` remakes the picture). The narrow spikes
-at the phase edges are the charging of the SINK, shield and terminal capacitance.
+bench at tt are shown below (code 63, commit ab4de2e, `ona_core` extracted from its layout and the
+other cells from their schematics, made by `make plots`). The narrow spikes at the phase edges are
+the charging of the SINK and terminal capacitance.
 
 ![Electrode current and capacitor voltage](doc/channel_tt.png)
 
