@@ -74,6 +74,14 @@ the anodic SINK at code 8 sits near 1.5 V. The channel at ss_hot, code 8, read 0
 anodic charge-equivalent window of -331 ns (1.6 pC a pulse). MD's gate is now held at VSS for the
 whole of each phase and released as the phase ends.
 
+2.7 Sleep hold drawn on top of a bias device
+--------------------------------------------
+The sleep hold MH2 was first placed in the sink schematic at the same coordinates as MBC, the
+reference-cascode bias diode. xschem joined the pins that coincided, the netlist lost MBC, and
+the node NX under it was left with one device. LVS of the drawn core caught it (63 nfet_01v8 in
+the layout against 62 in the schematic). MH2 now stands apart, and every edited cell was checked
+by script for two devices, or two differently named labels, at one position.
+
 3 Control and level shifters
 ============================
 
