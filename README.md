@@ -65,7 +65,7 @@ time, and a change while WAKE is high takes effect at the next wake.
 ## 2 Results
 
 <!-- results: made by tools/results_table.py -->
-The table below was made by `tools/results_table.py` from `signoff run signoff/onastim.toml` in `.ci/run` on a clean clone of commit ab4de2e, with `ona_core` simulated from the capacitance-only extraction of its layout and every other cell from its schematic netlist (the loop and DAC benches use the schematics of the sink and op-amps, because the drawn core joins each op-amp to its cascode gate inside). Each corner gives the worst value there, or the range over segments, pulses and samples. The verdict was SIGNOFF FAIL, because the pending list of that commit still named two rows that had come to pass (window_anodic and imbalance_low) and missed wake_long_sleep; the list has been brought up to date since, so every failing row below is on it. The whole of `.ci/run` took 34.5 minutes on 8 cores (224 CPU minutes). In the drawn core's own configuration, `signoff run signoff/ona_core.toml` passed (SIGNOFF PASS): DRC clean in both decks, LVS matched, and fullscale_core read 151.16 uA to 151.18 uA at the four corners on the extracted core. The status words are the sign-off tool's own, which says "on the schematic" for every run in which any cell is simulated from its schematic.
+The table below was made by `tools/results_table.py` from `signoff run signoff/onastim.toml` in `.ci/run` on a clean clone of commit ab4de2e, with `ona_core` simulated from the capacitance-only extraction of its layout and every other cell from its schematic netlist (the loop and DAC benches use the schematics of the sink and op-amps, because the drawn core joins each op-amp to its cascode gate inside). Each corner gives the worst value there, or the range over segments, pulses and samples. The verdict was SIGNOFF FAIL, because the pending list of that commit still named two rows that had come to pass (window_anodic and imbalance_low) and missed wake_long_sleep; the list has been brought up to date since, so every failing row below is on it. The whole of `.ci/run` took 34.5 minutes on 8 cores (224 CPU minutes). In the drawn core's own configuration, `signoff run signoff/ona_core.toml` passed (SIGNOFF PASS): DRC clean in both decks, LVS matched, and fullscale_core read 151.16 uA to 151.18 uA at the four corners on the extracted core. A second run of `.ci/run` on a clean clone of commit b7db4ae, with the pending list brought up to date and the same circuits, gave the same figures, ended SIGNOFF OPEN for the channel and SIGNOFF PASS for the core, and exited 0 after 38.4 minutes (232 CPU minutes). The status words are the sign-off tool's own, which says "on the schematic" for every run in which any cell is simulated from its schematic.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
