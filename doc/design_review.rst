@@ -182,8 +182,11 @@ extracted core) unless the row names another run.
    * - C6
      - A reset inside a phase or RUN falling inside a group of four leaves charge.
      - moderate
-     - Belongs to the sequencer work that follows.
-     - listed as pending with the sequencer's bench
+     - RUN falling ends stimulation only after the pulse with k = 3, so every group of four
+       completes, and RST_N serves power-on only. The datasheet, not written yet, is to give the
+       charge that a reset inside a phase leaves on the electrode.
+     - ``sequencer_bench`` (a stop inside a group, RUN rising while stopping, a reset in each
+       phase) and ``sequencer_reset``
    * - C7
      - ona_sink's estimated wire capacitors would show as unmatched devices in LVS.
      - moderate

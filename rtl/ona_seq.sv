@@ -38,7 +38,10 @@ module ona_seq (
         cycle_next = cycle;
         if (busy) begin
             if (cycle == LAST_CYCLE) begin
-                busy_next  = RUN;
+                // ROT has already stepped at cycle 55 and reads 0 here only
+                // at the end of the pulse with k = 3. Stopping there alone
+                // keeps every group of four whole.
+                busy_next  = RUN || (ROT != 2'd0);
                 cycle_next = 6'd0;
             end else begin
                 cycle_next = cycle + 6'd1;
