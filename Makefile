@@ -156,3 +156,14 @@ channel-mismatch-doc:
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Sequencer through the stock flow
+# ------------------------------------------------------------------------------
+
+.PHONY: flow
+
+# Flow output goes to $SIGNOFF_DIR, or build/flow outside signoff. NUM_CORES
+# sets the flow's threads (2 by default).
+flow:
+	python3 flow/run.py
