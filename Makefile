@@ -50,6 +50,23 @@ build/rtl/ona_seq.cosim.spice: build/rtl/ona_seq.vvp
 	  '.model ona_seq d_cosim simulation="ivlng" sim_args=["$(CURDIR)/$<"]' > $@
 
 # ------------------------------------------------------------------------------
+# Verilog-A model of DAC and sink
+# ------------------------------------------------------------------------------
+
+.PHONY: model
+all: model
+model: build/model/ona_model.osdi
+
+build/model/ona_model.osdi: model/ona_model.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+# 1,024 pulses and every code on the model at tt, into doc/model_records.rst
+.PHONY: model-records
+model-records: all $(VENV)/ready
+	$(PATHVENV) python3 tools/model_records.py
+
+# ------------------------------------------------------------------------------
 # Drawn core
 # ------------------------------------------------------------------------------
 
@@ -135,7 +152,12 @@ codesweep: all $(VENV)/ready
 # Records outside CI: crossings of the ranges, channel mismatch
 # ------------------------------------------------------------------------------
 
-.PHONY: crossings crossings-doc channel-mismatch channel-mismatch-doc
+.PHONY: crossings crossings-doc channel-mismatch channel-mismatch-doc wake-standby
+
+# The first wake after standby at every corner, into doc/wakestandby.rst
+wake-standby: all $(VENV)/ready
+	$(PATHVENV) python3 tools/wakestandby_record.py
+
 
 MISMATCH_SAMPLES ?= 5
 

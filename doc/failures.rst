@@ -187,3 +187,32 @@ code 1, stays over its 5 us limit and is listed as pending. Three variants were 
 follower alone (5.73 us at ff_hot), with the sleep hold (5.43 us at ss_hot) and with a dummy
 switch against the hand-over charge as well (5.71 us at ff_hot, and the wake row itself 5.80 us
 at ss_cold).
+
+6 Model
+=======
+
+Each entry below was seen in development runs of the model bench at tt (commit of this change),
+with the model in the bridge block run.
+
+6.1 Edge charge from the slope of the phase line
+------------------------------------------------
+The first model gave each phase edge its charge as the magnitude of the time derivative of a smooth
+step of the phase line. The transistor bridge run stopped at the first cathodic edge with a time
+step of 1e-18 s on the model's implicit derivative node, because the magnitude bends sharply where
+the derivative crosses zero. The charge now comes from the phase level less a copy delayed
+through an internal RC node (50 ns), on rising edges only, so it is delivered while the bridge
+conducts and needs no derivative of a derivative.
+
+6.2 SINK capacitance as a coefficient of the voltage's derivative
+-----------------------------------------------------------------
+With the SINK capacitance written as C(V) times the derivative of V, OpenVAF made the derivative
+an implicit unknown, and the bridge run took 21 Newton iterations a time point and again stopped
+with too small a step. The model now takes the derivative of a charge table Q(V), which the bench
+integrates from the measured capacitance. The run to the first cathodic edge then took 1,533
+iterations instead of 26,510.
+
+6.3 Exponentials in the tables overflowed in Newton steps
+---------------------------------------------------------
+The rounded tables and the low-voltage knee used ln(1 + exp(x)) directly. Newton steps that put
+SINK tens of volts away overflowed it, and the bridge run needed 18 iterations a time point. The
+function is now limited outside |x| = 30, where it equals x or exp(x) to double precision.

@@ -1,0 +1,79 @@
+Model of DAC and sink
+=====================
+
+``model/ona_model.va`` is a Verilog-A model of the DAC and the four-segment sink, compiled by
+OpenVAF in ``make all`` and loaded through the configuration's ``[spice] osdi``. It takes the
+macro's own logic lines (CODE, WAKE, SEG, CATH and ANOD) as voltages and drives the SINK node. It
+uses no event function, so every logic line enters through a smooth step of width 50 mV about
+VDD/2, and every table through a smooth interpolation.
+
+1 Equations
+-----------
+
+The DAC current is the sum of the bit currents of the code,
+
+    IDAC = I0 + sum over b of Ib * s(CODEb),
+
+where s() is the smooth step and I0 the current at code 0. Segment k conducts with weight
+e_k = s(WAKE) * s(SEGk), and all four together with weight F = e_0 e_1 e_2 e_3. The sink current is
+
+    I(SINK) = IDAC * (1 + F (r(V) - 1)) * sum over k of e_k g_k(V) + dQ(V)/dt + I_edge,
+
+where V is the SINK voltage, g_k(V) is segment k's gain alone (its current into SINK over IDAC),
+r(V) is the current of the four together over the sum of the four alone, and Q(V) is the charge of
+the SINK capacitance, taken between its one-on and four-on tables by F. Each table holds nine
+levels from 0.5 V to 4.5 V, and the model joins them by straight lines rounded over a tenth of an
+interval. Below about 0.2 V the current falls smoothly to zero. I_edge carries the bridge's charge of
+each phase, q_cath or q_anod, as a pulse of 50 ns at the start of the phase, formed from the phase
+level less a copy of it delayed through an internal RC node.
+
+Because g_k, r and Q are functions of the SINK voltage, the shield's body current, the output
+resistance and the difference between four segments in the cathodic phase and one in the anodic
+phase all stay in the model, and a mismatch sample moves each segment's four-on and one-on current
+separately (Design review, case C3).
+
+2 Parameters
+------------
+
+The model bench (``benches/model.py``, bench ``model``) makes the parameters at the corner and the
+mismatch sample that the sign-off tool gives, writes them into ``params.spice`` in its own run
+folder and reads them back in the same run. The block runs are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block run
+     - Circuit
+     - Parameters
+   * - ``benches/model/dac.sp``
+     - ona_bias and ona_dac into the extracted core, four segments on, SINK at 2.5 V, codes 0, the
+       six single bits and 63 (operating points)
+     - I0 and the bit currents Ib, b = 0 to 5
+   * - ``benches/model/core.sp``
+     - ona_bias, ona_shg and the extracted core, 6.3 uA into IDAC through 1 GOhm, SINK ramped from
+       0.4 V to 4.6 V and back in 100 us each way, four segments on and each one alone
+     - g_k, r (the mean of the two ramps) and Q (half their difference)
+   * - ``benches/model/bridge.sp``
+     - ona_ctrl, ona_bias, ona_shg, the five level shifters and ona_bridge with the model in place
+       of DAC and core, one pulse from the co-simulated sequencer into the electrode
+     - q_cath and q_anod, the phase charges less those of the same pulse behind the ideal
+       switches of ``benches/model/pulses.sp``
+
+3 Model runs
+------------
+
+``benches/model/pulses.sp`` places the model behind a bridge of smooth switches (200 Ohm) with a
+clamp to 2 V between phases, drives it from the co-simulated sequencer and loads it with the
+electrode (6 kOhm and 7 nF). The bench runs it for four and for 64 pulses at code 63 and prints
+``imbalance_pct``, ``imbalance1_pct`` (each pulse) and ``imbalance64_pct``, with the charges
+integrated by the same product code as the channel bench. At the nominal sample it also runs the
+channel's cathodic bench on transistors and prints ``fs_err_pct``, the model's mean cathodic
+current over that of the transistors, less one.
+
+A second command bench (``modelchan``) makes the same parameters and runs four pulses of the whole
+channel on transistors beside the model, and prints ``imbalance_gap_pp``, the model's four-pulse
+imbalance less the transistors'. It is kept apart from ``model`` so that the mismatch samples and
+the planted fault of the core do not pay for the channel's transient.
+
+The long records (1,024 pulses, every code from 1 to 63) are made by ``make model-records`` and
+given in Model records.
