@@ -161,9 +161,11 @@ extracted core) unless the row names another run.
      - A model of static gains cannot see the shield's body current or the edge charge, so its
        3 sigma row could not fail.
      - serious
-     - The core mismatch bench sweeps SINK from the clamp level to 4 V with four segments and with
-       one on, per segment, for the model of the next step.
-     - ``coremm`` bench (50 samples); the model itself is listed as pending
+     - The model takes each segment's gain alone and the four-on ratio as tables over SINK from
+       0.5 V to 4.5 V, the SINK charge from the same ramps, and the bridge's phase charges from a
+       bridge block run, all at the corner and sample of each run.
+     - ``model_channel`` (model less transistors, nominal, every corner), ``imbalance_mismatch``,
+       ``model_single`` and the planted fault ``core_unit_width``
    * - C4
      - Capacitance-only extraction cannot show a source return shared between segments.
      - serious
@@ -183,8 +185,8 @@ extracted core) unless the row names another run.
      - A reset inside a phase or RUN falling inside a group of four leaves charge.
      - moderate
      - RUN falling ends stimulation only after the pulse with k = 3, so every group of four
-       completes, and RST_N serves power-on only. The datasheet, not written yet, is to give the
-       charge that a reset inside a phase leaves on the electrode.
+       completes, and RST_N serves power-on only. The datasheet (section 7.2) states that a reset
+       inside a phase leaves the charge already delivered on the electrode, up to 7.56 nC.
      - ``sequencer_bench`` (a stop inside a group, RUN rising while stopping, a reset in each
        phase) and ``sequencer_reset``
    * - C7
