@@ -106,12 +106,23 @@ test: $(VENV)/ready
 # ------------------------------------------------------------------------------
 
 # Every configuration runs whole, the pending list is printed whatever the
-# verdicts, and any failed verdict fails the target.
+# verdicts, and any failed verdict fails the target. The configurations run
+# side by side, because the core's DRC, LVS and extraction use one core each
+# while the channel's benches fill the rest, and their logs are printed in turn.
 CONFIGS = signoff/onastim.toml signoff/ona_core.toml
 
 signoff: all $(VENV)/ready
-	status=0; for config in $(CONFIGS); do \
-	  $(PATHVENV) signoff run $$config || status=1; \
+	@mkdir -p build/logs
+	status=0; pids=""; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( $(PATHVENV) signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	  pids="$$pids $$!"; \
+	done; \
+	wait $$pids; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "--- signoff run $$config ---"; cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || status=1; \
 	done; \
 	echo "--- signoff/pending ---"; cat signoff/pending; exit $$status
 

@@ -29,11 +29,18 @@ The signal path runs from the bench reference to the electrode as follows.
  WAKE CATH ANOD SEG[3:0] CODE[5:0] ---> ona_ctrl ---> ona_ls x5 -----> bridge gates, clamp gate
 ```
 
+The datasheet, with the electrical characteristics over the four corners, the charge balance,
+the first wake after standby and what was not verified, is [doc/datasheet.rst](doc/datasheet.rst).
+
 The leaf cells are xschem schematics under `xschem/`, netlisted by `make`. `ona_core` (the sink
 and its four op-amps) is also drawn: `layout/ona_core.py` writes its GDS in `make all`, and every
 bench of the channel simulates its capacitance-only extraction. `spice/onastim.spice` is the macro.
 The sequencer that drives WAKE, CATH, ANOD and SEG is `rtl/ona_seq.sv`, co-simulated in ngspice
-through `d_cosim` and Icarus Verilog.
+through `d_cosim` and Icarus Verilog. Its self-checking testbench and reset test are under
+`rtl/tb/`, and `flow/run.py` takes it through the stock OpenROAD flow on sky130hd. The Verilog-A
+model of the DAC and sink, `model/ona_model.va`, is compiled by OpenVAF and takes its parameters
+from block simulations of the transistors at each corner and mismatch sample (document Model of
+DAC and sink).
 
 The shield MSH keeps every high-voltage device of the sink path under about 2.2 V. Its gate SHG
 comes from `ona_shg`, one gate voltage above VDD, and the clamp MD holds SINK near 2 V between
@@ -142,7 +149,12 @@ kind analog, with DRC, LVS and extraction), and print `signoff/pending`:
 
     make check
 
-Longer records stay outside CI, and each writes its table into a document of its own. `make codesweep` records the
+`make seq` runs the sequencer's testbench and reset test, and `make flow` the OpenROAD flow of the
+sequencer (about three minutes on two cores).
+
+Longer records stay outside CI, and each writes its table into a document of its own.
+`make model-records` runs the model for 1,024 pulses and at every code, and `make wake-standby`
+records the first wake after standby at every corner. `make codesweep` records the
 imbalance at codes 1 to 63 at tt and ss_hot, `make crossings` runs each block's shortest bench at
 the crossings of the supply and temperature ranges, and `make channel-mismatch` runs the core
 mismatch bench and the channel at five fixed mismatch seeds. `make plots` remakes
@@ -151,6 +163,7 @@ mismatch bench and the channel at five fixed mismatch seeds. `make plots` remake
 The project needs `signoff`, the sign-off command installed on this machine, which judges every
 bench against the locked limits of the specification. Only a run whose last line reads
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
-The other tools are xschem, ngspice 45 with `d_cosim`, Icarus Verilog, Magic, Netgen, KLayout
-with its Python module (`$PYTHON_EXE`), GNU make, patch and Python 3.11 with `venv`, with the
-SKY130 kit under `$PDK_ROOT`.
+The other tools are xschem, ngspice 45 with `d_cosim`, Icarus Verilog, OpenVAF, Magic, Netgen,
+KLayout with its Python module (`$PYTHON_EXE`), OpenROAD-flow-scripts (`$FLOW_HOME`) with
+OpenROAD and Yosys, GNU make, patch and Python 3.11 with `venv`, with the SKY130 kit under
+`$PDK_ROOT`.
