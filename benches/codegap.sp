@@ -42,7 +42,8 @@ Ce   nc e1 7n
 Rcl  nc e1 10G
 Re1  e1 0  10G
 
-.options reltol=1e-4 abstol=1e-13 chgtol=1e-17
+* KLU and a charge tolerance of 1 fC, as in the channel bench
+.options klu reltol=1e-4 abstol=1e-13 chgtol=1e-15
 .save i(vie) v(code5)
 
 .control

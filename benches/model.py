@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -170,12 +171,10 @@ def model_values(vdd, izero, bits, gains, ratio, one_cap, four_cap, q_cath=0.0, 
 def pulse_report(work, stem, deck, pulses, transistors=False):
     text = deck_text(DECKS / deck, transistors)
     text = re.sub(r"^\.param pulses\s*=\s*\d+", f".param pulses = {pulses}", text, flags=re.M)
+    text = re.sub(r"^wrdata \w+\.dat", f"wrdata {stem}.dat", text, flags=re.M)
     ngspice(work, stem, text)
-    table_name = "bridge.dat" if deck == "bridge.sp" else "pulses.dat"
-    target = work / f"{stem}.dat"
-    (work / table_name).replace(target)
     try:
-        table = read_table(target)
+        table = read_table(work / f"{stem}.dat")
         return analyse(table, code=CODE, pulses=pulses), table
     except ChargeError as error:
         raise BenchError(f"{stem}: {error}") from None
@@ -209,8 +208,11 @@ def transistor_channel(work):
 def parameters(work, vdd):
     """Block runs into the model's parameters, written into the run folder and read back."""
     params = work / "params.spice"
-    izero, bits, _ = dac_bits(work)
-    gains, ratio, one_cap, four_cap = core_tables(work)
+    with ThreadPoolExecutor(2) as pool:
+        dac = pool.submit(dac_bits, work)
+        core = pool.submit(core_tables, work)
+        izero, bits, _ = dac.result()
+        gains, ratio, one_cap, four_cap = core.result()
     write_params(params, model_values(vdd, izero, bits, gains, ratio, one_cap, four_cap))
 
     # bridge charge: the bridge block run less the same pulse behind ideal switches
@@ -243,14 +245,23 @@ def main(argv):
     work = Path(os.environ["SIGNOFF_DIR"])
     nominal = not os.environ.get("SIGNOFF_SEED")
 
+    # The transistor runs need no parameters, so they go beside the block runs.
     try:
-        values = parameters(work, float(os.environ["SIGNOFF_VDD"]))
-        four, four_table = pulse_report(work, "four", "pulses.sp", 4)
-        if against_channel:
-            channel = transistor_channel(work)
-        else:
-            long, _ = pulse_report(work, "long", "pulses.sp", 64)
-            full_scale = transistor_cathodic(work) if nominal else None
+        with ThreadPoolExecutor(3) as pool:
+            if against_channel:
+                channel_run = pool.submit(transistor_channel, work)
+            elif nominal:
+                cathodic_run = pool.submit(transistor_cathodic, work)
+            values = parameters(work, float(os.environ["SIGNOFF_VDD"]))
+            four_run = pool.submit(pulse_report, work, "four", "pulses.sp", 4)
+            if not against_channel:
+                long_run = pool.submit(pulse_report, work, "long", "pulses.sp", 64)
+            four, four_table = four_run.result()
+            if against_channel:
+                channel = channel_run.result()
+            else:
+                long, _ = long_run.result()
+                full_scale = cathodic_run.result() if nominal else None
     except (BenchError, subprocess.TimeoutExpired, KeyError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -216,3 +216,12 @@ iterations instead of 26,510.
 The rounded tables and the low-voltage knee used ln(1 + exp(x)) directly. Newton steps that put
 SINK tens of volts away overflowed it, and the bridge run needed 18 iterations a time point. The
 function is now limited outside |x| = 30, where it equals x or exp(x) to double precision.
+
+6.4 Bridge run stopped in eight of 50 samples
+---------------------------------------------
+With a relative tolerance of 1e-3 the bridge block run took a third less time at tt, and its
+phase charges moved by 0.007 pC. In the sign-off run of commit 0920bd3 (``.ci/run`` on a clean
+clone) it stopped with too small a time step at the level shifter's output GS2, at the end of the
+cathodic phase, in eight of the 50 mismatch samples, so ``imbalance_mismatch`` had no figure. The
+same eight decks with the tolerance of 1e-4 of the channel bench ran through, and the bench is
+back at 1e-4.

@@ -37,8 +37,8 @@ def model_run(work, stem, pulses, code):
     text = model.deck_text(model.DECKS / "pulses.sp", False)
     text = text.replace(".param pulses = 4", f".param pulses = {pulses}")
     text = text.replace(".param code   = 63", f".param code   = {code}")
+    text = text.replace("wrdata pulses.dat", f"wrdata {stem}.dat")
     model.ngspice(work, stem, text)
-    (work / "pulses.dat").replace(work / f"{stem}.dat")
     table = model.read_table(work / f"{stem}.dat")
     return model.analyse(table, code=code, pulses=pulses)
 
