@@ -131,8 +131,10 @@ Single-pulse imbalance is a measured figure. On transistors, the whole channel r
 mismatch seeds at tt gave single pulses from -0.57% to +0.82% and four-pulse figures from
 0.0092% to 0.0113% (Segment mismatch and rotation, commit ab4de2e). The core mismatch bench gives
 a segment-share sigma over mean of 0.0048 to 0.0055 over 50 samples, about 1.5% for a single pulse
-at 3 sigma, above the 1% of the architecture's budget. The model's single pulses over the 50
-samples of the sign-off run are given with its figures in section 5.
+at 3 sigma, above the 1% of the architecture's budget. The model, with its parameters taken from
+each of the 50 samples of the sign-off run, gave single pulses from -1.30% to +1.62% with a sigma
+of 0.51%, so a single pulse lies within 1.53% of the mean at 3 sigma, while the four-pulse figure
+of the same samples stays between 0.0074% and 0.0118% at 3 sigma (section 5).
 
 The channel's four pulses at tt are shown below.
 

@@ -5,6 +5,7 @@
 
 import argparse
 import csv
+import re
 import statistics
 import sys
 from pathlib import Path
@@ -42,6 +43,14 @@ MODEL = [
     ("model_agreement", "Model against transistors, full scale", "code 63, cathodic", "%", "model"),
     ("model_channel", "Model less transistors, four-pulse imbalance", "code 63, nominal", "pp", "model"),
     ("model_single", "Single-pulse imbalance", "code 63, nominal devices", "%", "model"),
+]
+
+SEQUENCER = [
+    ("sequencer_bench", "Failed checks of the self-checking testbench", "Icarus"),
+    ("sequencer_reset", "Output bits unknown after reset", "Icarus"),
+    ("flow_violations", "Routing violations", "stock OpenROAD flow, sky130hd"),
+    ("flow_setup", "Worst setup slack (ns), slow and fast corner", "5% derate, 200 kHz"),
+    ("flow_hold", "Worst hold slack (ns), slow and fast corner", "5% derate"),
 ]
 
 SOURCE = {
@@ -85,13 +94,43 @@ def table(rows, values, caption):
 
 
 def mismatch(values, row):
-    samples = [value for label, value in values.get(row, {}).get("tt", []) if label.startswith("sample")]
-    if not samples:
-        return "no samples in the run"
-    mean = statistics.fmean(samples)
-    sigma = statistics.stdev(samples)
-    return (f"{len(samples)} samples at tt, mean {mean:.5f} %, sigma {sigma:.6f} %, "
-            f"mean less and plus 3 sigma {mean - 3 * sigma:.5f} % to {mean + 3 * sigma:.5f} %")
+    band = [value for label, value in values.get(row, {}).get("tt", []) if "3sigma" in label]
+    if len(band) != 2:
+        return "no 3 sigma figure in the run"
+    return f"mean less and plus 3 sigma {min(band):.5f} % to {max(band):.5f} %"
+
+
+def sample_figures(folder):
+    """Each mismatch sample's model figures, from the model bench's own run folders."""
+    figures = {"imbalance1_pct": [], "imbalance_pct": [], "imbalance64_pct": []}
+    logs = sorted(Path(folder).glob("tt_sample_*/command.log")) or sorted(Path(folder).glob("tt_sample_*.log"))
+    for log in logs:
+        text = log.read_text()
+        for name, numbers in figures.items():
+            numbers += [float(value) for value in re.findall(rf"^{name} = (\S+)$", text, re.M)]
+    return len(logs), figures
+
+
+def spread(numbers):
+    mean = statistics.fmean(numbers)
+    sigma = statistics.stdev(numbers)
+    return (f"{min(numbers):.4f} to {max(numbers):.4f}", f"{mean:.4f}", f"{sigma:.4f}",
+            f"{mean - 3 * sigma:.4f} to {mean + 3 * sigma:.4f}")
+
+
+def sample_table(count, figures):
+    lines = [f"Over the {count} mismatch samples at tt the model gave the figures of the following table, "
+             "each in percent.", "",
+             ".. list-table::", "   :header-rows: 1", "",
+             "   * - Figure", "     - Range", "     - Mean", "     - Sigma", "     - Mean less and plus 3 sigma"]
+    names = {"imbalance1_pct": "single pulse (four a sample)", "imbalance_pct": "four pulses",
+             "imbalance64_pct": "64 pulses"}
+    for name, label in names.items():
+        if len(figures[name]) < 2:
+            lines += [f"   * - {label}", "     - no figures", "     -", "     -", "     -"]
+            continue
+        lines += [f"   * - {label}"] + [f"     - {text}" for text in spread(figures[name])]
+    return lines + [""]
 
 
 def main():
@@ -99,6 +138,7 @@ def main():
     parser.add_argument("channel", help="spec folder of the channel's run (values.csv)")
     parser.add_argument("core", help="spec folder of the core's run (values.csv)")
     parser.add_argument("--run", required=True, help="sentence naming the run")
+    parser.add_argument("--model-runs", required=True, help="run folder of the model bench's samples")
     parser.add_argument("--out", default="doc/datasheet_tables.rst")
     options = parser.parse_args()
 
@@ -118,8 +158,20 @@ def main():
     lines += table(CHANNEL, channel, "The channel's electrical characteristics are given in the following table.")
     lines += table(CORE, core, "The drawn core alone gives the following full-scale current.")
     lines += table(MODEL, channel, "The model's figures at nominal devices are given in the following table.")
-    lines += ["With mismatch, the model's four-pulse imbalance at code 63 gave the following figures: "
+    lines += ["With mismatch, the row on the model's four-pulse imbalance at code 63 read "
               f"{mismatch(channel, 'imbalance_mismatch')}.", ""]
+    lines += ["The sequencer's figures are given in the following table.", "",
+              ".. list-table::", "   :header-rows: 1", "",
+              "   * - Figure", "     - Condition", "     - Value"]
+    for row, figure, condition in SEQUENCER:
+        numbers = [f"{value:.4g}" for _, value in channel.get(row, {}).get("tt", [])]
+        lines += [f"   * - {figure}", f"     - {condition}", f"     - {', '.join(numbers) or 'no figure'}"]
+    lines += [""]
+    count, figures = sample_figures(options.model_runs)
+    if not count:
+        print(f"datasheet_tables: no sample runs in {options.model_runs}", file=sys.stderr)
+        return 1
+    lines += sample_table(count, figures)
     Path(options.out).write_text("\n".join(lines))
     return 0
 

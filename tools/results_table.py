@@ -82,7 +82,8 @@ def table(limits, values, status, pending):
     ]
     for spec in limits["spec"]:
         name = spec["name"]
-        corners = spec.get("corners", CORNERS)
+        # mismatch samples are drawn at the typical corner alone
+        corners = spec.get("corners", ["tt"] if "samples" in spec else CORNERS)
         cells = []
         for corner in CORNERS:
             if corner not in corners:
