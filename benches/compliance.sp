@@ -29,7 +29,9 @@ Rseg3 segs  seg3 1k
 * Output through 100 Ohm: 2.5 V, then 0.2 V from 25 us to 40 us, so the sink
 * loses its headroom and regains it
 * ------------------------------------------------------------------------------
-Vhold hold 0 pwl(0 2.5 25u 2.5 25.1u 0.2 40u 0.2 40.1u 2.5)
+* E1 pulled to vlow from 25 us to 40 us takes the headroom away
+.param vlow = 0.2
+Vhold hold 0 pwl(0 2.5 25u 2.5 25.1u {vlow} 40u {vlow} 40.1u 2.5)
 Rhold hold e1 100
 Re2   e2   0 1G
 

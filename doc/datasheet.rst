@@ -174,7 +174,9 @@ electrode was not simulated on transistors.
 
 COMP rises while a cascode gate is above VCREF, which happens when the electrode cannot take the
 programmed current from VSTIM. Its rise and fall times are in section 5. COMP is a flag for a
-stimulus supply that can be raised and does not change the pulse.
+stimulus supply that can be raised and does not change the pulse. Note that COMP follows the loss
+of current, not a SINK level. At ff, 0 C, 1.98 V and 4.5 V the sink still carries its whole
+current with SINK at 0.15 V, and COMP stays low until the output falls further.
 
 8 Verification and what was not verified
 ========================================
@@ -194,8 +196,8 @@ The following were not verified:
 - layouts of every cell but ``ona_core``;
 - noise, which ngspice's transient devices do not produce;
 - the charge left on the electrode by a reset inside a phase, on transistors;
-- the crossing ff, 0 C, 1.98 V, 4.5 V, where the code-1 wake took 6.07 us, VREFD read 0.139 V and
-  COMP did not rise (Crossings of the ranges);
+- the crossing ff, 0 C, 1.98 V, 4.5 V, where the code-1 wake took 6.07 us and VREFD read 0.139 V
+  (Crossings of the ranges), neither of them held by a row;
 - ages, radiation and electrode models other than 6 kOhm with 7 nF.
 
 The rows that are not met are listed in ``signoff/pending`` with their best figures, and the README

@@ -142,6 +142,16 @@ steps by about 2.3 V at the start, which kicked D_k up by 66 mV through the casc
 kick coupled into VG, which took about 0.3 us to recover. With the shield the cascode drains no
 longer step, and the droop figure is 0.021% at ss_cold.
 
+4.5 Compliance bench too mild at ff, 0 C
+---------------------------------------
+At the crossing ff, 0 C, 1.98 V, 4.5 V (Crossings of the ranges) COMP never rose, so the
+compliance rows had no figure. A development run of the compliance bench there (commit of this
+change) showed why: with E1 pulled to 0.2 V through 100 Ohm, SINK sat at 0.151 V and the sink
+still carried 150.38 uA against 150.40 uA before, with the cascode gates at 1.22 V, below VCREF.
+The output had not lost its compliance, and COMP rightly stayed low. The bench now takes E1's low
+level as a parameter, and three rows of the project's own pull it to 0 V at ff_hot with 0 C and
+4.5 V. There COMP rises in 0.28 us and falls in 0.41 us.
+
 5 Wake after a long sleep
 =========================
 
