@@ -30,6 +30,10 @@ CHANNEL = [
     ("vrefd", "Reference drain VREFD", "code 63", "V", "transistors"),
     ("comp_rise", "COMP rise after lost headroom", "code 63", "us", "transistors"),
     ("comp_fall", "COMP fall after regained headroom", "code 63", "us", "transistors"),
+    ("comp_rise_ff_cold", "COMP rise, E1 pulled to 0 V", "ff, 0 C, 1.98 V, 4.5 V (ff_hot column)", "us",
+     "transistors"),
+    ("comp_fall_ff_cold", "COMP fall, E1 back from 0 V", "ff, 0 C, 1.98 V, 4.5 V (ff_hot column)", "us",
+     "transistors"),
     ("powerup_charge", "Charge at power-up", "VSTIM 90 us before VDD", "pC", "transistors"),
     ("code_latch", "Single pulse, code changed in the gap", "63 to 31", "%", "transistors"),
 ]

@@ -72,7 +72,7 @@ time, and a change while WAKE is high takes effect at the next wake.
 ## 2 Results
 
 <!-- results: made by tools/results_table.py -->
-The table below was made by `tools/results_table.py` from `signoff run signoff/onastim.toml` in `.ci/run` on a clean clone of commit 1ff1b26 with an empty HOME, with `ona_core` simulated from the capacitance-only extraction of its layout and every other cell from its schematic netlist (the loop and DAC benches use the schematics of the sink and op-amps, because the drawn core joins each op-amp to its cascode gate inside). Model rows come from the Verilog-A model with parameters from block runs at the same corner and sample, and the sequencer rows from Icarus and the stock OpenROAD flow. Each corner gives the worst value there, or the range over segments, pulses and samples. The verdict was SIGNOFF OPEN, with every failing row on the pending list, and the whole of `.ci/run` exited 0 after 26.6 minutes on 8 cores. In the drawn core's own configuration, `signoff run signoff/ona_core.toml` passed (SIGNOFF PASS): DRC clean in both decks, LVS matched, and fullscale_core within its limits at the four corners. The four planted faults (a DAC bit, a core unit drawn narrow, a sequencer stop one pulse early, and a layout pair moved to the wrong segment) were caught. The status words are the sign-off tool's own, which says "on the schematic" for every run in which any cell is simulated from its schematic.
+The table below was made by `tools/results_table.py` from `signoff run signoff/onastim.toml` in `.ci/run` on a clean clone of commit f1e0a27 with an empty HOME, with `ona_core` simulated from the capacitance-only extraction of its layout and every other cell from its schematic netlist (the loop and DAC benches use the schematics of the sink and op-amps, because the drawn core joins each op-amp to its cascode gate inside). Model rows come from the Verilog-A model with parameters from block runs at the same corner and sample, and the sequencer rows from Icarus and the stock OpenROAD flow. Each corner gives the worst value there, or the range over segments, pulses and samples. The verdict was SIGNOFF OPEN, with every failing row on the pending list, and the whole of `.ci/run` exited 0 after 28.9 minutes on 8 cores. In the drawn core's own configuration, `signoff run signoff/ona_core.toml` passed (SIGNOFF PASS): DRC clean in both decks, LVS matched, and fullscale_core within its limits at the four corners. The four planted faults (a DAC bit, a core unit drawn narrow, a sequencer stop one pulse early, and a layout pair moved to the wrong segment) were caught. The status words are the sign-off tool's own, which says "on the schematic" for every run in which any cell is simulated from its schematic.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
@@ -98,6 +98,9 @@ The table below was made by `tools/results_table.py` from `signoff run signoff/o
 | comp_rise | <= 2 | us | 0.9765 | 0.5985 | 0.5324 | 1.379 | met on the schematic |
 | comp_fall | <= 2 | us | 0.2501 | 0.1418 | 0.1683 | 0.3509 | met on the schematic |
 | comp_quiet | <= 0 |  | 0 | 0 | 0 | 0 | met on the schematic |
+| comp_rise_ff_cold | <= 2 | us |  |  |  | 0.276 (temp=0 vlow=0 vstim=4.5) | met on the schematic |
+| comp_fall_ff_cold | <= 2 | us |  |  |  | 0.4094 (temp=0 vlow=0 vstim=4.5) | met on the schematic |
+| comp_quiet_ff_cold | <= 0 |  |  |  |  | 0 (temp=0 vlow=0 vstim=4.5) | met on the schematic |
 | gate_headroom | <= 1.2 | V |  | 1.082 |  |  | met on the schematic |
 | gate_below_vcref | >= 30 | mV | 321.4 | 217.7 | 274.7 | 440.1 | met on the schematic |
 | vrefd | >= 0.15 and <= 0.2 | V | 0.1622 | 0.1688 | 0.1937 | 0.1613 | met on the schematic |
