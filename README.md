@@ -144,7 +144,7 @@ netlists, the GDS of the core and the sequencer, and installs the pinned Python 
 
 The main job runs four pulses at the typical corner, prints the channel figures and each row as
 met, pending or missed against `signoff/pending`, and writes `build/channel/channel_tt.png` with
-the electrode current and voltage. It takes about six minutes:
+the electrode current and voltage. It takes about five minutes:
 
     make channel
 
