@@ -33,14 +33,9 @@ Rseg2 segb  seg2 1k
 Rseg3 segb  seg3 1k
 
 * ------------------------------------------------------------------------------
-* Electrode, current positive from E2 through it to E1
+* Electrode
 * ------------------------------------------------------------------------------
-Vie  e2 ne 0
-Re   ne nc 6k
-Ce   nc e1 7n
-* 10 GOhm paths give the electrode a defined operating point
-Rcl  nc e1 10G
-Re1  e1 0  10G
+.include $ROOT/benches/common/electrode.spi
 
 * KLU and a charge tolerance of 1 fC, as in the channel bench
 .options klu reltol=1e-4 abstol=1e-13 chgtol=1e-15

@@ -26,10 +26,9 @@ Rseg2 segs  seg2 1k
 Rseg3 segs  seg3 1k
 
 * ------------------------------------------------------------------------------
-* Output through 100 Ohm: 2.5 V, then 0.2 V from 25 us to 40 us, so the sink
+* Output through 100 Ohm: 2.5 V, then vlow from 25 us to 40 us, so the sink
 * loses its headroom and regains it
 * ------------------------------------------------------------------------------
-* E1 pulled to vlow from 25 us to 40 us takes the headroom away
 .param vlow = 0.2
 Vhold hold 0 pwl(0 2.5 25u 2.5 25.1u {vlow} 40u {vlow} 40.1u 2.5)
 Rhold hold e1 100

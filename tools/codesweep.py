@@ -111,14 +111,16 @@ def measure(point):
 # Record
 # ------------------------------------------------------------------------------
 
-def commit():
+SOURCES = ("benches", "spice", "xschem", "rtl", "onastim", "signoff", "layout")
+
+
+def commit(sources=SOURCES):
     def git(*arguments):
         done = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
         return done.stdout.strip() if done.returncode == 0 else ""
 
     head = git("rev-parse", "--short", "HEAD") or "unknown"
-    changed = git("status", "--porcelain", "--untracked-files=no", "--", "benches", "spice", "xschem",
-                  "rtl", "onastim", "signoff", "layout")
+    changed = git("status", "--porcelain", "--untracked-files=no", "--", *sources)
     return f"commit {head} with uncommitted changes" if changed else f"commit {head}"
 
 

@@ -18,7 +18,6 @@ Vdd   vdd   0 {vdd}
 Vstim vstim 0 {vstim}
 Iref  iref  0 1.6u
 Rref  iref  0 1G
-Vcode ncode 0 {code}
 
 .param b0 = 'code - 2*floor(code/2)'
 .param b1 = 'floor(code/2) - 2*floor(code/4)'
@@ -39,7 +38,7 @@ Rc3 c3s code3 1k
 Rc4 c4s code4 1k
 Rc5 c5s code5 1k
 
-.include $ROOT/benches/model/sequencer.spi
+.include $ROOT/benches/common/sequencer.spi
 
 * ------------------------------------------------------------------------------
 * Control, bias, shield levels, level shifters and bridge as in the channel,
@@ -61,7 +60,7 @@ xbridge vdd vstim 0 e1 e2 sink gpc gna gs1 gs2 shc gmd ona_bridge
 * the model reads the macro's own logic inputs
 Nsink code0 code1 code2 code3 code4 code5 wake seg0 seg1 seg2 seg3 cath anod sink 0 ona_sink_model
 
-.include $ROOT/benches/model/electrode.spi
+.include $ROOT/benches/common/electrode.spi
 
 * A relative tolerance of 1e-3 ran a third faster but stopped on too small a
 * step at a level shifter in 8 of 50 mismatch samples.

@@ -19,7 +19,6 @@
 * ------------------------------------------------------------------------------
 Vdd   vdd   0 {vdd}
 Vstim vstim 0 {vstim}
-Vcode ncode 0 {code}
 
 .param b0 = 'code - 2*floor(code/2)'
 .param b1 = 'floor(code/2) - 2*floor(code/4)'
@@ -34,7 +33,7 @@ Vc3 code3 0 {vdd*b3}
 Vc4 code4 0 {vdd*b4}
 Vc5 code5 0 {vdd*b5}
 
-.include $ROOT/benches/model/sequencer.spi
+.include $ROOT/benches/common/sequencer.spi
 
 * logic input loads
 Cwake wake 0 20f
@@ -65,10 +64,13 @@ Csink sink 0 30f
 Ce1   e1   0 50f
 Ce2   e2   0 50f
 
-.include $ROOT/benches/model/electrode.spi
+.include $ROOT/benches/common/electrode.spi
+
+* E2 meets only the switches here
+Rs1  e2 0  10G
 
 .options reltol=1e-4 abstol=1e-13 chgtol=1e-16 method=gear
-.save i(vie) v(nc) v(e1) v(wake) v(cath) v(anod) v(seg0) v(seg1) v(seg2) v(seg3) v(ncode) v(sink)
+.save i(vie) v(nc) v(e1) v(wake) v(cath) v(anod) v(seg0) v(seg1) v(seg2) v(seg3) v(sink)
 
 .control
 set num_threads=1

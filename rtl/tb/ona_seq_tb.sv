@@ -74,7 +74,7 @@ module ona_seq_tb;
 
     // The gap count stays at -1 until a cathodic phase is seen after reset.
     // An anodic phase with no cathodic phase before it then fails.
-    int   lead     = 0;
+    int   ahead    = 0;
     int   cath_len = 0;
     int   gap      = -1;
     int   anod_len = 0;
@@ -82,7 +82,7 @@ module ona_seq_tb;
     logic was_anod = 1'b0;
 
     function automatic void clear_phases();
-        lead     = 0;
+        ahead    = 0;
         cath_len = 0;
         gap      = -1;
         anod_len = 0;
@@ -98,8 +98,8 @@ module ona_seq_tb;
         if (anod && seg !== (4'b0001 << rot))
             fail($sformatf("SEG %b in the anodic phase with ROT %0d", seg, rot));
 
-        if (cath && !was_cath && lead != 2)
-            fail($sformatf("wake lead of %0d cycles", lead));
+        if (cath && !was_cath && ahead != 2)
+            fail($sformatf("WAKE ahead of CATH by %0d cycles", ahead));
         if (!cath && was_cath && cath_len != 10)
             fail($sformatf("cathodic phase of %0d cycles", cath_len));
         if (anod && !was_anod && gap != 2)
@@ -107,7 +107,7 @@ module ona_seq_tb;
         if (!anod && was_anod && anod_len != 40)
             fail($sformatf("anodic phase of %0d cycles", anod_len));
 
-        lead     = (wake && !cath) ? lead + 1 : 0;
+        ahead    = (wake && !cath) ? ahead + 1 : 0;
         cath_len = cath ? cath_len + 1 : 0;
         anod_len = anod ? anod_len + 1 : 0;
         if (cath)
