@@ -115,7 +115,7 @@ The four-pulse imbalance is the net charge through the electrode over four rotat
 divided by their cathodic charge, with no shorting phase. Its figures on transistors at code 63
 and at codes 8, 16 and 32 are in section 5. The code sweep (Charge imbalance against the code,
 ``make codesweep``) gives the imbalance on transistors at codes 1 to 63 at tt and ss_hot, and
-0.1% holds from code 8 up. Below code 8 the fixed charge of the phase edges is larger than 0.1%
+0.1% holds from code 8 up (commit ab4de2e). Below code 8 the fixed charge of the phase edges is larger than 0.1%
 of the phase charge. The model's records (Model records,
 ``make model-records``) give the imbalance over 1,024 pulses and at every code.
 
@@ -130,11 +130,11 @@ A single pulse carries its anodic segment's mismatch, which only the next three 
 Single-pulse imbalance is a measured figure. On transistors, the whole channel run at five fixed
 mismatch seeds at tt gave single pulses from -0.57% to +0.82% and four-pulse figures from
 0.0092% to 0.0113% (Segment mismatch and rotation, commit ab4de2e). The core mismatch bench gives
-a segment-share sigma over mean of 0.0048 to 0.0055 over 50 samples, about 1.5% for a single pulse
+a segment-share sigma over mean of 0.0048 to 0.0055 over 50 samples (sign-off run of commit 3cdbe98), about 1.5% for a single pulse
 at 3 sigma, above the 1% of the architecture's budget. The model, with its parameters taken from
-each of the 50 samples of the sign-off run, gave single pulses from -1.30% to +1.62% with a sigma
+each of the 50 samples of the same run, gave single pulses from -1.30% to +1.62% with a sigma
 of 0.51%, so a single pulse lies within 1.53% of the mean at 3 sigma, while the four-pulse figure
-of the same samples stays between 0.0074% and 0.0118% at 3 sigma (section 5).
+of the same samples stays between 0.0076% and 0.0120% at 3 sigma (section 5).
 
 The channel's four pulses at tt are shown below.
 
@@ -197,7 +197,7 @@ The following were not verified:
 - noise, which ngspice's transient devices do not produce;
 - the charge left on the electrode by a reset inside a phase, on transistors;
 - the crossing ff, 0 C, 1.98 V, 4.5 V, where the code-1 wake took 6.07 us and VREFD read 0.139 V
-  (Crossings of the ranges), neither of them held by a row;
+  (Crossings of the ranges, commit ab4de2e), neither of them held by a row;
 - ages, radiation and electrode models other than 6 kOhm with 7 nF.
 
 The rows that are not met are listed in ``signoff/pending`` with their best figures, and the README

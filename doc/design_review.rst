@@ -157,8 +157,8 @@ extracted core) unless the row names another run.
      - Sequencer clock kept in the digital domain, step capped for the plateaus, XSPICE's
        tightened truncation tolerance reset. The KLU solver and a 1 fC charge tolerance later took
        the channel deck from 565 s to 315 s at tt, and the two configurations run side by side,
-       so the whole of ``.ci/run`` took 28.9 minutes with the model's 50 samples (clean clone of
-       commit f1e0a27).
+       so the whole of ``.ci/run`` took 26.6 to 30.8 minutes with the model's 50 samples (clean
+       clones of commits 1ff1b26, f1e0a27 and 3cdbe98), about at the 30-minute aim.
      - ``charge_check`` at every corner; CI time in the README
    * - C3
      - A model of static gains cannot see the shield's body current or the edge charge, so its

@@ -198,6 +198,15 @@ follower alone (5.73 us at ff_hot), with the sleep hold (5.43 us at ss_hot) and 
 switch against the hand-over charge as well (5.71 us at ff_hot, and the wake row itself 5.80 us
 at ss_cold).
 
+5.6 First wake after standby at low codes
+-----------------------------------------
+With the bench reference and WAKE raised together after standby, code 63 settled within 1% in
+3.82 us to 4.62 us, but code 1 took 9.67 us (ss_cold) to 19.4 us (ff_hot) (``make wake-standby``,
+commit a78a733, Datasheet section 7.1). In standby the reference branch and VG are discharged,
+and at code 1 only the DAC's 0.1 uA recharges the mirror gates. The design has no fix for it
+yet. The case is listed in the pending list, and the
+datasheet asks for the reference to be raised ahead of WAKE at low codes.
+
 6 Model
 =======
 

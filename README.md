@@ -72,7 +72,7 @@ time, and a change while WAKE is high takes effect at the next wake.
 ## 2 Results
 
 <!-- results: made by tools/results_table.py -->
-The table below was made by `tools/results_table.py` from `signoff run signoff/onastim.toml` in `.ci/run` on a clean clone of commit f1e0a27 with an empty HOME, with `ona_core` simulated from the capacitance-only extraction of its layout and every other cell from its schematic netlist (the loop and DAC benches use the schematics of the sink and op-amps, because the drawn core joins each op-amp to its cascode gate inside). Model rows come from the Verilog-A model with parameters from block runs at the same corner and sample, and the sequencer rows from Icarus and the stock OpenROAD flow. Each corner gives the worst value there, or the range over segments, pulses and samples. The verdict was SIGNOFF OPEN, with every failing row on the pending list, and the whole of `.ci/run` exited 0 after 28.9 minutes on 8 cores. In the drawn core's own configuration, `signoff run signoff/ona_core.toml` passed (SIGNOFF PASS): DRC clean in both decks, LVS matched, and fullscale_core within its limits at the four corners. The four planted faults (a DAC bit, a core unit drawn narrow, a sequencer stop one pulse early, and a layout pair moved to the wrong segment) were caught. The status words are the sign-off tool's own, which says "on the schematic" for every run in which any cell is simulated from its schematic.
+The table below was made by `tools/results_table.py` from `signoff run signoff/onastim.toml` in `.ci/run` on a clean clone of commit 3cdbe98 with an empty HOME, with `ona_core` simulated from the capacitance-only extraction of its layout and every other cell from its schematic netlist (the loop and DAC benches use the schematics of the sink and op-amps, because the drawn core joins each op-amp to its cascode gate inside). Model rows come from the Verilog-A model with parameters from block runs at the same corner and sample, and the sequencer rows from Icarus and the stock OpenROAD flow. Each corner gives the worst value there, or the range over segments, pulses and samples. The verdict was SIGNOFF OPEN, with every failing row on the pending list, and the whole of `.ci/run` exited 0 after 30.8 minutes on 8 cores, just over the 30-minute aim (the runs of commits 1ff1b26 and f1e0a27 took 26.6 and 28.9 minutes). In the drawn core's own configuration, `signoff run signoff/ona_core.toml` passed (SIGNOFF PASS): DRC clean in both decks, LVS matched, and fullscale_core within its limits at the four corners. The four planted faults (a DAC bit, a core unit drawn narrow, a sequencer stop one pulse early, and a layout pair moved to the wrong segment) were caught. The status words are the sign-off tool's own, which says "on the schematic" for every run in which any cell is simulated from its schematic.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
@@ -81,19 +81,19 @@ The table below was made by `tools/results_table.py` from `signoff run signoff/o
 | fullscale | >= 143.64 and <= 158.76 | uA | 150.4 | 150 | 150.4 | 150.6 | met on the schematic |
 | droop | <= 0.1 | % |  | 0.01107 |  |  | met on the schematic |
 | imbalance | >= -0.1 and <= 0.1 | % | 0.009739 | 0.008618 | 0.009028 | 0.001272 | met on the schematic |
-| imbalance_mismatch | >= -0.1 and <= 0.1 | % | 0.00736, 0.01181 (3sigma of 50 samples) |  |  |  | met on the schematic |
+| imbalance_mismatch | >= -0.1 and <= 0.1 | % | 0.007555, 0.01198 (3sigma of 50 samples) |  |  |  | met on the schematic |
 | wake | <= 5 | us | 2.296 (code 1), 2.533 (code 63) | 3.926 (code 1), 4.368 (code 63) | 4.191 (code 1), 4.545 (code 63) | 2.88 (code 1), 1.597 (code 63) | met on the schematic |
 | standby | <= 200 | nA |  |  |  | 59.97 | met on the schematic |
 | overhead | <= 120 | uA | 55.33 |  |  |  | met on the schematic |
 | phase_margin | >= 55 | deg | 77.5 to 78.58 (code 1), 87.47 to 87.5 (code 63) | 78.41 to 79.4 (code 1), 87.77 to 87.79 (code 63) | 77.97 to 79.03 (code 1), 87.81 to 87.84 (code 63) | 76.55 to 77.75 (code 1), 87.36 to 87.39 (code 63) | met on the schematic |
-| model_agreement | <= 2 | % | 0.0084 | 0.0103 | 0.0066 | 0.0056 | met on the schematic |
+| model_agreement | <= 2 | % | 0.0083 | 0.0103 | 0.0064 | 0.0053 | met on the schematic |
 | sequencer_bench | <= 0 |  | 0 |  |  |  | met |
 | sequencer_reset | <= 0 |  | 0 |  |  |  | met |
 | flow_violations | <= 0 |  | 0 |  |  |  | met |
 | flow_setup | >= 0 | ns | 3996, 3999 |  |  |  | met |
 | flow_hold | >= 0 | ns | 0.4041, 0.1196 |  |  |  | met |
 | imbalance_stretch | >= -0.02 and <= 0.02 | % | 0.009739 | 0.008618 | 0.009028 | 0.001272 | met on the schematic (stretch) |
-| imbalance_mismatch_stretch | >= -0.02 and <= 0.02 | % | 0.00736, 0.01181 (3sigma of 50 samples) |  |  |  | met on the schematic (stretch) |
+| imbalance_mismatch_stretch | >= -0.02 and <= 0.02 | % | 0.007555, 0.01198 (3sigma of 50 samples) |  |  |  | met on the schematic (stretch) |
 | dnl | <= 0.5 | LSB | 0.0704 to 0.4322 (30 samples) |  |  |  | met on the schematic (stretch) |
 | comp_rise | <= 2 | us | 0.9765 | 0.5985 | 0.5324 | 1.379 | met on the schematic |
 | comp_fall | <= 2 | us | 0.2501 | 0.1418 | 0.1683 | 0.3509 | met on the schematic |
@@ -111,8 +111,8 @@ The table below was made by `tools/results_table.py` from `signoff run signoff/o
 | charge_check | >= -0.005 and <= 0.005 | % | 0.000167 | 0.0001384 | 0.0001635 | 0.0001666 | met on the schematic |
 | window_cathodic | >= -3 and <= 3 | ns | 3.33 to 3.399 | 2.768 to 2.816 | 3.42 to 3.435 | 4.001 to 4.05 | pending |
 | window_anodic | >= -3 and <= 3 | ns | -0.5518 to -0.5469 | -0.192 to -0.1816 | -2.123 to -2.12 | -0.6453 to -0.6409 | met on the schematic |
-| model_channel | >= -0.005 and <= 0.005 | pp | -0.000183 | 6.9e-05 | 0.00011 | 0.000974 | met on the schematic |
-| model_single | >= -0.1 and <= 0.1 | % | 0.009371 to 0.009823 | 0.008563 to 0.008816 | 0.009076 to 0.009304 | 0.001996 to 0.002628 | met on the schematic |
+| model_channel | >= -0.005 and <= 0.005 | pp | 5e-06 | 0.000383 | 4e-06 | 0.000301 | met on the schematic |
+| model_single | >= -0.1 and <= 0.1 | % | 0.009557 to 0.01002 | 0.008878 to 0.009131 | 0.008969 to 0.009198 | 0.001312 to 0.00196 | met on the schematic |
 | wake_long_sleep | <= 5 | us | 3.901 (code 1), 2.549 (code 63) | 4.625 (code 1), 4.261 (code 63) | 5.43 (code 1), 4.464 (code 63) | 4.362 (code 1), 1.791 (code 63) | pending |
 | function_low | >= 4 | pulses | 4 (code 8), 4 (code 16), 4 (code 32) | 4 (code 8), 4 (code 16), 4 (code 32) | 4 (code 8), 4 (code 16), 4 (code 32) | 4 (code 8), 4 (code 16), 4 (code 32) | met on the schematic |
 | imbalance_low | >= -0.1 and <= 0.1 | % | 0.07292 (code 8), 0.03647 (code 16), 0.01857 (code 32) | 0.06679 (code 8), 0.03328 (code 16), 0.01687 (code 32) | 0.07475 (code 8), 0.03679 (code 16), 0.0182 (code 32) | 0.003872 (code 8), 0.001756 (code 16), 0.001297 (code 32) | met on the schematic |
@@ -144,7 +144,8 @@ netlists, the GDS of the core and the sequencer, and installs the pinned Python 
 
 The main job runs four pulses at the typical corner, prints the channel figures and each row as
 met, pending or missed against `signoff/pending`, and writes `build/channel/channel_tt.png` with
-the electrode current and voltage. It takes about five minutes:
+the electrode current and voltage. It takes about five minutes (the channel deck took 315 s of
+CPU at tt on commit 7f5ed5f):
 
     make channel
 
