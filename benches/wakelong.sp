@@ -29,6 +29,13 @@ Rseg3 segs  seg3 1k
 * ------------------------------------------------------------------------------
 * Output held at 2.5 V through 100 Ohm, return terminal left on 1 GOhm
 * ------------------------------------------------------------------------------
+* The 1 ms step cap serves the sleep. A tick from WAKE on, with corners 50 ns
+* to 150 ns apart, caps the step near the wake, because steps of
+* 0.5 us after the wake let the solver flip the code latch in ona_ctrl (code 1
+* came back as 0 or 63 at ss_cold, tt and ff_hot).
+Vtick tick 0 pulse(0 1 {twake} 50n 50n 1n 200n)
+Rtick tick 0 1meg
+
 Vhold hold 0 2.5
 Rhold hold e1 100
 Re2   e2   0 1G

@@ -40,6 +40,11 @@ ARRAY_PITCH = 20.5
 GAP         = 1.50     # between devices of a row
 GAP_HV      = 2.00
 
+# hand-over lines kept off the analog tracks by the supply tracks
+SWITCHING = {"s.WKD", "s.N1", "s.N2", "s.WKDB", "s.WKDD", "s.TN", "WK", "WKB"}
+SHIELDS   = {"VDD", "VSS@misc"}
+SENSITIVE = {"IDAC", "VG", "VREFD", "IBN", "s.OUT", "s.OUTS"}
+
 
 def snap(value):
     return round(round(value / GRID) * GRID, 3)
@@ -156,9 +161,13 @@ def mos(d, x0, kind, width, length, fingers, drain, gate, source, body=None):
         gx = x + i * pitch + SD
         d.box("poly", gx, -0.13 if not hv else -0.2, gx + length, finger + 0.6)
 
-    # gate bar and contact at the right
+    # gate bar and contact at the right; a switch between analog nets keeps
+    # its gate riser clear of theirs, which run beside it up to the channel
     bar_low, bar_high = finger + 0.3, finger + 0.6
-    pad = right + 0.45
+    ends = {drain, source}
+    crossed = (gate in SWITCHING and ends & SENSITIVE) or (gate in SENSITIVE and ends & SWITCHING)
+    clear = 1.5 if crossed else 0.0
+    pad = right + 0.45 + clear
     d.box("poly", x + SD, bar_low, pad + 0.185, bar_high)
     d.box("poly", pad - 0.185, bar_low, pad + 0.185, bar_low + 0.37)
     d.square("licon", pad, bar_low + 0.185, 0.17)
@@ -186,7 +195,7 @@ def mos(d, x0, kind, width, length, fingers, drain, gate, source, body=None):
         pins.append(Pin(body, x0 + 0.4, -1.7))
         if kind == "pl":
             d.box("lvtn", x - 0.18, -0.18, right + 0.18, finger + 0.18)
-    return pins, pad + 0.4, finger + 1.1
+    return pins, pad + 0.4 + clear, finger + 1.1
 
 
 def mim(d, x0, width, length, top, bottom):
@@ -282,6 +291,7 @@ class Core:
         for pin in pins:
             if pin.net not in nets:
                 nets.append(pin.net)
+        nets.sort(key=lambda net: 0 if net in SWITCHING else 1 if net in SHIELDS else 2)
         track_y = {net: snap(y_low + 0.5 + i * TRACK_STEP) for i, net in enumerate(nets)}
         for pin in pins:
             if pin.layer == "m1":
@@ -358,18 +368,28 @@ def unit(drain, gate, source):
 
 
 def sink_misc():
-    """Wake delay, follower bias, VG follower, hold switch and reference cascode.
+    """Hold timer, follower bias, VG follower, hold switch and reference cascode.
 
     The follower, the hold switch and the reference cascode end the row, next
-    to the bus lines of VG, IDAC and VREFD.
+    to the bus lines of VG, IDAC and VREFD. The timer's nets take the lowest
+    tracks of the channel, below the VDD and VSS tracks, because their edges
+    at the hand-over would otherwise reach IBN and IDAC through the tracks
+    beside them.
     """
     return [
-        ("cap", 16, 32, "s.WKD", "VSS@misc"),                   # CD
-        ("p", 0.42, 20, 1, "s.WKD", "VSS@misc", "WK", "WK"),    # MPD
+        ("cap", 32, 16, "s.WKD", "VSS@misc"),                   # CD
+        ("p", 0.42, 3, 1, "s.WKD", "s.PB", "WK", "WK"),         # MPD
         ("n", 0.42, 0.15, 1, "s.WKD", "WKB", "VSS@misc"),       # MND
-        ("p", 8, 1, 1, "s.WKDB", "s.WKD", "VDD", "VDD"),        # MV1P
-        ("n", 0.42, 8, 1, "s.WKDB", "s.WKD", "VSS@misc"),       # MV1N
-        ("p", 0.42, 1, 1, "s.WKDD", "s.WKDB", "VDD", "VDD"),    # MV2P
+        ("n", 3, 3, 1, "s.TN", "VG", "VSS@misc"),               # MTN
+        ("p", 2, 2, 1, "s.TN", "s.TN", "WK", "WK"),             # MTP
+        ("p", 2, 2, 1, "s.WKD", "s.TN", "WK", "WK"),            # MTQ
+        ("p", 1, 0.5, 1, "s.N1", "s.WKD", "VDD", "VDD"),        # MV1P
+        ("n", 0.5, 0.5, 1, "s.N1", "s.WKD", "VSS@misc"),        # MV1N
+        ("p", 2.4, 0.5, 1, "s.N2", "s.N1", "VDD", "VDD"),       # MV3P
+        ("n", 0.42, 0.5, 1, "s.N2", "s.N1", "VSS@misc"),        # MV3N
+        ("p", 0.84, 0.5, 1, "s.WKDB", "s.N2", "VDD", "VDD"),    # MV4P
+        ("n", 1.2, 0.5, 1, "s.WKDB", "s.N2", "VSS@misc"),       # MV4N
+        ("p", 3, 0.5, 1, "s.WKDD", "s.WKDB", "VDD", "VDD"),     # MV2P
         ("n", 2, 0.15, 1, "s.WKDD", "s.WKDB", "VSS@misc"),      # MV2N
         ("n", 3.2, 0.5, 1, "IBN", "IBN", "s.NX"),               # MBC
         ("n", 0.42, 2, 1, "s.NX", "IBN", "VSS@misc"),           # MBB
@@ -377,13 +397,17 @@ def sink_misc():
         ("n", 0.42, 2, 1, "s.NQ", "IBN", "VSS@misc"),           # MBQ
         ("p", 2, 2, 1, "s.PB", "s.PB", "VDD", "VDD"),           # MPB
         ("p", 36, 2, 4, "s.TAIL", "s.PB", "VDD", "VDD"),        # MPT
+        ("p", 2, 2, 1, "s.VCAS", "s.PB", "VDD", "VDD"),         # MPC
+        ("n", 0.42, 2, 1, "s.VCAS", "s.VCAS", "VSS@misc"),      # MNC
         ("pl", 16, 4, 2, "s.BA", "IDAC", "s.TAIL", "VDD"),      # MIA
         ("pl", 16, 4, 2, "s.OUT", "s.OUT", "s.TAIL", "VDD"),    # MIB
-        ("n", 480, 1, 48, "s.BA", "s.BA", "VSS@misc"),         # MLA
-        ("n", 480, 1, 48, "s.OUT", "s.BA", "VSS@misc"),        # MLB
-        ("n", 0.42, 0.5, 1, "s.OUT", "WK", "s.OUTS"),           # MSW2
-        ("n", 0.42, 0.5, 1, "s.OUTS", "s.WKDB", "VG"),          # MSW
-        ("n", 0.42, 0.5, 1, "IDAC", "s.WKDD", "VG"),            # MH
+        ("n", 48, 0.5, 4, "s.BA", "s.VCAS", "s.XA"),            # MCA
+        ("n", 48, 0.5, 4, "s.OUT", "s.VCAS", "s.XB"),           # MCB
+        ("n", 480, 1, 48, "s.XA", "s.BA", "VSS@misc"),          # MLA
+        ("n", 480, 1, 48, "s.XB", "s.BA", "VSS@misc"),          # MLB
+        ("n", 4, 0.15, 1, "s.OUT", "WK", "s.OUTS"),             # MSW2
+        ("n", 2, 0.15, 1, "s.OUTS", "s.WKDB", "VG"),            # MSW
+        ("n", 1, 0.15, 1, "IDAC", "s.WKDD", "VG"),              # MH
         ("n", 20, 0.5, 2, "IDAC", "IBN", "VREFD"),              # MRC
         ("n", 0.42, 0.5, 1, "IDAC", "WKB", "VG"),               # MH2
     ]

@@ -44,7 +44,7 @@ T {wide, weak inversion to narrow the VREFD spread over codes} 40 -60 0 0 0.15 0
 T {The reference unit keeps its own diode loop through MRC, so it settles alone after a wake} 0 100 0 0 0.15 0.15 {}
 T {while the segment gates are still held.} 0 120 0 0 0.15 0.15 {}
 T {Gate hold} 300 -200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -100 0 0 {name=MH L=0.5 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 300 -100 0 0 {name=MH L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -52,7 +52,7 @@ C {lab_pin.sym} 320 -130 0 0 {name=l9 lab=IDAC}
 C {lab_pin.sym} 320 -70 0 0 {name=l10 lab=VG}
 C {lab_pin.sym} 280 -100 0 0 {name=l11 lab=WKDD}
 C {lab_pin.sym} 320 -100 0 0 {name=l12 lab=VSS}
-T {hold switch, small for low charge injection} 340 -60 0 0 0.15 0.15 {}
+T {hold switch, half of MSW} 340 -60 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 -1500 0 0 {name=MH2 L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -62,15 +62,15 @@ C {lab_pin.sym} 3020 -1470 0 0 {name=l10a lab=VG}
 C {lab_pin.sym} 2980 -1500 0 0 {name=l11a lab=WKB}
 C {lab_pin.sym} 3020 -1500 0 0 {name=l12a lab=VSS}
 T {sleep hold, closed while the reference branch keeps VG right} 3040 -1460 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 100 0 0 {name=MPD L=20 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 300 100 0 0 {name=MPD L=3 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 70 0 0 {name=l13 lab=WK}
 C {lab_pin.sym} 320 130 0 0 {name=l14 lab=WKD}
-C {lab_pin.sym} 280 100 0 0 {name=l15 lab=VSS}
+C {lab_pin.sym} 280 100 0 0 {name=l15 lab=PB}
 C {lab_pin.sym} 320 100 0 0 {name=l16 lab=WK}
-T {long, WKD rises over about 3 us} 340 140 0 0 0.15 0.15 {}
+T {about 0.2 uA from the buffer bias, WKD ramps over 2 to 3 us at code 1} 340 140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=MND L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -80,13 +80,13 @@ C {lab_pin.sym} 320 230 0 0 {name=l18 lab=VSS}
 C {lab_pin.sym} 280 200 0 0 {name=l19 lab=WKB}
 C {lab_pin.sym} 320 200 0 0 {name=l20 lab=VSS}
 T {opens the hold switch at once in sleep} 340 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 320 0 0 {name=CD model=cap_mim_m3_1 W=16 L=32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 320 0 0 {name=CD model=cap_mim_m3_1 W=32 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 290 0 0 {name=l21 lab=WKD}
 C {lab_pin.sym} 300 350 0 0 {name=l22 lab=VSS}
 T {delay capacitor, 1 pF} 340 360 0 0 0.15 0.15 {}
-T {WKD rises slowly after WK, and MH closes sharply once WKD trips MV1P and MV1N (0.69 V at ss, 0 C,} 300 420 0 0 0.15 0.15 {}
-T {to 1.03 V at ff, 70 C). By then the segments regulate again, and the gate buffer has brought VG} 300 440 0 0 0.15 0.15 {}
-T {onto the reference gate.} 300 460 0 0 0.15 0.15 {}
+T {WKD ramps on the buffer bias (MPD) and on a quarter of the reference current (MTN, MTP, MTQ), so MH closes} 300 420 0 0 0.15 0.15 {}
+T {about 0.5 us after WAKE at code 63 and 2 to 3 us after it at code 1, once the wake kicks on the IDAC node have died.} 300 440 0 0 0.15 0.15 {}
+T {MV1, MV3 and MV4 square the ramp, so MSW opens and MH closes within nanoseconds of each other.} 300 460 0 0 0.15 0.15 {}
 T {Gate buffer} 300 -1000 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -900 0 0 {name=MBP L=0.5 W=3.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -124,7 +124,7 @@ C {lab_pin.sym} 680 -900 0 0 {name=lb18 lab=PB}
 C {lab_pin.sym} 720 -870 0 0 {name=lb19 lab=TAIL}
 C {lab_pin.sym} 720 -900 0 0 {name=lb20 lab=VDD}
 T {tail, 12 uA, so VG follows the reference through the wake kicks} 740 -860 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -750 0 0 {name=MSW L=0.5 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -750 0 0 {name=MSW L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -132,8 +132,8 @@ C {lab_pin.sym} 1320 -780 0 0 {name=lb21 lab=OUTS}
 C {lab_pin.sym} 1280 -750 0 0 {name=lb22 lab=WKDB}
 C {lab_pin.sym} 1320 -720 0 0 {name=lb23 lab=VG}
 C {lab_pin.sym} 1320 -750 0 0 {name=lb24 lab=VSS}
-T {small, for little charge at opening} 1340 -710 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -1050 0 0 {name=MSW2 L=0.5 W=0.42 nf=1 mult=1
+T {short, 1.5 kOhm at ss, 0 C, twice MH, so its charge at opening meets both halves of MH's} 1340 -710 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -1050 0 0 {name=MSW2 L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -142,25 +142,25 @@ C {lab_pin.sym} 1280 -1050 0 0 {name=lb22a lab=WK}
 C {lab_pin.sym} 1320 -1020 0 0 {name=lb23a lab=OUTS}
 C {lab_pin.sym} 1320 -1050 0 0 {name=lb24a lab=VSS}
 T {open in sleep, so the unpowered buffer cannot drain VG} 1340 -1010 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -900 0 0 {name=MV1P L=1 W=8 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -900 0 0 {name=MV1P L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -930 0 0 {name=lb25 lab=VDD}
 C {lab_pin.sym} 1580 -900 0 0 {name=lb26 lab=WKD}
-C {lab_pin.sym} 1620 -870 0 0 {name=lb27 lab=WKDB}
+C {lab_pin.sym} 1620 -870 0 0 {name=lb27 lab=N1}
 C {lab_pin.sym} 1620 -900 0 0 {name=lb28 lab=VDD}
-T {strong, trips at 0.69 to 1.03 V} 1640 -860 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -750 0 0 {name=MV1N L=8 W=0.42 nf=1 mult=1
+T {trips near VDD/2 on the linear ramp} 1640 -860 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -750 0 0 {name=MV1N L=0.5 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 -780 0 0 {name=lb29 lab=WKDB}
+C {lab_pin.sym} 1620 -780 0 0 {name=lb29 lab=N1}
 C {lab_pin.sym} 1580 -750 0 0 {name=lb30 lab=WKD}
 C {lab_pin.sym} 1620 -720 0 0 {name=lb31 lab=VSS}
 C {lab_pin.sym} 1620 -750 0 0 {name=lb32 lab=VSS}
-T {long, limits crossover current} 1640 -710 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -900 0 0 {name=MV2P L=1 W=0.42 nf=1 mult=1
+T {balanced} 1640 -710 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -900 0 0 {name=MV2P L=0.5 W=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -168,7 +168,7 @@ C {lab_pin.sym} 1920 -930 0 0 {name=lb33 lab=VDD}
 C {lab_pin.sym} 1880 -900 0 0 {name=lb34 lab=WKDB}
 C {lab_pin.sym} 1920 -870 0 0 {name=lb35 lab=WKDD}
 C {lab_pin.sym} 1920 -900 0 0 {name=lb36 lab=VDD}
-T {weak, MH closes after MSW opens} 1940 -860 0 0 0.15 0.15 {}
+T {MH closes within a nanosecond of MSW opening; long against standby leakage} 1940 -860 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 -750 0 0 {name=MV2N L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -177,7 +177,7 @@ C {lab_pin.sym} 1920 -780 0 0 {name=lb37 lab=WKDD}
 C {lab_pin.sym} 1880 -750 0 0 {name=lb38 lab=WKDB}
 C {lab_pin.sym} 1920 -720 0 0 {name=lb39 lab=VSS}
 C {lab_pin.sym} 1920 -750 0 0 {name=lb40 lab=VSS}
-T {strong} 1940 -710 0 0 0.15 0.15 {}
+T {on in sleep} 1940 -710 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -750 0 0 {name=MIA L=4 W=16 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -200,16 +200,16 @@ C {sky130_fd_pr/nfet_01v8.sym} 700 -600 0 0 {name=MLA L=1 W=480 nf=48 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 -630 0 0 {name=lb49 lab=BA}
+C {lab_pin.sym} 720 -630 0 0 {name=lb49 lab=XA}
 C {lab_pin.sym} 680 -600 0 0 {name=lb50 lab=BA}
 C {lab_pin.sym} 720 -570 0 0 {name=lb51 lab=VSS}
 C {lab_pin.sym} 720 -600 0 0 {name=lb52 lab=VSS}
-T {code-1 density, so BA sits near VG} 740 -560 0 0 0.15 0.15 {}
+T {code-1 density, cascoded by MCA and MCB} 740 -560 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -600 0 0 {name=MLB L=1 W=480 nf=48 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 -630 0 0 {name=lb53 lab=OUT}
+C {lab_pin.sym} 1020 -630 0 0 {name=lb53 lab=XB}
 C {lab_pin.sym} 980 -600 0 0 {name=lb54 lab=BA}
 C {lab_pin.sym} 1020 -570 0 0 {name=lb55 lab=VSS}
 C {lab_pin.sym} 1020 -600 0 0 {name=lb56 lab=VSS}
@@ -508,3 +508,101 @@ T {The shield gate sits at WK, so the cascode drains stay near WK less one gate 
 T {A cascode drain taken above about 3 V adds impact-ionization body current to the sink current in} 4800 520 0 0 0.15 0.15 {}
 T {whichever phase holds SINK high (0.2% at 3.5 V), and rotation cannot cancel that. The shield also} 4800 540 0 0 0.15 0.15 {}
 T {stops the drains stepping with SINK at each phase edge and cuts the cascodes off SINK in sleep.} 4800 560 0 0 0.15 0.15 {}
+T {Buffer load cascodes} 300 -2100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -1900 0 0 {name=MCA L=0.5 W=48 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -1930 0 0 {name=lMCAt lab=BA}
+C {lab_pin.sym} 280 -1900 0 0 {name=lMCAg lab=VCAS}
+C {lab_pin.sym} 320 -1870 0 0 {name=lMCAs lab=XA}
+C {lab_pin.sym} 320 -1900 0 0 {name=lMCAb lab=VSS}
+T {holds XA and XB alike, so the offset falls to 1 mV at code 63} 340 -1860 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -1900 0 0 {name=MCB L=0.5 W=48 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -1930 0 0 {name=lMCBt lab=OUT}
+C {lab_pin.sym} 580 -1900 0 0 {name=lMCBg lab=VCAS}
+C {lab_pin.sym} 620 -1870 0 0 {name=lMCBs lab=XB}
+C {lab_pin.sym} 620 -1900 0 0 {name=lMCBb lab=VSS}
+T {as MCA} 640 -1860 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -1900 0 0 {name=MPC L=2 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -1930 0 0 {name=lMPCt lab=VDD}
+C {lab_pin.sym} 880 -1900 0 0 {name=lMPCg lab=PB}
+C {lab_pin.sym} 920 -1870 0 0 {name=lMPCs lab=VCAS}
+C {lab_pin.sym} 920 -1900 0 0 {name=lMPCb lab=VDD}
+T {copy of MPB} 940 -1860 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -1900 0 0 {name=MNC L=2 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -1930 0 0 {name=lMNCt lab=VCAS}
+C {lab_pin.sym} 1180 -1900 0 0 {name=lMNCg lab=VCAS}
+C {lab_pin.sym} 1220 -1870 0 0 {name=lMNCs lab=VSS}
+C {lab_pin.sym} 1220 -1900 0 0 {name=lMNCb lab=VSS}
+T {VCAS 0.67 to 0.76 V} 1240 -1860 0 0 0.15 0.15 {}
+T {Hold timer} 1500 -2100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -1900 0 0 {name=MTN L=3 W=3 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 -1930 0 0 {name=lMTNt lab=TN}
+C {lab_pin.sym} 1480 -1900 0 0 {name=lMTNg lab=VG}
+C {lab_pin.sym} 1520 -1870 0 0 {name=lMTNs lab=VSS}
+C {lab_pin.sym} 1520 -1900 0 0 {name=lMTNb lab=VSS}
+T {a quarter unit, IDAC/4} 1540 -1860 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -1900 0 0 {name=MTP L=2 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 -1930 0 0 {name=lMTPt lab=WK}
+C {lab_pin.sym} 1780 -1900 0 0 {name=lMTPg lab=TN}
+C {lab_pin.sym} 1820 -1870 0 0 {name=lMTPs lab=TN}
+C {lab_pin.sym} 1820 -1900 0 0 {name=lMTPb lab=WK}
+T {off in sleep} 1840 -1860 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -1900 0 0 {name=MTQ L=2 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 -1930 0 0 {name=lMTQt lab=WK}
+C {lab_pin.sym} 2080 -1900 0 0 {name=lMTQg lab=TN}
+C {lab_pin.sym} 2120 -1870 0 0 {name=lMTQs lab=WKD}
+C {lab_pin.sym} 2120 -1900 0 0 {name=lMTQb lab=WK}
+T {the ramp speeds up with the code} 2140 -1860 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -1700 0 0 {name=MV3P L=0.5 W=2.4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 -1730 0 0 {name=lMV3Pt lab=VDD}
+C {lab_pin.sym} 1480 -1700 0 0 {name=lMV3Pg lab=N1}
+C {lab_pin.sym} 1520 -1670 0 0 {name=lMV3Ps lab=N2}
+C {lab_pin.sym} 1520 -1700 0 0 {name=lMV3Pb lab=VDD}
+T {two more gains square the edge, long against standby leakage} 1540 -1660 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -1700 0 0 {name=MV3N L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 -1730 0 0 {name=lMV3Nt lab=N2}
+C {lab_pin.sym} 1780 -1700 0 0 {name=lMV3Ng lab=N1}
+C {lab_pin.sym} 1820 -1670 0 0 {name=lMV3Ns lab=VSS}
+C {lab_pin.sym} 1820 -1700 0 0 {name=lMV3Nb lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -1700 0 0 {name=MV4P L=0.5 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 -1730 0 0 {name=lMV4Pt lab=VDD}
+C {lab_pin.sym} 2080 -1700 0 0 {name=lMV4Pg lab=N2}
+C {lab_pin.sym} 2120 -1670 0 0 {name=lMV4Ps lab=WKDB}
+C {lab_pin.sym} 2120 -1700 0 0 {name=lMV4Pb lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -1700 0 0 {name=MV4N L=0.5 W=1.2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 -1730 0 0 {name=lMV4Nt lab=WKDB}
+C {lab_pin.sym} 2380 -1700 0 0 {name=lMV4Ng lab=N2}
+C {lab_pin.sym} 2420 -1670 0 0 {name=lMV4Ns lab=VSS}
+C {lab_pin.sym} 2420 -1700 0 0 {name=lMV4Nb lab=VSS}
