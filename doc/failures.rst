@@ -82,6 +82,62 @@ the node NX under it was left with one device. LVS of the drawn core caught it (
 the layout against 62 in the schematic). MH2 now stands apart, and every edited cell was checked
 by script for two devices, or two differently named labels, at one position.
 
+2.8 VREFD spread wider than its window
+--------------------------------------
+At the crossings of the ranges (Crossings of the ranges, section 2) VREFD read 0.1394 V at ff,
+0 C, 1.98 V, 4.5 V and 0.1937 V at ss, 70 C, 1.62 V. The 54 mV between them is wider than the
+50 mV window, so no shift of the level could hold both. VREFD is the drain voltage NX of MBB in
+triode plus the difference of the gate-source voltages of MBC and MRC, which run at one density.
+MBB was 0.42 um wide, and at that width the kit's ss and ff corners move the effective width and
+the threshold far more than those of MBC, so NX moved by 26 mV to 29 mV from ss to ff at a fixed
+temperature. The rest of the spread is temperature. NX scales with the overdrive of the stack,
+which grows as the mobility falls, and no sizing of devices of one threshold flavour cancels it.
+These figures come from operating points of the reference branch alone (MR, MRC, MBC and MBB fed
+with 1 uA and 6.27 uA) at tt, 27 C and at ss and ff at 0 C and 70 C.
+
+MBB is now 2 um wide and 10.75 um long. MBQ, its copy in the gate-buffer bias, follows it, so
+the buffer's bias stays at 1 uA at every corner. MRC is 40 um wide in four fingers and 1 um long,
+at the W/L it had before, which takes about 3 mV off the rise from 0 C to 70 C. VREFD now moves
+by 6 mV to 8 mV from ss to ff and by about 27 mV from 0 C to 70 C. At code 63 every finger of the
+mirror units and of MR keeps Vds - Vdsat of at least 59 mV at ss_cold and 54 mV at ff, 0 C,
+1.98 V, 4.5 V (65 mV and 35 mV before, operating points of the branch alone). The drawn core is
+21 um wider (398.1 um by 404.4 um).
+
+Two other fixes met the window in the same operating points and were not taken. A 0.15 um to
+0.179 um long MRC cancelled the process term only inside the shortest length bin of the kit's
+model, with a spread of 32 mV at 0.179 um and 62 mV at 0.181 um. An nfet_01v8_lvt MRC narrowed
+the spread to 20 mV to 23 mV, but it would set VREFD by the difference of two threshold implants,
+whose corners the kit moves together.
+
+The following table gives VREFD at code 63 from the cathodic bench, with ``ona_core`` extracted
+and the other cells from their schematics. The figures before the fix come from the sign-off run
+of commit 3cdbe98 and from Crossings of the ranges (commit ab4de2e). Those after it come from
+``signoff sim signoff/onastim.toml cathodic`` at the four corners and ``signoff sim
+crossings/crossings.toml cathodic`` at the six crossings, at commit to be filled.
+
+=================  ==========  =========
+Corner             Before (V)  After (V)
+=================  ==========  =========
+tt                 0.1622      0.1716
+ss_cold            0.1688      0.1643
+ss_hot             0.1937      0.1919
+ff_hot             0.1613      0.1850
+x_ss_cold_5v5      0.1688      0.1643
+x_ff_hot_1v62_4v5  0.1611      0.1848
+x_ff_hot_1v62_5v5  0.1611      0.1848
+x_ff_cold_1v98     0.1394      0.1582
+x_ff_hot_rc_high   0.1613      0.1850
+x_ss_hot_rc_low    0.1937      0.1919
+=================  ==========  =========
+
+The other rows of the cathodic bench, the wake row and the standby row still hold at the corners
+run (cathodic at all four, wake at all four, standby at tt and ff_hot). The first wake after
+standby at code 1 (entry 5.6, Datasheet section 7.1) became slower at tt, from 15.3 us to 16.6 us
+in schematic runs. With MRC as before it read 16.7 us and with MBQ as before 16.5 us, so the wider
+MBB accounts for it. The IDAC node first rises with the wake kick on VREFD, and with the wider MBB
+it rose less (0.20 V against 0.26 V 2 us after WAKE). Extracted runs at ss_cold, ss_hot and
+ff_hot stay within 0.25 us of the figures in Datasheet section 7.1, and tt reads 17.1 us there.
+
 3 Control and level shifters
 ============================
 

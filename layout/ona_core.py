@@ -372,9 +372,9 @@ def sink_misc():
         ("p", 0.42, 1, 1, "s.WKDD", "s.WKDB", "VDD", "VDD"),    # MV2P
         ("n", 2, 0.15, 1, "s.WKDD", "s.WKDB", "VSS@misc"),      # MV2N
         ("n", 3.2, 0.5, 1, "IBN", "IBN", "s.NX"),               # MBC
-        ("n", 0.42, 2, 1, "s.NX", "IBN", "VSS@misc"),           # MBB
+        ("n", 2, 10.75, 1, "s.NX", "IBN", "VSS@misc"),         # MBB
         ("n", 3.2, 0.5, 1, "s.PB", "IBN", "s.NQ"),              # MBP
-        ("n", 0.42, 2, 1, "s.NQ", "IBN", "VSS@misc"),           # MBQ
+        ("n", 2, 10.75, 1, "s.NQ", "IBN", "VSS@misc"),         # MBQ
         ("p", 2, 2, 1, "s.PB", "s.PB", "VDD", "VDD"),           # MPB
         ("p", 36, 2, 4, "s.TAIL", "s.PB", "VDD", "VDD"),        # MPT
         ("pl", 16, 4, 2, "s.BA", "IDAC", "s.TAIL", "VDD"),      # MIA
@@ -384,7 +384,7 @@ def sink_misc():
         ("n", 0.42, 0.5, 1, "s.OUT", "WK", "s.OUTS"),           # MSW2
         ("n", 0.42, 0.5, 1, "s.OUTS", "s.WKDB", "VG"),          # MSW
         ("n", 0.42, 0.5, 1, "IDAC", "s.WKDD", "VG"),            # MH
-        ("n", 20, 0.5, 2, "IDAC", "IBN", "VREFD"),              # MRC
+        ("n", 40, 1, 4, "IDAC", "IBN", "VREFD"),                # MRC
         ("n", 0.42, 0.5, 1, "IDAC", "WKB", "VG"),               # MH2
     ]
 

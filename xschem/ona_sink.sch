@@ -32,7 +32,7 @@ C {lab_pin.sym} 20 30 0 0 {name=l2 lab=VSS}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=IDAC}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
 T {mirror unit, 36 um2 for matching, W/L 4 keeps Vdsat near 0.13 V at 6.3 uA} 40 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MRC L=0.5 W=20 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MRC L=1 W=40 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -40,7 +40,7 @@ C {lab_pin.sym} 20 -130 0 0 {name=l5 lab=IDAC}
 C {lab_pin.sym} 20 -70 0 0 {name=l6 lab=VREFD}
 C {lab_pin.sym} -20 -100 0 0 {name=l7 lab=IBN}
 C {lab_pin.sym} 20 -100 0 0 {name=l8 lab=VSS}
-T {wide, weak inversion to narrow the VREFD spread over codes} 40 -60 0 0 0.15 0.15 {}
+T {wide, weak inversion and 1 um long to narrow the VREFD spread over codes and temperature} 40 -60 0 0 0.15 0.15 {}
 T {The reference unit keeps its own diode loop through MRC, so it settles alone after a wake} 0 100 0 0 0.15 0.15 {}
 T {while the segment gates are still held.} 0 120 0 0 0.15 0.15 {}
 T {Gate hold} 300 -200 0 0 0.3 0.3 {}
@@ -97,7 +97,7 @@ C {lab_pin.sym} 280 -900 0 0 {name=lb2 lab=IBN}
 C {lab_pin.sym} 320 -870 0 0 {name=lb3 lab=NQ}
 C {lab_pin.sym} 320 -900 0 0 {name=lb4 lab=VSS}
 T {copy of MBC} 340 -860 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -800 0 0 {name=MBQ L=2 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 300 -800 0 0 {name=MBQ L=10.75 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -228,8 +228,8 @@ C {lab_pin.sym} 620 -130 0 0 {name=l23 lab=IBN}
 C {lab_pin.sym} 620 -70 0 0 {name=l24 lab=NX}
 C {lab_pin.sym} 580 -100 0 0 {name=l25 lab=IBN}
 C {lab_pin.sym} 620 -100 0 0 {name=l26 lab=VSS}
-T {MRC density at 6.3 uA, so VREFD tracks NX at full scale} 640 -60 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MBB L=2 W=0.42 nf=1 mult=1
+T {MRC density at 6.3 uA, so VREFD tracks NX at full scale, about 30 mV above it} 640 -60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MBB L=10.75 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -237,7 +237,7 @@ C {lab_pin.sym} 620 -30 0 0 {name=l27 lab=NX}
 C {lab_pin.sym} 620 30 0 0 {name=l28 lab=VSS}
 C {lab_pin.sym} 580 0 0 0 {name=l29 lab=IBN}
 C {lab_pin.sym} 620 0 0 0 {name=l30 lab=VSS}
-T {weak, sets NX near 0.16 V} 640 40 0 0 0.15 0.15 {}
+T {weak, sets NX near 0.14 V. 2 um wide, because at 0.42 um the ss and ff width corners moved NX by 26 mV to 29 mV} 640 40 0 0 0.15 0.15 {}
 T {Segment 0} 0 300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M00 L=3 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
