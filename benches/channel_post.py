@@ -27,7 +27,12 @@ def bench_code(options, path):
     """The code from the command line, or else from the file the deck wrote beside its table."""
     if options.code is not None:
         return options.code
-    code = read_code(path.parent / "channel.code")
+    return table_code(path)
+
+
+def table_code(path):
+    """The code the deck wrote beside its table, checked against a swept code."""
+    code = read_code(Path(path).parent / "channel.code")
 
     # A swept code reaches the environment too, and the two must agree.
     swept = os.environ.get("SIGNOFF_CODE")
@@ -39,6 +44,20 @@ def bench_code(options, path):
         if not agrees:
             raise ChargeError(f"the deck ran at code {code} but SIGNOFF_CODE is '{swept}'")
     return code
+
+
+def figure_lines(report):
+    """The channel's figures as printed lines, one value a line."""
+    figures = [("pulses_ok", report.pulses_ok), ("imbalance_pct", report.imbalance_pct)]
+    figures += [("imbalance1_pct", pulse.imbalance_pct) for pulse in report.pulses]
+    figures += [("q_cath_nC", pulse.q_cath * 1e9) for pulse in report.pulses]
+    figures += [("q_anod_nC", pulse.q_anod * 1e9) for pulse in report.pulses]
+    figures += [("overhead_uA", report.overhead_uA), ("q_check_pct", report.q_check_pct),
+                ("comp_flags", report.comp_flags)]
+    figures += [("q_edge_pC", charge * 1e12) for pulse in report.pulses for charge in pulse.edges.values()]
+    figures += [("window_cath_ns", pulse.window_cath_ns) for pulse in report.pulses]
+    figures += [("window_anod_ns", pulse.window_anod_ns) for pulse in report.pulses]
+    return [f"{name} = {value:.6g}" for name, value in figures]
 
 
 def main():
@@ -57,17 +76,8 @@ def main():
         print(f"channel_post: {error}", file=sys.stderr)
         return 1
 
-    figures = [("pulses_ok", report.pulses_ok), ("imbalance_pct", report.imbalance_pct)]
-    figures += [("imbalance1_pct", pulse.imbalance_pct) for pulse in report.pulses]
-    figures += [("q_cath_nC", pulse.q_cath * 1e9) for pulse in report.pulses]
-    figures += [("q_anod_nC", pulse.q_anod * 1e9) for pulse in report.pulses]
-    figures += [("overhead_uA", report.overhead_uA), ("q_check_pct", report.q_check_pct),
-                ("comp_flags", report.comp_flags)]
-    figures += [("q_edge_pC", charge * 1e12) for pulse in report.pulses for charge in pulse.edges.values()]
-    figures += [("window_cath_ns", pulse.window_cath_ns) for pulse in report.pulses]
-    figures += [("window_anod_ns", pulse.window_anod_ns) for pulse in report.pulses]
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
+    for line in figure_lines(report):
+        print(line)
     return 0
 
 

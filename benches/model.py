@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# model.py  Model bench: block runs, parameters, model pulses
+# model.py  Model bench, and the channel beside the model
 # ------------------------------------------------------------------------------
 
 import os
@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from onastim.charge import ChargeError, analyse, integrate, read_table  # noqa: E402
+from channel_post import figure_lines, table_code  # noqa: E402
 
 DECKS = ROOT / "benches" / "model"
 CODE = 63
@@ -197,10 +198,19 @@ def transistor_cathodic(work):
 
 
 def transistor_channel(work):
-    """Four-pulse imbalance of the whole channel on transistors."""
+    """Four pulses of the whole channel on transistors."""
     ngspice(work, "channel", deck_text(ROOT / "benches" / "channel.sp", True))
+    return channel_report(work)
+
+
+def channel_report(work):
+    """The channel's table at the code its deck wrote, which must be the model's."""
+    path = work / "channel.dat"
     try:
-        return analyse(read_table(work / "channel.dat"), code=CODE, pulses=4)
+        code = table_code(path)
+        if code != CODE:
+            raise ChargeError(f"the deck ran at code {code} and the model at {CODE}")
+        return analyse(read_table(path), code=code, pulses=4)
     except ChargeError as error:
         raise BenchError(f"channel: {error}") from None
 
@@ -266,13 +276,18 @@ def main(argv):
         print(f"model: {error}", file=sys.stderr)
         return 1
 
+    # The channel's figures carry the names that its rows read, so the model's
+    # own four-pulse imbalance takes another name beside them.
     print_parameters(values)
-    print(f"imbalance_pct = {four.imbalance_pct:.6f}")
     if against_channel:
+        for line in figure_lines(channel):
+            print(line)
+        print(f"imbalance_model_pct = {four.imbalance_pct:.6f}")
         print(f"imbalance_transistors_pct = {channel.imbalance_pct:.6f}")
         print(f"imbalance_gap_pp = {four.imbalance_pct - channel.imbalance_pct:.6f}")
         return 0
 
+    print(f"imbalance_pct = {four.imbalance_pct:.6f}")
     for pulse in four.pulses:
         print(f"imbalance1_pct = {pulse.imbalance_pct:.6f}")
     print(f"imbalance64_pct = {long.imbalance_pct:.6f}")

@@ -124,12 +124,13 @@ The architecture gives the model one command bench that also runs the whole chan
 transistors at the nominal sample. The project splits it in two. The ``model`` bench makes the
 model's parameters from the DAC, core and bridge block runs, runs the model for four and 64
 pulses, and at the nominal sample compares the model's full-scale current with the channel's
-cathodic bench. The ``modelchan`` bench makes the same parameters afresh and runs four pulses of
-the whole channel beside the model, for the row that holds the model's nominal imbalance against
-the transistors. The 50 mismatch samples and the planted fault of the core then rerun only the
-short bench. A second row of the project's own holds each single pulse of the model within 0.1%
-at nominal devices, where the segments differ only as drawn, and catches a segment drawn
-differently from the others, which rotation would hide from every four-pulse figure.
+cathodic bench. The ``channel`` bench makes the same parameters afresh and runs the model's four
+pulses beside the whole channel on transistors, so that one channel transient serves both the
+channel's rows and the row that holds the model's nominal imbalance against the transistors. The
+50 mismatch samples and the planted fault of the core then rerun only the short bench. A second
+row of the project's own holds each single pulse of the model within 0.1% at nominal devices,
+where the segments differ only as drawn, and catches a segment drawn differently from the others,
+which rotation would hide from every four-pulse figure.
 
 The bridge block run keeps the transistor control, level shifters, shield levels and bridge, and
 puts the model in place of the DAC and core. Its phase charges less those of the same pulse

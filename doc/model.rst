@@ -70,10 +70,12 @@ integrated by the same product code as the channel bench. At the nominal sample 
 channel's cathodic bench on transistors and prints ``fs_err_pct``, the model's mean cathodic
 current over that of the transistors, less one.
 
-A second command bench (``modelchan``) makes the same parameters and runs four pulses of the whole
-channel on transistors beside the model, and prints ``imbalance_gap_pp``, the model's four-pulse
-imbalance less the transistors'. It is kept apart from ``model`` so that the mismatch samples and
-the planted fault of the core do not pay for the channel's transient.
+The channel bench (``benches/model.py --channel``, bench ``channel``) makes the same parameters
+and runs the model's four pulses beside the channel deck on transistors. It prints the channel's
+own figures under the names of ``benches/channel_post.py``, the model's four-pulse imbalance as
+``imbalance_model_pct``, and ``imbalance_gap_pp``, the model's four-pulse imbalance less the
+transistors'. The channel transient thus runs once for both, and the ``model`` bench stays short
+for the mismatch samples and the planted fault of the core.
 
 The long records (1,024 pulses, every code from 1 to 63) are made by ``make model-records`` and
 given in Model records.

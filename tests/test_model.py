@@ -75,3 +75,42 @@ def test_parameters_read_back(tmp_path):
     values = {"ibit0": 1.02e-7, "q_cath": -1.5e-13, "a3_8": 5.9179}
     model.write_params(path, values)
     assert model.read_params(path) == pytest.approx(values, rel=1e-11)
+
+
+# ------------------------------------------------------------------------------
+# Channel table beside the model
+# ------------------------------------------------------------------------------
+
+CASES = Path(__file__).resolve().parent / "cases"
+FORWARD = (1.02, 0.99, 1.005, 0.985)
+
+
+def channel_folder(path, case, code):
+    (path / "channel.dat").write_text((CASES / case).read_text())
+    if code is not None:
+        (path / "channel.code").write_text(f"code = {code}\n")
+    return path
+
+
+@pytest.mark.parametrize("case, factors", [("forward.dat", FORWARD), ("reverse.dat", FORWARD[::-1])])
+def test_channel_table_gives_each_pulse(tmp_path, monkeypatch, case, factors):
+    monkeypatch.delenv("SIGNOFF_CODE", raising=False)
+    report = model.channel_report(channel_folder(tmp_path, case, 63))
+    singles = [100 * (1 - factor) for factor in factors]
+    assert report.pulses_ok == 4
+    assert [pulse.imbalance_pct for pulse in report.pulses] == pytest.approx(singles, abs=1e-9)
+    lines = model.figure_lines(report)
+    assert lines[0] == "pulses_ok = 4"
+    assert [float(line.split(" = ")[1]) for line in lines if line.startswith("imbalance1_pct")] == \
+        pytest.approx(singles, abs=1e-5)
+
+
+@pytest.mark.parametrize("case, code, swept", [("garbled_text.dat", 63, None), ("garbled_nan.dat", 63, None),
+                                               ("truncated_line.dat", 63, None), ("forward.dat", None, None),
+                                               ("code8.dat", 8, None), ("forward.dat", 63, "8")])
+def test_channel_table_that_cannot_serve_fails(tmp_path, monkeypatch, case, code, swept):
+    monkeypatch.delenv("SIGNOFF_CODE", raising=False)
+    if swept is not None:
+        monkeypatch.setenv("SIGNOFF_CODE", swept)
+    with pytest.raises(model.BenchError):
+        model.channel_report(channel_folder(tmp_path, case, code))
