@@ -38,11 +38,15 @@ Vcode ncode 0 {code}
 * Transient
 * ------------------------------------------------------------------------------
 * XSPICE lowers trtol from 7 to 1 for the whole circuit, which gave over a
-* thousand steps of 10 fs to 1 ps at every logic edge. xtrtol keeps the value
-* of the other benches. The 1 us step cap serves the plateaus.
+* thousand steps of 10 fs to 1 ps at every logic edge. The control logic, level
+* shifters and clamp driver still hold the step near 10 ps for the first 2 ns
+* of each edge. A truncation factor of 28 takes about 30% fewer points there
+* than the 7 of the other benches, while the imbalance and charge check move
+* by 0.0004 percentage points and the windows by 0.28 ns at most (code 8). The
+* 1 us step cap serves the plateaus.
 .control
 set num_threads=1
-set xtrtol=7
+set xtrtol=28
 tran 100n 1210u 0 1u
 set wr_singlescale
 set wr_vecnames
