@@ -67,9 +67,9 @@ def read_samples():
     samples = {}
     for path in sorted(folder.glob("tt_sample_*")):
         number = int(path.name.rsplit("_", 1)[1])
-        deck = path / "run.sp"
+        deck = path / "header.spice"
         seed = SEED.search(deck.read_text()) if deck.is_file() else None
-        log = path / "run.log"
+        log = path / "channel.log"
         error = ""
         if log.is_file():
             for line in log.read_text(errors="replace").splitlines():

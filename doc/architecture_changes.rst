@@ -136,3 +136,23 @@ The bridge block run keeps the transistor control, level shifters, shield levels
 puts the model in place of the DAC and core. Its phase charges less those of the same pulse
 behind the model bench's smooth switches are the model's edge charges, so the model carries what
 the bridge adds beyond an ideal switch, and the SINK capacitance comes from the core's own ramps.
+
+11 Hold timer and buffer loads
+==============================
+
+The ramp of section 4 ran three times faster at ff, 0 C, 1.98 V than at ss, 0 C, 1.62 V, so no
+single delay could wait out the wake kicks on the IDAC node at code 1 and still remove the
+buffer's offset at code 63 within 2.5 us. The ramp now charges the delay capacitor with two
+currents from WK: about 0.2 uA mirrored from the buffer bias (MPD), which the bench reference
+sets, and a quarter of the reference current (MTN, a quarter unit on VG, mirrored by MTP and
+MTQ). The hold switch therefore closes about 0.5 us after WAKE at code 63, where the reference
+branch settles VG in about 0.1 us, and 2.4 us to 3.0 us after it at code 1, where the buffer
+alone has VG right and the wake kicks have died. Three balanced inverters (MV1, MV3, MV4) square
+the ramp and a fourth (MV2) closes MH a gate delay after MSW opens. MSW is twice MH, so the charge
+it gives VG at opening meets both halves of MH's. The buffer's loads are cascoded (MCA, MCB, on a
+bias VCAS from MPC and MNC), which brings its offset at code 63 from 4.5 mV to about 1 mV, and MSW2
+and MSW are short (0.15 um) and wide, so VG follows the buffer through the wake kicks. In the
+drawn core the timer's lines take the lowest tracks of the sink row's channel, below VDD and VSS,
+and a switch between a timer line and an analog net has its gate contact set 1.5 um clear of the
+analog riser (Core layout, section 3). The wake rows then read 1.2 us to 2.4 us at every corner
+and code, and standby at ff_hot stays at 61 nA (Design faults, section 5.7).

@@ -196,8 +196,6 @@ The following were not verified:
 - layouts of every cell but ``ona_core``;
 - noise, which ngspice's transient devices do not produce;
 - the charge left on the electrode by a reset inside a phase, on transistors;
-- the crossing ff, 0 C, 1.98 V, 4.5 V, where the code-1 wake took 6.07 us and VREFD read 0.139 V
-  (Crossings of the ranges, commit ab4de2e), neither of them held by a row;
 - ages, radiation and electrode models other than 6 kOhm with 7 nF.
 
 The rows that are not met are listed in ``signoff/pending`` with their best figures, and the README
@@ -206,6 +204,6 @@ prints them with every run.
 9 Layout
 ========
 
-The drawn core, 377 um by 404 um, is shown below (Core layout).
+The drawn core, 460 um by 393 um, is shown below (Core layout).
 
 .. image:: ona_core_layout.png

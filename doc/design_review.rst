@@ -202,13 +202,13 @@ extracted core) unless the row names another run.
      - The code-1 wake at ff_hot took 4.52 us against 5 us, limited by the DAC's settling.
      - moderate
      - Reference path and follower bias on in sleep, VG held on the reference branch in sleep,
-       bias outputs dumped instead of stopped, faster follower. Code 1 at ff_hot now settles in
-       2.88 us, but ss_cold and ss_hot read up to 4.54 us, above the 2.5 us target, because the
-       follower's offset and the hand-over kick are removed only when the ramp-timed hold switch
-       closes. After one second of sleep the code-1 wake at ss_hot reads 5.43 us, over its 5 us row,
-       after three recorded attempts (Design faults, section 5.5).
-     - ``wake`` and ``wake_long_sleep`` at codes 1 and 63; the 2.5 us target and the long-sleep case
-       at ss_hot listed as pending
+       bias outputs dumped instead of stopped, then a hold timer that charges its capacitor with
+       the buffer bias and a quarter of the reference current, cascoded buffer loads, short wide
+       buffer switches and squared hand-over edges, with the timer's lines drawn clear of IDAC and
+       IBN (Design faults, section 5.7). The wake rows read 1.2 us to 2.4 us at every corner and
+       code and 2.50 us at ff, 0 C, 1.98 V, 4.5 V, with standby at 61 nA at ff_hot (commit
+       0eeb67d).
+     - ``wake`` and ``wake_long_sleep`` at codes 1 and 63; ``standby``
    * - C9
      - The charge analysis assumed code 63, so a run at another code reported no good pulses.
      - minor

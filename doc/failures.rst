@@ -113,7 +113,7 @@ The following table gives VREFD at code 63 from the cathodic bench, with ``ona_c
 and the other cells from their schematics. The figures before the fix come from the sign-off run
 of commit 3cdbe98 and from Crossings of the ranges (commit ab4de2e). Those after it come from
 ``signoff sim signoff/onastim.toml cathodic`` at the four corners and ``signoff sim
-crossings/crossings.toml cathodic`` at the six crossings, at commit to be filled.
+crossings/crossings.toml cathodic`` at the six crossings, at commit c04ac0e.
 
 =================  ==========  =========
 Corner             Before (V)  After (V)
@@ -208,6 +208,16 @@ The output had not lost its compliance, and COMP rightly stayed low. The bench n
 level as a parameter, and three rows of the project's own pull it to 0 V at ff_hot with 0 C and
 4.5 V. There COMP rises in 0.28 us and falls in 0.41 us.
 
+4.6 Code latch flipped by long steps after a long sleep
+-------------------------------------------------------
+The long-sleep bench capped its step at 1 ms for the second of sleep, and after WAKE ngspice took
+steps of 0.3 us to 0.5 us. With the hold timer of Architecture changes, section 11, one such step
+came back with every bit of the code latch in ona_ctrl set (ss_cold, ff_hot) or cleared (tt),
+while VDD, WK and WKB stayed still, so the sink settled to 150 uA or 0.14 uA at code 1. The bench
+now carries a tick source from WAKE on whose corners, 50 ns to 150 ns apart, hold the step near
+the wake as the wake bench's 20 ns cap does. The latch then holds at every corner, and the
+long-sleep runs take about 2 minutes each.
+
 5 Wake after a long sleep
 =========================
 
@@ -262,6 +272,46 @@ commit a78a733, Datasheet section 7.1). In standby the reference branch and VG a
 and at code 1 only the DAC's 0.1 uA recharges the mirror gates. The design has no fix for it
 yet. The case is listed in the pending list, and the
 datasheet asks for the reference to be raised ahead of WAKE at low codes.
+
+5.7 Hand-over out of step with the wake kicks
+---------------------------------------------
+The wake target of 2.5 us (Onastim architecture, section 5.4) was missed at ss_cold (4.37 us)
+and ss_hot (4.55 us), the long-sleep row read 5.43 us at ss_hot, code 1, and the code-1 wake at
+ff, 0 C, 1.98 V, 4.5 V took 6.07 us. Probe runs of the wake bench on the extracted core showed
+four causes. The hold timer's ramp closed MH 1.2 us after WAKE at ff, 0 C and 3.7 us after it at
+ss_cold, too early for the code-1 kicks on the IDAC node in the first case and too late for the
+buffer's offset of 4.5 mV at code 63 in the second. MSW and MSW2 (0.42 um by 0.5 um) left about
+50 kOhm between the buffer and VG at ss_cold, so the segments' own turn-on kicked VG by 37 mV and
+it relaxed with 0.4 us. The hold switch's gate line ran 38 um beside the IDAC riser and the IBN
+track (3.4 fF and 19 fF in the extraction), so its edge left VG 0.6 mV high at code 1, where the
+reference branch needs about 1.6 us to pull it back. A slow first inverter opened MSW over 0.3 us
+while the IDAC node was still moving.
+
+The timer, buffer loads, switch sizes and the drawn tracks changed as given in Architecture
+changes, section 11. Two variants were dropped on the way. A regenerative pull-up on the ramp
+snapped the hand-over sharply but let the simulator flip the code latch in ona_ctrl at ss_cold.
+A dummy switch on the IDAC node against MH's charge helped on the netlist but, once drawn, took
+the code-1 wake to 3.3 us to 4.0 us. Inverters of 0.15 um length in the timer raised standby at
+ff_hot from 61 nA to 111 nA, so they are 0.5 um long.
+
+The table below gives the wake rows (``t_settle_us``, code 1 / code 63) before and after, from
+``signoff sim signoff/onastim.toml wake`` and ``wakelong`` at each corner, ``ona_core`` extracted.
+The figures before come from the sign-off run of commit 3cdbe98, those after from commit 0eeb67d.
+The crossing ff, 0 C, 1.98 V, 4.5 V was run as ff_hot with ``--at temp=0 --at vdd=1.98 --at
+vstim=4.5``.
+
+==============  ===========  ===========  ===========  ===========
+Corner          Wake before  Wake after   Long before  Long after
+==============  ===========  ===========  ===========  ===========
+tt              2.30 / 2.53  1.91 / 1.34  3.90 / 2.55  2.41 / 1.31
+ss_cold         3.93 / 4.37  2.01 / 1.71  4.63 / 4.26  1.96 / 1.67
+ss_hot          4.19 / 4.55  2.10 / 1.54  5.43 / 4.46  2.09 / 1.51
+ff_hot          2.88 / 1.60  1.90 / 1.24  4.36 / 1.79  1.90 / 1.24
+ff, 0 C, 1.98   6.07 / 1.49  2.50 / 1.24
+==============  ===========  ===========  ===========  ===========
+
+Standby at ff_hot reads 60.9 nA and the active overhead of the channel at tt 57.7 uA (55.3 uA
+before), from the same commit.
 
 6 Model
 =======

@@ -10,13 +10,20 @@ Core layout
 ===========
 
 ``ona_core`` holds the mirror array, the four cascodes and the shield, the rest of the sink cell
-and the four regulation op-amps in one flat cell of 377.1 um by 404.4 um (0.152 mm2). It is drawn
+and the four regulation op-amps in one flat cell of 459.6 um by 392.6 um (0.180 mm2). It is drawn
 by one Python script on klayout.db (``make layout``), with its own transistor, tap, contact and
 MIM capacitor functions. Devices stand in rows. Each row has its substrate tie below it and a
 channel of met3 tracks above it, one track a net, reached by met2 risers from the device
 terminals. The tracks of nets that leave a row end on met4 lines at the right-hand side, one line
 a net, where every port is labelled. The rows end at a common right edge, so the tracks to the
 lines are short.
+
+In the sink row the hold timer's lines (WKD, N1, N2, WKDB, WKDD, TN, WK and WKB) take the lowest
+tracks of the channel, with the VDD and VSS tracks above them and the analog nets above those. A
+switch between a timer line and an analog net has its gate contact set 1.5 um further out, so its
+gate riser does not run beside the analog riser up to the channel. Before this the hold switch's
+gate line ran 38 um beside the IDAC riser and the IBN track (3.4 fF and 19 fF). It now couples
+0.7 fF to IDAC and nothing measurable to IBN (Design faults, section 5.7).
 
 .. image:: ona_core_layout.png
    :width: 60%
@@ -40,7 +47,7 @@ The rows are listed below from the bottom of the cell.
      - MC0 to MC3, then MSH
      - thick oxide (hvi) over the row and its tie
    * - sink row
-     - wake delay with CD, follower bias, follower, MSW2, MSW, MH, MRC, MH2
+     - hold timer with CD, follower bias and load cascodes, follower, MSW2, MSW, MH, MRC, MH2
      - follower, hold switch and MRC next to the lines of VG, IDAC and VREFD
    * - op-amp rows 0 to 3
      - one op-amp each with its 22 um by 22 um compensation capacitor
@@ -217,9 +224,11 @@ VREFD from the table above as its wire loads.
 6 Verification
 ==============
 
-The figures above come from the runs below, at commit ab4de2e (``signoff run signoff/ona_core.toml`` in
-``.ci/run`` on a clean clone, except where a row names another run). The extracted capacitances
-in section 4 were read from ``signoff extract`` of the same layout.
+The extracted capacitances in section 4 were read from ``signoff extract`` of the layout at
+commit ab4de2e, before the hold timer and the reference bias changed the sink row (Design faults,
+sections 2.8 and 5.7). The size above and the runs below are from commit 0eeb67d (``signoff run
+signoff/ona_core.toml`` and ``signoff sim`` of the channel configuration, except where a row names
+another run); Magic extracts 3941 fF of wiring there.
 
 .. list-table::
    :header-rows: 1
@@ -232,10 +241,10 @@ in section 4 were read from ``signoff extract`` of the same layout.
      - no violation in the kit's KLayout deck or Magic's full rules
      - build/layout/ona_core.gds
    * - signoff run on ona_core, LVS
-     - 152 devices and 24 ports match
+     - 167 devices and 24 ports match
      - xschem netlist of ona_core
    * - signoff run on ona_core, fullscale_core, bench core
-     - 151.172 uA (tt), 151.162 uA (ss_cold), 151.170 uA (ss_hot), 151.180 uA (ff_hot), limits 143.64 uA to 158.76 uA
+     - 151.174 uA (tt), 151.160 uA (ss_cold), 151.169 uA (ss_hot), 151.181 uA (ff_hot), limits 143.64 uA to 158.76 uA
      - Magic extraction, capacitance only
    * - signoff run on ona_core, fault layout_segment_pair
      - caught by LVS (segment 0 with four units, segment 1 with eight)

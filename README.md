@@ -144,8 +144,8 @@ netlists, the GDS of the core and the sequencer, and installs the pinned Python 
 
 The main job runs four pulses at the typical corner, prints the channel figures and each row as
 met, pending or missed against `signoff/pending`, and writes `build/channel/channel_tt.png` with
-the electrode current and voltage. It takes about five minutes (the channel deck took 315 s of
-CPU at tt on commit 7f5ed5f):
+the electrode current and voltage. It takes about three and a half minutes (3 min 20 s at tt on
+commit 0eeb67d, the channel deck with the model's block runs beside it):
 
     make channel
 
