@@ -148,11 +148,11 @@ The channel's four pulses at tt are shown below.
 
 In standby the bench reference is off and the macro draws only leakage. At the first wake the
 reference and the DAC must start as well as the sink. With IREF and WAKE raised together and the
-output held at 2.5 V, the sink current settled to within 1% in the times of the following table.
-At code 63 this takes under 5 us, as for any other wake. At code 1 the reference branch charges
-the mirror gates with 0.1 uA alone and needs 10 us to 19 us, so the first pulse after standby
-starts before its current has settled unless IREF is raised earlier than WAKE. How much earlier is
-enough was not measured, and the design has no row for this case yet.
+output held at 2.5 V, the sink current settled to within 1% in the times of the following table,
+inside the 5 us of an ordinary wake at both codes. At code 1 the VG buffer charges the mirror
+gates, and the hold timer hands VG to the reference branch only about 3 us after WAKE, once the
+reference has started. This case is recorded outside the sign-off (``make wake-standby``) and is
+held by no row.
 
 .. include:: wakestandby.rst
 

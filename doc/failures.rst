@@ -269,9 +269,10 @@ at ss_cold).
 With the bench reference and WAKE raised together after standby, code 63 settled within 1% in
 3.82 us to 4.62 us, but code 1 took 9.67 us (ss_cold) to 19.4 us (ff_hot) (``make wake-standby``,
 commit a78a733, Datasheet section 7.1). In standby the reference branch and VG are discharged,
-and at code 1 only the DAC's 0.1 uA recharges the mirror gates. The design has no fix for it
-yet. The case is listed in the pending list, and the
-datasheet asks for the reference to be raised ahead of WAKE at low codes.
+and at code 1 only the DAC's 0.1 uA recharged the mirror gates. With the hold timer of entry 5.7
+the VG buffer charges them and hands VG over about 3 us after WAKE at code 1, and the first wake
+after standby settles in 4.13 us to 4.62 us at code 1 and 3.50 us to 4.12 us at code 63
+(``make wake-standby``, commit e6d17a3), inside the 5 us of the wake row.
 
 5.7 Hand-over out of step with the wake kicks
 ---------------------------------------------
