@@ -130,11 +130,12 @@ A single pulse carries its anodic segment's mismatch, which only the next three 
 Single-pulse imbalance is a measured figure. On transistors, the whole channel run at five fixed
 mismatch seeds at tt gave single pulses from -0.57% to +0.82% and four-pulse figures from
 0.0092% to 0.0113% (Segment mismatch and rotation, commit ab4de2e). The core mismatch bench gives
-a segment-share sigma over mean of 0.0048 to 0.0055 over 50 samples (sign-off run of commit 3cdbe98), about 1.5% for a single pulse
-at 3 sigma, above the 1% of the architecture's budget. The model, with its parameters taken from
-each of the 50 samples of the same run, gave single pulses from -1.30% to +1.62% with a sigma
-of 0.51%, so a single pulse lies within 1.53% of the mean at 3 sigma, while the four-pulse figure
-of the same samples stays between 0.0076% and 0.0120% at 3 sigma (section 5).
+a segment-share sigma over mean of 0.0038 to 0.0045 over 50 samples (sign-off run of commit
+38be0ee), about 1.2% to 1.4% for a single pulse at 3 sigma, above the 1% of the architecture's
+budget. The model, with its parameters taken from each of the 50 samples of the same run, gave
+single pulses from -0.85% to +1.37% with a sigma of 0.41%, so a single pulse lies within 1.23% of
+the mean at 3 sigma, while the four-pulse figure of the same samples stays between 0.0081% and
+0.0113% (section 5).
 
 The channel's four pulses at tt are shown below.
 

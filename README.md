@@ -72,55 +72,57 @@ time, and a change while WAKE is high takes effect at the next wake.
 ## 2 Results
 
 <!-- results: made by tools/results_table.py -->
-The table below was made by `tools/results_table.py` from `signoff run signoff/onastim.toml` in `.ci/run` on a clean clone of commit 3cdbe98 with an empty HOME, with `ona_core` simulated from the capacitance-only extraction of its layout and every other cell from its schematic netlist (the loop and DAC benches use the schematics of the sink and op-amps, because the drawn core joins each op-amp to its cascode gate inside). Model rows come from the Verilog-A model with parameters from block runs at the same corner and sample, and the sequencer rows from Icarus and the stock OpenROAD flow. Each corner gives the worst value there, or the range over segments, pulses and samples. The verdict was SIGNOFF OPEN, with every failing row on the pending list, and the whole of `.ci/run` exited 0 after 30.8 minutes on 8 cores, just over the 30-minute aim (the runs of commits 1ff1b26 and f1e0a27 took 26.6 and 28.9 minutes). In the drawn core's own configuration, `signoff run signoff/ona_core.toml` passed (SIGNOFF PASS): DRC clean in both decks, LVS matched, and fullscale_core within its limits at the four corners. The four planted faults (a DAC bit, a core unit drawn narrow, a sequencer stop one pulse early, and a layout pair moved to the wrong segment) were caught. The status words are the sign-off tool's own, which says "on the schematic" for every run in which any cell is simulated from its schematic.
+The table below was made by `tools/results_table.py` from `signoff run signoff/onastim.toml` in `.ci/run` on a clean clone of commit 38be0ee with an empty HOME, with `ona_core` simulated from the capacitance-only extraction of its layout and every other cell from its schematic netlist (the loop and DAC benches use the schematics of the sink and op-amps, because the drawn core joins each op-amp to its cascode gate inside). Model rows come from the Verilog-A model with parameters from block runs at the same corner and sample, and the sequencer rows from Icarus and the stock OpenROAD flow. Each corner gives the worst value there, or the range over segments, pulses and samples. The verdict was SIGNOFF OPEN, with every failing row on the pending list, and the whole of `.ci/run` exited 0 after 28.9 minutes on 8 cores, under the 30-minute aim (the runs of commits 1ff1b26, f1e0a27 and 3cdbe98 took 26.6, 28.9 and 30.8 minutes, and the landing run of 1c13a12 33.2 minutes). In the drawn core's own configuration, `signoff run signoff/ona_core.toml` passed (SIGNOFF PASS): DRC clean in both decks, LVS matched, and fullscale_core within its limits at the four corners. The four planted faults (a DAC bit, a core unit drawn narrow, a sequencer stop one pulse early, and a layout pair moved to the wrong segment) were caught. The status words are the sign-off tool's own, which says "on the schematic" for every run in which any cell is simulated from its schematic.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
 | function_tt | >= 4 | pulses | 4 |  |  |  | met on the schematic |
 | function | >= 4 | pulses | 4 | 4 | 4 | 4 | met on the schematic |
 | fullscale | >= 143.64 and <= 158.76 | uA | 150.4 | 150 | 150.4 | 150.6 | met on the schematic |
-| droop | <= 0.1 | % |  | 0.01107 |  |  | met on the schematic |
-| imbalance | >= -0.1 and <= 0.1 | % | 0.009739 | 0.008618 | 0.009028 | 0.001272 | met on the schematic |
-| imbalance_mismatch | >= -0.1 and <= 0.1 | % | 0.007555, 0.01198 (3sigma of 50 samples) |  |  |  | met on the schematic |
-| wake | <= 5 | us | 2.296 (code 1), 2.533 (code 63) | 3.926 (code 1), 4.368 (code 63) | 4.191 (code 1), 4.545 (code 63) | 2.88 (code 1), 1.597 (code 63) | met on the schematic |
-| standby | <= 200 | nA |  |  |  | 59.97 | met on the schematic |
-| overhead | <= 120 | uA | 55.33 |  |  |  | met on the schematic |
-| phase_margin | >= 55 | deg | 77.5 to 78.58 (code 1), 87.47 to 87.5 (code 63) | 78.41 to 79.4 (code 1), 87.77 to 87.79 (code 63) | 77.97 to 79.03 (code 1), 87.81 to 87.84 (code 63) | 76.55 to 77.75 (code 1), 87.36 to 87.39 (code 63) | met on the schematic |
-| model_agreement | <= 2 | % | 0.0083 | 0.0103 | 0.0064 | 0.0053 | met on the schematic |
+| droop | <= 0.1 | % |  | 0.0005333 |  |  | met on the schematic |
+| imbalance | >= -0.1 and <= 0.1 | % | 0.009495 | 0.00861 | 0.008959 | 0.0006379 | met on the schematic |
+| imbalance_mismatch | >= -0.1 and <= 0.1 | % | 0.007245, 0.01155 (3sigma of 50 samples) |  |  |  | met on the schematic |
+| wake | <= 5 | us | 1.914 (code 1), 1.343 (code 63) | 2.007 (code 1), 1.708 (code 63) | 2.103 (code 1), 1.539 (code 63) | 1.901 (code 1), 1.235 (code 63) | met on the schematic |
+| standby | <= 200 | nA |  |  |  | 60.87 | met on the schematic |
+| overhead | <= 120 | uA | 57.68 |  |  |  | met on the schematic |
+| phase_margin | >= 55 | deg | 77.61 to 78.7 (code 1), 87.74 to 87.77 (code 63) | 78.5 to 79.49 (code 1), 87.68 to 87.71 (code 63) | 78.06 to 79.11 (code 1), 87.89 to 87.92 (code 63) | 76.69 to 77.89 (code 1), 87.66 to 87.7 (code 63) | met on the schematic |
+| model_agreement | <= 2 | % | 0.0081 | 0.011 | 0.0081 | 0.0053 | met on the schematic |
 | sequencer_bench | <= 0 |  | 0 |  |  |  | met |
 | sequencer_reset | <= 0 |  | 0 |  |  |  | met |
 | flow_violations | <= 0 |  | 0 |  |  |  | met |
 | flow_setup | >= 0 | ns | 3996, 3999 |  |  |  | met |
 | flow_hold | >= 0 | ns | 0.4041, 0.1196 |  |  |  | met |
-| imbalance_stretch | >= -0.02 and <= 0.02 | % | 0.009739 | 0.008618 | 0.009028 | 0.001272 | met on the schematic (stretch) |
-| imbalance_mismatch_stretch | >= -0.02 and <= 0.02 | % | 0.007555, 0.01198 (3sigma of 50 samples) |  |  |  | met on the schematic (stretch) |
+| imbalance_stretch | >= -0.02 and <= 0.02 | % | 0.009495 | 0.00861 | 0.008959 | 0.0006379 | met on the schematic (stretch) |
+| imbalance_mismatch_stretch | >= -0.02 and <= 0.02 | % | 0.007245, 0.01155 (3sigma of 50 samples) |  |  |  | met on the schematic (stretch) |
 | dnl | <= 0.5 | LSB | 0.0704 to 0.4322 (30 samples) |  |  |  | met on the schematic (stretch) |
-| comp_rise | <= 2 | us | 0.9765 | 0.5985 | 0.5324 | 1.379 | met on the schematic |
-| comp_fall | <= 2 | us | 0.2501 | 0.1418 | 0.1683 | 0.3509 | met on the schematic |
+| comp_rise | <= 2 | us | 0.7546 | 0.656 | 0.531 | 0.7779 | met on the schematic |
+| comp_fall | <= 2 | us | 0.2606 | 0.1401 | 0.1737 | 0.3719 | met on the schematic |
 | comp_quiet | <= 0 |  | 0 | 0 | 0 | 0 | met on the schematic |
-| comp_rise_ff_cold | <= 2 | us |  |  |  | 0.276 (temp=0 vlow=0 vstim=4.5) | met on the schematic |
-| comp_fall_ff_cold | <= 2 | us |  |  |  | 0.4094 (temp=0 vlow=0 vstim=4.5) | met on the schematic |
+| comp_rise_ff_cold | <= 2 | us |  |  |  | 0.2514 (temp=0 vlow=0 vstim=4.5) | met on the schematic |
+| comp_fall_ff_cold | <= 2 | us |  |  |  | 0.4112 (temp=0 vlow=0 vstim=4.5) | met on the schematic |
 | comp_quiet_ff_cold | <= 0 |  |  |  |  | 0 (temp=0 vlow=0 vstim=4.5) | met on the schematic |
-| gate_headroom | <= 1.2 | V |  | 1.082 |  |  | met on the schematic |
-| gate_below_vcref | >= 30 | mV | 321.4 | 217.7 | 274.7 | 440.1 | met on the schematic |
-| vrefd | >= 0.15 and <= 0.2 | V | 0.1622 | 0.1688 | 0.1937 | 0.1613 | met on the schematic |
-| ugf | >= 1 and <= 3 | MHz | 1.328 to 1.344 (code 1), 1.329 to 1.346 (code 63) | 1.303 to 1.317 (code 1), 1.308 to 1.323 (code 63) | 1.133 to 1.146 (code 1), 1.136 to 1.149 (code 63) | 1.314 to 1.331 (code 1), 1.27 to 1.289 (code 63) | met on the schematic |
-| powerup_charge | >= -1 and <= 1 | pC | -0.008711 | -0.007589 | -0.01143 | -0.0149 | met on the schematic |
-| code_latch | >= -1 and <= 1 | % | 0.00871 | 0.007733 | 0.008525 | 0.0001328 | met on the schematic |
+| wake_ff_cold | <= 5 | us |  |  |  | 2.502 (code 1 temp=0 vstim=4.5), 1.241 (code 63 temp=0 vstim=4.5) | met on the schematic |
+| vrefd_ff_cold | >= 0.15 and <= 0.2 | V |  |  |  | 0.1582 (temp=0 vstim=4.5) | met on the schematic |
+| gate_headroom | <= 1.2 | V |  | 1.077 |  |  | met on the schematic |
+| gate_below_vcref | >= 30 | mV | 309.5 | 223.4 | 276.9 | 410.2 | met on the schematic |
+| vrefd | >= 0.15 and <= 0.2 | V | 0.1716 | 0.1643 | 0.1919 | 0.185 | met on the schematic |
+| ugf | >= 1 and <= 3 | MHz | 1.328 to 1.344 (code 1), 1.349 to 1.367 (code 63) | 1.3 to 1.315 (code 1), 1.315 to 1.33 (code 63) | 1.132 to 1.144 (code 1), 1.146 to 1.16 (code 63) | 1.319 to 1.337 (code 1), 1.317 to 1.336 (code 63) | met on the schematic |
+| powerup_charge | >= -1 and <= 1 | pC | -0.008714 | -0.007589 | -0.01145 | -0.01491 | met on the schematic |
+| code_latch | >= -1 and <= 1 | % | 0.00855 | 0.007733 | 0.008472 | -0.0003982 | met on the schematic |
 | comp_false | <= 0 |  | 0 | 0 | 0 | 0 | met on the schematic |
-| charge_check | >= -0.005 and <= 0.005 | % | 0.000167 | 0.0001384 | 0.0001635 | 0.0001666 | met on the schematic |
-| window_cathodic | >= -3 and <= 3 | ns | 3.33 to 3.399 | 2.768 to 2.816 | 3.42 to 3.435 | 4.001 to 4.05 | pending |
-| window_anodic | >= -3 and <= 3 | ns | -0.5518 to -0.5469 | -0.192 to -0.1816 | -2.123 to -2.12 | -0.6453 to -0.6409 | met on the schematic |
-| model_channel | >= -0.005 and <= 0.005 | pp | 5e-06 | 0.000383 | 4e-06 | 0.000301 | met on the schematic |
-| model_single | >= -0.1 and <= 0.1 | % | 0.009557 to 0.01002 | 0.008878 to 0.009131 | 0.008969 to 0.009198 | 0.001312 to 0.00196 | met on the schematic |
-| wake_long_sleep | <= 5 | us | 3.901 (code 1), 2.549 (code 63) | 4.625 (code 1), 4.261 (code 63) | 5.43 (code 1), 4.464 (code 63) | 4.362 (code 1), 1.791 (code 63) | pending |
+| charge_check | >= -0.005 and <= 0.005 | % | 0.0001255 | 8.671e-05 | 0.0001156 | 0.0001206 | met on the schematic |
+| window_cathodic | >= -3 and <= 3 | ns | 3.232 to 3.317 | 2.722 to 2.772 | 3.361 to 3.373 | 3.788 to 3.846 | pending |
+| window_anodic | >= -3 and <= 3 | ns | -0.5992 to -0.5908 | -0.2623 to -0.2535 | -2.19 to -2.178 | -0.6456 to -0.6409 | met on the schematic |
+| model_channel | >= -0.005 and <= 0.005 | pp | -5.2e-05 | 0.00025 | -1.7e-05 | 3.1e-05 | met on the schematic |
+| model_single | >= -0.1 and <= 0.1 | % | 0.009279 to 0.009646 | 0.008737 to 0.008985 | 0.008884 to 0.0091 | 0.000443 to 0.000989 | met on the schematic |
+| wake_long_sleep | <= 5 | us | 2.413 (code 1), 1.313 (code 63) | 1.962 (code 1), 1.671 (code 63) | 2.092 (code 1), 1.513 (code 63) | 1.901 (code 1), 1.235 (code 63) | met on the schematic |
 | function_low | >= 4 | pulses | 4 (code 8), 4 (code 16), 4 (code 32) | 4 (code 8), 4 (code 16), 4 (code 32) | 4 (code 8), 4 (code 16), 4 (code 32) | 4 (code 8), 4 (code 16), 4 (code 32) | met on the schematic |
-| imbalance_low | >= -0.1 and <= 0.1 | % | 0.07292 (code 8), 0.03647 (code 16), 0.01857 (code 32) | 0.06679 (code 8), 0.03328 (code 16), 0.01687 (code 32) | 0.07475 (code 8), 0.03679 (code 16), 0.0182 (code 32) | 0.003872 (code 8), 0.001756 (code 16), 0.001297 (code 32) | met on the schematic |
-| core_share_0 | <= 0.0033 |  | 0.004904 (sigma/mean of 50 samples) |  |  |  | pending |
-| core_share_1 | <= 0.0033 |  | 0.004811 (sigma/mean of 50 samples) |  |  |  | pending |
-| core_share_2 | <= 0.0033 |  | 0.005497 (sigma/mean of 50 samples) |  |  |  | pending |
-| core_share_3 | <= 0.0033 |  | 0.005277 (sigma/mean of 50 samples) |  |  |  | pending |
-| core_rotation | >= -0.01 and <= 0.01 | % | -0.0004084 to -0.0001354 (50 samples) |  |  |  | met on the schematic |
+| imbalance_low | >= -0.1 and <= 0.1 | % | 0.07248 (code 8), 0.03622 (code 16), 0.01841 (code 32) | 0.06643 (code 8), 0.03309 (code 16), 0.01678 (code 32) | 0.07424 (code 8), 0.03648 (code 16), 0.01805 (code 32) | 0.00341 (code 8), 0.001502 (code 16), 0.001065 (code 32) | met on the schematic |
+| core_share_0 | <= 0.0033 |  | 0.004043 (sigma/mean of 50 samples) |  |  |  | pending |
+| core_share_1 | <= 0.0033 |  | 0.00453 (sigma/mean of 50 samples) |  |  |  | pending |
+| core_share_2 | <= 0.0033 |  | 0.003987 (sigma/mean of 50 samples) |  |  |  | pending |
+| core_share_3 | <= 0.0033 |  | 0.003808 (sigma/mean of 50 samples) |  |  |  | pending |
+| core_rotation | >= -0.01 and <= 0.01 | % | -0.0004273 to -0.0001529 (50 samples) |  |  |  | met on the schematic |
 <!-- /results -->
 
 The electrode current and the voltage on the 7 nF capacitor over the four pulses of the channel
