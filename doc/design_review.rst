@@ -160,7 +160,8 @@ extracted core) unless the row names another run.
        so the whole of ``.ci/run`` took 26.6 to 30.8 minutes with the model's 50 samples (clean
        clones of commits 1ff1b26, f1e0a27 and 3cdbe98). One channel run now serves the channel's
        rows and the model comparison, and a truncation factor of 28 takes the channel deck to
-       about 220 s at tt, so a clean clone of commit 38be0ee took 28.9 minutes.
+       about 220 s at tt, so a clean clone of commit 38be0ee took 28.9 minutes, and one of commit
+       d8e3a2d, with KLU in the other transient decks, 28.7 minutes.
      - ``charge_check`` at every corner; CI time in the README
    * - C3
      - A model of static gains cannot see the shield's body current or the edge charge, so its

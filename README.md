@@ -72,7 +72,7 @@ time, and a change while WAKE is high takes effect at the next wake.
 ## 2 Results
 
 <!-- results: made by tools/results_table.py -->
-The table below was made by `tools/results_table.py` from `signoff run signoff/onastim.toml` in `.ci/run` on a clean clone of commit 38be0ee with an empty HOME, with `ona_core` simulated from the capacitance-only extraction of its layout and every other cell from its schematic netlist (the loop and DAC benches use the schematics of the sink and op-amps, because the drawn core joins each op-amp to its cascode gate inside). Model rows come from the Verilog-A model with parameters from block runs at the same corner and sample, and the sequencer rows from Icarus and the stock OpenROAD flow. Each corner gives the worst value there, or the range over segments, pulses and samples. The verdict was SIGNOFF OPEN, with every failing row on the pending list, and the whole of `.ci/run` exited 0 after 28.9 minutes on 8 cores, under the 30-minute aim (the runs of commits 1ff1b26, f1e0a27 and 3cdbe98 took 26.6, 28.9 and 30.8 minutes, and the landing run of 1c13a12 33.2 minutes). In the drawn core's own configuration, `signoff run signoff/ona_core.toml` passed (SIGNOFF PASS): DRC clean in both decks, LVS matched, and fullscale_core within its limits at the four corners. The four planted faults (a DAC bit, a core unit drawn narrow, a sequencer stop one pulse early, and a layout pair moved to the wrong segment) were caught. The status words are the sign-off tool's own, which says "on the schematic" for every run in which any cell is simulated from its schematic.
+The table below was made by `tools/results_table.py` from `signoff run signoff/onastim.toml` in `.ci/run` on a clean clone of commit d8e3a2d with an empty HOME, with `ona_core` simulated from the capacitance-only extraction of its layout and every other cell from its schematic netlist (the loop and DAC benches use the schematics of the sink and op-amps, because the drawn core joins each op-amp to its cascode gate inside). Model rows come from the Verilog-A model with parameters from block runs at the same corner and sample, and the sequencer rows from Icarus and the stock OpenROAD flow. Each corner gives the worst value there, or the range over segments, pulses and samples. The verdict was SIGNOFF OPEN, with every failing row on the pending list, and the whole of `.ci/run` exited 0 after 28.7 minutes on 8 cores, under the 30-minute aim (the run of commit 38be0ee took 28.9 minutes, those of commits 1ff1b26, f1e0a27 and 3cdbe98 26.6, 28.9 and 30.8 minutes, and the landing run of 1c13a12 33.2 minutes). In the drawn core's own configuration, `signoff run signoff/ona_core.toml` passed (SIGNOFF PASS): DRC clean in both decks, LVS matched, and fullscale_core within its limits at the four corners. The four planted faults (a DAC bit, a core unit drawn narrow, a sequencer stop one pulse early, and a layout pair moved to the wrong segment) were caught. The status words are the sign-off tool's own, which says "on the schematic" for every run in which any cell is simulated from its schematic.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
@@ -95,8 +95,8 @@ The table below was made by `tools/results_table.py` from `signoff run signoff/o
 | imbalance_stretch | >= -0.02 and <= 0.02 | % | 0.009495 | 0.00861 | 0.008959 | 0.0006379 | met on the schematic (stretch) |
 | imbalance_mismatch_stretch | >= -0.02 and <= 0.02 | % | 0.007245, 0.01155 (3sigma of 50 samples) |  |  |  | met on the schematic (stretch) |
 | dnl | <= 0.5 | LSB | 0.0704 to 0.4322 (30 samples) |  |  |  | met on the schematic (stretch) |
-| comp_rise | <= 2 | us | 0.7546 | 0.656 | 0.531 | 0.7779 | met on the schematic |
-| comp_fall | <= 2 | us | 0.2606 | 0.1401 | 0.1737 | 0.3719 | met on the schematic |
+| comp_rise | <= 2 | us | 0.7546 | 0.6556 | 0.531 | 0.7779 | met on the schematic |
+| comp_fall | <= 2 | us | 0.2606 | 0.1404 | 0.1737 | 0.3719 | met on the schematic |
 | comp_quiet | <= 0 |  | 0 | 0 | 0 | 0 | met on the schematic |
 | comp_rise_ff_cold | <= 2 | us |  |  |  | 0.2514 (temp=0 vlow=0 vstim=4.5) | met on the schematic |
 | comp_fall_ff_cold | <= 2 | us |  |  |  | 0.4112 (temp=0 vlow=0 vstim=4.5) | met on the schematic |
