@@ -216,7 +216,7 @@ came back with every bit of the code latch in ona_ctrl set (ss_cold, ff_hot) or 
 while VDD, WK and WKB stayed still, so the sink settled to 150 uA or 0.14 uA at code 1. The bench
 now carries a tick source from WAKE on whose corners, 50 ns to 150 ns apart, hold the step near
 the wake as the wake bench's 20 ns cap does. The latch then holds at every corner, and the
-long-sleep runs take about 2 minutes each.
+long-sleep runs take about a minute each with KLU (commit d8e3a2d).
 
 5 Wake after a long sleep
 =========================
