@@ -38,10 +38,6 @@ Re1  e1 0  10G
 .save i(vie) v(xdut.g0) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.xcore.vrefd)
 + v(xdut.sink) v(vcref)
 
-* KLU factors the macro's matrix about three times as fast as Sparse 1.3, with
-* the same figures (the deck has no .noise, which KLU breaks).
-.options klu
-
 .control
 set num_threads=1
 tran 20n 66u

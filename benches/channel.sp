@@ -26,11 +26,10 @@ Vcode ncode 0 {code}
 .include $ROOT/benches/common/sequencer.spi
 .include $ROOT/benches/common/electrode.spi
 
-* KLU factors the 3670 equations about three times as fast as Sparse 1.3 (the
-* deck has no .noise, which KLU breaks). A charge tolerance of 1 fC stays far
-* below the edge charge of each phase and needs a quarter fewer iterations
-* than 0.1 fC, while the windows move by 0.1 ns at most (code 8).
-.options klu reltol=1e-4 abstol=1e-13 chgtol=1e-15
+* A charge tolerance of 1 fC stays far below the edge charge of each phase and
+* needs a quarter fewer iterations than 0.1 fC, while the windows move by
+* 0.1 ns at most (code 8).
+.options reltol=1e-4 abstol=1e-13 chgtol=1e-15
 .save i(vie) v(nc) v(e1) v(wake) v(cath) v(anod) v(seg0) v(seg1) v(seg2) v(seg3)
 + i(vdd) i(vstim) v(comp) v(ncode)
 

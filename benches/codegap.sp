@@ -37,8 +37,8 @@ Rseg3 segb  seg3 1k
 * ------------------------------------------------------------------------------
 .include $ROOT/benches/common/electrode.spi
 
-* KLU and a charge tolerance of 1 fC, as in the channel bench
-.options klu reltol=1e-4 abstol=1e-13 chgtol=1e-15
+* a charge tolerance of 1 fC, as in the channel bench
+.options reltol=1e-4 abstol=1e-13 chgtol=1e-15
 .save i(vie) v(code5)
 
 .control

@@ -90,7 +90,7 @@ Vsink sink 0 pwl(0 {vlow}
 
 * The tolerances hold the segment currents to about 1 ppm. The default gmin
 * alone would move the sink current by 8 ppm.
-.options klu reltol=1e-4 abstol=1e-14 vntol=1e-9 gmin=1e-15
+.options reltol=1e-4 abstol=1e-14 vntol=1e-9 gmin=1e-15
 
 .control
 set num_threads=1

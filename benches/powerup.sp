@@ -55,9 +55,6 @@ Rcl   ecap  e2    10G
 Re2   e2    0     10G
 
 .save i(Vel) v(ecap) v(e2)
-* KLU factors the macro's matrix about three times as fast as Sparse 1.3, with
-* the same figures (the deck has no .noise, which KLU breaks).
-.options klu
 .tran 100n 200u
 
 .control

@@ -33,10 +33,6 @@ Re1  e1 0  10G
 
 .save i(vdd) i(vstim)
 
-* KLU factors the macro's matrix about three times as fast as Sparse 1.3, with
-* the same figures (the deck has no .noise, which KLU breaks).
-.options klu
-
 .control
 set num_threads=1
 tran 100n 200u

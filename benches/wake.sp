@@ -34,10 +34,6 @@ Re2   e2   0 1G
 
 .save i(vhold) v(wake) v(vdd)
 
-* KLU factors the macro's matrix about three times as fast as Sparse 1.3, with
-* the same figures (the deck has no .noise, which KLU breaks).
-.options klu
-
 .control
 set num_threads=1
 tran 20n 80u

@@ -63,9 +63,8 @@ Nsink code0 code1 code2 code3 code4 code5 wake seg0 seg1 seg2 seg3 cath anod sin
 .include $ROOT/benches/common/electrode.spi
 
 * A relative tolerance of 1e-3 ran a third faster but stopped on too small a
-* step at a level shifter in 8 of 50 mismatch samples. KLU is the faster
-* solver for the same tolerances.
-.options klu reltol=1e-4 abstol=1e-13 chgtol=1e-16
+* step at a level shifter in 8 of 50 mismatch samples.
+.options reltol=1e-4 abstol=1e-13 chgtol=1e-16
 .save i(vie) v(nc) v(e1) v(wake) v(cath) v(anod) v(seg0) v(seg1) v(seg2) v(seg3) v(sink)
 
 .control

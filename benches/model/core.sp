@@ -55,7 +55,7 @@ Vibc ibc 0 0.6
 Vsink sink 0 pwl(0 {vlow} {tramp} {vhigh} {2*tramp} {vlow})
 
 .save i(vsink) v(sink) v(idac)
-.options klu reltol=1e-4 abstol=1e-14 vntol=1e-9 gmin=1e-15
+.options reltol=1e-4 abstol=1e-14 vntol=1e-9 gmin=1e-15
 
 .control
 set num_threads=1
