@@ -147,12 +147,14 @@ currents from WK: about 0.2 uA mirrored from the buffer bias (MPD), which the be
 sets, and a quarter of the reference current (MTN, a quarter unit on VG, mirrored by MTP and
 MTQ). The hold switch therefore closes about 0.5 us after WAKE at code 63, where the reference
 branch settles VG in about 0.1 us, and 2.4 us to 3.0 us after it at code 1, where the buffer
-alone has VG right and the wake kicks have died. Three balanced inverters (MV1, MV3, MV4) square
+alone has VG right and the wake kicks have died (probe runs of the wake bench at the four
+corners, commit 0eeb67d). Three balanced inverters (MV1, MV3, MV4) square
 the ramp and a fourth (MV2) closes MH a gate delay after MSW opens. MSW is twice MH, so the charge
 it gives VG at opening meets both halves of MH's. The buffer's loads are cascoded (MCA, MCB, on a
-bias VCAS from MPC and MNC), which brings its offset at code 63 from 4.5 mV to about 1 mV, and MSW2
+bias VCAS from MPC and MNC), which brings its offset at code 63 from 4.5 mV to 0.7 mV to 1.0 mV
+in operating points of the buffer alone at ss_cold and ff_hot, and MSW2
 and MSW are short (0.15 um) and wide, so VG follows the buffer through the wake kicks. In the
 drawn core the timer's lines take the lowest tracks of the sink row's channel, below VDD and VSS,
 and a switch between a timer line and an analog net has its gate contact set 1.5 um clear of the
-analog riser (Core layout, section 3). The wake rows then read 1.2 us to 2.4 us at every corner
-and code, and standby at ff_hot stays at 61 nA (Design faults, section 5.7).
+analog riser (Core layout, section 1). The wake rows then read 1.2 us to 2.4 us at every corner
+and code, and standby at ff_hot stays at 61 nA (commit 0eeb67d, Design faults, section 5.7).

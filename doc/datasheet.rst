@@ -151,8 +151,9 @@ In standby the bench reference is off and the macro draws only leakage. At the f
 reference and the DAC must start as well as the sink. With IREF and WAKE raised together and the
 output held at 2.5 V, the sink current settled to within 1% in the times of the following table,
 inside the 5 us of an ordinary wake at both codes. At code 1 the VG buffer charges the mirror
-gates, and the hold timer hands VG to the reference branch only about 3 us after WAKE, once the
-reference has started. This case is recorded outside the sign-off (``make wake-standby``) and is
+gates, and the hold timer hands VG to the reference branch only 2.4 us to 3.0 us after WAKE
+(probe runs of the wake bench at the four corners, commit 0eeb67d), once the reference has
+started. This case is recorded outside the sign-off (``make wake-standby``) and is
 held by no row.
 
 .. include:: wakestandby.rst
@@ -205,6 +206,6 @@ prints them with every run.
 9 Layout
 ========
 
-The drawn core, 460 um by 393 um, is shown below (Core layout).
+The drawn core, 460 um by 393 um at commit 0eeb67d, is shown below (Core layout).
 
 .. image:: ona_core_layout.png

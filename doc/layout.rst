@@ -22,8 +22,8 @@ In the sink row the hold timer's lines (WKD, N1, N2, WKDB, WKDD, TN, WK and WKB)
 tracks of the channel, with the VDD and VSS tracks above them and the analog nets above those. A
 switch between a timer line and an analog net has its gate contact set 1.5 um further out, so its
 gate riser does not run beside the analog riser up to the channel. Before this the hold switch's
-gate line ran 38 um beside the IDAC riser and the IBN track (3.4 fF and 19 fF). It now couples
-0.7 fF to IDAC and nothing measurable to IBN (Design faults, section 5.7).
+gate line ran 38 um beside the IDAC riser and the IBN track (3.4 fF and 19 fF). In the extraction
+of commit 0eeb67d it couples 0.7 fF to IDAC and 0.2 fF to IBN (Design faults, section 5.7).
 
 .. image:: ona_core_layout.png
    :width: 60%
