@@ -143,7 +143,7 @@ the bridge adds beyond an ideal switch, and the SINK capacitance comes from the 
 The ramp of section 4 ran three times faster at ff, 0 C, 1.98 V than at ss, 0 C, 1.62 V, so no
 single delay could wait out the wake kicks on the IDAC node at code 1 and still remove the
 buffer's offset at code 63 within 2.5 us. The ramp now charges the delay capacitor with two
-currents from WK: about 0.2 uA mirrored from the buffer bias (MPD), which the bench reference
+currents from WK: a seventh of the buffer bias (MPD), which the bench reference
 sets, and a quarter of the reference current (MTN, a quarter unit on VG, mirrored by MTP and
 MTQ). The hold switch therefore closes about 0.5 us after WAKE at code 63, where the reference
 branch settles VG in about 0.1 us, and 2.4 us to 3.0 us after it at code 1, where the buffer

@@ -70,7 +70,7 @@ C {lab_pin.sym} 320 70 0 0 {name=l13 lab=WK}
 C {lab_pin.sym} 320 130 0 0 {name=l14 lab=WKD}
 C {lab_pin.sym} 280 100 0 0 {name=l15 lab=PB}
 C {lab_pin.sym} 320 100 0 0 {name=l16 lab=WK}
-T {about 0.2 uA from the buffer bias, WKD ramps over 2 to 3 us at code 1} 340 140 0 0 0.15 0.15 {}
+T {a seventh of the buffer bias, WKD ramps over 2 to 3 us at code 1} 340 140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=MND L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -132,7 +132,7 @@ C {lab_pin.sym} 1320 -780 0 0 {name=lb21 lab=OUTS}
 C {lab_pin.sym} 1280 -750 0 0 {name=lb22 lab=WKDB}
 C {lab_pin.sym} 1320 -720 0 0 {name=lb23 lab=VG}
 C {lab_pin.sym} 1320 -750 0 0 {name=lb24 lab=VSS}
-T {short, 1.5 kOhm at ss, 0 C, twice MH, so its charge at opening meets both halves of MH's} 1340 -710 0 0 0.15 0.15 {}
+T {short and wide, twice MH, so its charge at opening meets both halves of MH's} 1340 -710 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -1050 0 0 {name=MSW2 L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -517,7 +517,7 @@ C {lab_pin.sym} 320 -1930 0 0 {name=lMCAt lab=BA}
 C {lab_pin.sym} 280 -1900 0 0 {name=lMCAg lab=VCAS}
 C {lab_pin.sym} 320 -1870 0 0 {name=lMCAs lab=XA}
 C {lab_pin.sym} 320 -1900 0 0 {name=lMCAb lab=VSS}
-T {holds XA and XB alike, so the offset falls to 1 mV at code 63} 340 -1860 0 0 0.15 0.15 {}
+T {holds XA and XB alike, so the offset at code 63 falls to about 1 mV} 340 -1860 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -1900 0 0 {name=MCB L=0.5 W=48 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -544,7 +544,7 @@ C {lab_pin.sym} 1220 -1930 0 0 {name=lMNCt lab=VCAS}
 C {lab_pin.sym} 1180 -1900 0 0 {name=lMNCg lab=VCAS}
 C {lab_pin.sym} 1220 -1870 0 0 {name=lMNCs lab=VSS}
 C {lab_pin.sym} 1220 -1900 0 0 {name=lMNCb lab=VSS}
-T {VCAS 0.67 to 0.76 V} 1240 -1860 0 0 0.15 0.15 {}
+T {cascode bias diode} 1240 -1860 0 0 0.15 0.15 {}
 T {Hold timer} 1500 -2100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -1900 0 0 {name=MTN L=3 W=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
