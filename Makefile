@@ -43,11 +43,28 @@ build/rtl/ona_seq.vvp: rtl/ona_seq.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -s ona_seq -o $@ $<
 
-# ngspice lowers the case of sim_args and leaves $ROOT unexpanded there, so the
-# model card carries the absolute path and decks reach it by .include $ROOT/...
-build/rtl/ona_seq.cosim.spice: build/rtl/ona_seq.vvp
+# ngspice lowers the case of sim_args and leaves $ROOT unexpanded there, and
+# Icarus then waits with no output on a model it cannot open. The card names
+# the model by its absolute path where that holds no capital, and otherwise by
+# its path from a sign-off run folder, six levels below the root. It first
+# includes a marker by the same path, so a path that does not resolve stops
+# ngspice at once. The card is rewritten whenever the checkout moves.
+SEQ_MODEL = build/rtl/ona_seq.vvp
+SEQ_RUN   = ../../../../../..
+
+build/rtl/ona_seq.cosim.spice: $(SEQ_MODEL) FORCE
+	@printf '%s\n' '* ona_seq.vvp.spi  Marker beside the sequencer model, made by make rtl' > $(SEQ_MODEL).spi
+	@root='$(CURDIR)'; \
+	if [ "$$root" = "$$(printf '%s' "$$root" | tr A-Z a-z)" ]; then model="$$root/$(SEQ_MODEL)"; \
+	else model="$(SEQ_RUN)/$(SEQ_MODEL)"; \
+	  echo "note: $$root holds capitals, so the sequencer card reaches its model from sign-off run folders only"; fi; \
 	printf '%s\n' '* ona_seq.cosim.spice  Sequencer model card, made by make rtl' \
-	  '.model ona_seq d_cosim simulation="ivlng" sim_args=["$(CURDIR)/$<"]' > $@
+	  ".include $$model.spi" \
+	  ".model ona_seq d_cosim simulation=\"ivlng\" sim_args=[\"$$model\"]" > $@.new; \
+	if cmp -s $@.new $@; then rm $@.new; else mv $@.new $@; fi
+
+.PHONY: FORCE
+FORCE:
 
 # ------------------------------------------------------------------------------
 # Verilog-A model of DAC and sink
