@@ -28,6 +28,13 @@ OVERHEAD_UA = 72 + 20 * 50 / 275
 Q_TOTAL = 4 * Q_CATH
 Q_CATH_CODE8 = 8 * 0.6e-6 * 4 * 50e-6
 
+# Four segments' current in the cathodic phase against anodic factors that add
+# up to 3.99, so every group of four pulses leaves 0.25% of its cathodic charge
+UNBALANCED = (1.012, 0.994, 1.003, 0.981)
+IMBALANCE_UNBALANCED = 0.25
+I_SEGMENT = 37.8e-6
+ANODIC_LAG = 150e-9
+
 
 def load(name):
     return read_table(CASES / name)
@@ -152,6 +159,51 @@ def test_late_current_edge():
     assert first.window_cath_ns == pytest.approx(-100, abs=1e-6)
     assert close(first.q_cath, Q_CATH - Q_EDGE_LAG)
     assert report.pulses[1].window_cath_ns == pytest.approx(0, abs=1e-6)
+    assert report.imbalance_pct == pytest.approx(-100 * Q_EDGE_LAG / (Q_TOTAL - Q_EDGE_LAG), rel=1e-9)
+
+
+@pytest.mark.parametrize("name, factors", [("unbalanced.dat", UNBALANCED),
+                                           ("unbalanced_reverse.dat", UNBALANCED[::-1])])
+def test_unbalanced_pulses(name, factors):
+    report = analyse(load(name), code=63)
+    assert [pulse.segment for pulse in report.pulses] == [0, 1, 2, 3]
+    for pulse, factor in zip(report.pulses, factors):
+        assert close(pulse.q_cath, Q_CATH)
+        assert close(pulse.q_anod, factor * Q_CATH)
+        assert close(pulse.net, (1 - factor) * Q_CATH)
+        assert pulse.imbalance_pct == pytest.approx(100 * (1 - factor), abs=1e-9)
+        assert pulse.window_cath_ns == pytest.approx(0, abs=1e-6)
+        assert pulse.window_anod_ns == pytest.approx(0, abs=1e-6)
+    assert report.imbalance_pct == pytest.approx(IMBALANCE_UNBALANCED, abs=1e-9)
+    assert report.pulses_ok == 4
+    assert report.q_check_pct == pytest.approx(0, abs=1e-9)
+
+
+def test_unbalanced_worst_pulse_either_order():
+    forward = [pulse.imbalance_pct for pulse in analyse(load("unbalanced.dat"), code=63).pulses]
+    reverse = [pulse.imbalance_pct for pulse in analyse(load("unbalanced_reverse.dat"), code=63).pulses]
+    assert forward == pytest.approx([-1.2, 0.6, -0.3, 1.9], abs=1e-9)
+    assert reverse == pytest.approx([1.9, -0.3, 0.6, -1.2], abs=1e-9)
+    assert int(np.argmax(np.abs(forward))) == 3
+    assert int(np.argmax(np.abs(reverse))) == 0
+
+
+def test_late_anodic_edge():
+    report = analyse(load("lagging_anodic.dat"), code=63)
+    late = report.pulses[1]
+    lost = UNBALANCED[1] * I_SEGMENT * ANODIC_LAG
+    assert late.window_anod_ns == pytest.approx(-150, abs=1e-6)
+    assert close(late.q_anod, UNBALANCED[1] * Q_CATH - lost)
+    assert close(late.edges["anod_rise"], lost)
+    assert late.edges["anod_fall"] == pytest.approx(0, abs=1e-20)
+    assert late.edges["cath_rise"] == pytest.approx(0, abs=1e-20)
+    for index in (0, 2, 3):
+        assert report.pulses[index].window_anod_ns == pytest.approx(0, abs=1e-6)
+    for pulse in report.pulses:
+        assert pulse.window_cath_ns == pytest.approx(0, abs=1e-6)
+    net = (4 - sum(UNBALANCED)) * Q_CATH + lost
+    assert report.imbalance_pct == pytest.approx(100 * net / Q_TOTAL, rel=1e-9)
+    assert late.imbalance_pct == pytest.approx(100 * ((1 - UNBALANCED[1]) * Q_CATH + lost) / Q_CATH, rel=1e-9)
 
 
 def test_charge_after_wake_counts():
@@ -335,6 +387,34 @@ def test_post_prints_figures(tmp_path):
     assert len(figures["window_cath_ns"]) == 4 and len(figures["window_anod_ns"]) == 4
     for name in ("imbalance_pct", "overhead_uA", "q_check_pct", "comp_flags"):
         assert len(figures[name]) == 1
+
+
+def test_post_prints_unbalanced_figures(tmp_path):
+    done = run_post(directory=run_folder(tmp_path, "unbalanced.dat", 63))
+    assert done.returncode == 0, done.stderr
+    figures = figures_of(done)
+    assert figures["imbalance_pct"] == pytest.approx([IMBALANCE_UNBALANCED], rel=1e-5)
+    assert figures["imbalance1_pct"] == pytest.approx([-1.2, 0.6, -0.3, 1.9], rel=1e-5)
+    assert figures["q_cath_nC"] == pytest.approx([Q_CATH * 1e9] * 4, rel=1e-5)
+    assert figures["q_anod_nC"] == pytest.approx([factor * Q_CATH * 1e9 for factor in UNBALANCED], rel=1e-5)
+
+
+def test_post_prints_window_and_edge_figures(tmp_path):
+    done = run_post(directory=run_folder(tmp_path, "lagging_anodic.dat", 63))
+    assert done.returncode == 0, done.stderr
+    figures = figures_of(done)
+    lost_pC = UNBALANCED[1] * I_SEGMENT * ANODIC_LAG * 1e12
+    assert figures["window_anod_ns"] == pytest.approx([0, -150, 0, 0], abs=1e-3)
+    assert figures["window_cath_ns"] == pytest.approx([0, 0, 0, 0], abs=1e-3)
+    edges = [0.0] * 16
+    edges[4 + 2] = lost_pC
+    assert figures["q_edge_pC"] == pytest.approx(edges, abs=1e-5)
+
+    done = run_post(directory=run_folder(tmp_path, "lagging.dat", 63))
+    assert done.returncode == 0, done.stderr
+    figures = figures_of(done)
+    assert figures["window_cath_ns"] == pytest.approx([-100, 0, 0, 0], abs=1e-3)
+    assert figures["q_edge_pC"][0] == pytest.approx(-Q_EDGE_LAG * 1e12, rel=1e-5)
 
 
 @pytest.mark.parametrize("arguments", [[str(CASES / "truncated_phase.dat"), "--code", "63"],

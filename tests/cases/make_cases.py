@@ -20,6 +20,7 @@ VDD         = 1.8
 FULL_CODE   = 63
 UNIT        = 0.1e-6 * 6
 FORWARD     = (1.02, 0.99, 1.005, 0.985)
+UNBALANCED  = (1.012, 0.994, 1.003, 0.981)
 CAPACITANCE = 7e-9
 VC_START    = 0.3
 FIRST_WAKE  = 6e-6
@@ -67,11 +68,16 @@ def wave(knots, time):
     return np.interp(time, moments, levels)
 
 
-def record(factors=FORWARD, pulses=4, lag=0.0, seed=1, code=FULL_CODE):
-    """Channel table as arrays; lag delays the current at the first cathodic rise."""
+def record(factors=FORWARD, pulses=4, lag=0.0, seed=1, code=FULL_CODE, units=None, anodic_lag=0.0):
+    """Channel table as arrays.
+
+    lag delays the current at the first cathodic rise and anodic_lag the
+    current at the second anodic rise. The cathodic current is the sum of the
+    anodic factors, or units segment currents where units is given.
+    """
     wakes = wake_times(pulses)
     segment_current = UNIT * code
-    cathodic_current = segment_current * sum(factors)
+    cathodic_current = segment_current * (sum(factors) if units is None else units)
 
     lines = {}
     lines["wake"] = pulse_line([(start, start + SLEEP) for start in wakes])
@@ -91,13 +97,14 @@ def record(factors=FORWARD, pulses=4, lag=0.0, seed=1, code=FULL_CODE):
     for number, start in enumerate(wakes):
         anodic_current = segment_current * factors[number % 4]
         delay = lag if number == 0 else 0.0
+        anodic_delay = anodic_lag if number == 1 else 0.0
         step(current, start + CATH_START, 0.0, cathodic_current, delay)
         step(current, start + CATH_END, cathodic_current, 0.0)
-        step(current, start + ANOD_START, 0.0, -anodic_current)
+        step(current, start + ANOD_START, 0.0, -anodic_current, anodic_delay)
         step(current, start + ANOD_END, -anodic_current, 0.0)
         step(cathodic, start + CATH_START, 0.0, cathodic_current, delay)
         step(cathodic, start + CATH_END, cathodic_current, 0.0)
-        step(anodic, start + ANOD_START, 0.0, anodic_current)
+        step(anodic, start + ANOD_START, 0.0, anodic_current, anodic_delay)
         step(anodic, start + ANOD_END, anodic_current, 0.0)
         step(overhead, start - BIAS_LEAD, SLEEP_DRAW, OVERHEAD)
         step(overhead, start + CATH_START, OVERHEAD, OVERHEAD + CATH_EXTRA)
@@ -158,6 +165,12 @@ def cases():
         "reverse.dat": text(reverse, "four pulses, segment factors in reverse order"),
         "lagging.dat": text(lagging, "first cathodic current rise 100 ns after CATH"),
         "code8.dat": text(record(FORWARD, code=8), "four pulses at code 8, segment factors 1.02 0.99 1.005 0.985"),
+        "unbalanced.dat": text(record(UNBALANCED, units=4),
+                               "cathodic current of four segments, anodic factors 1.012 0.994 1.003 0.981"),
+        "unbalanced_reverse.dat": text(record(tuple(reversed(UNBALANCED)), units=4),
+                                       "cathodic current of four segments, anodic factors in reverse order"),
+        "lagging_anodic.dat": text(record(UNBALANCED, units=4, anodic_lag=150e-9),
+                                   "as unbalanced.dat, second anodic current rise 150 ns after ANOD"),
     }
 
     # Truncated records
