@@ -4,19 +4,41 @@
 * ------------------------------------------------------------------------------
 
 .include $ROOT/spice/onastim.spice
-
-.param code = 63
+.include $ROOT/benches/sink_levels.spi
+.csparam vcath = {vcath}
+.csparam vanod = {vanod}
 
 * ------------------------------------------------------------------------------
-* Bench, code pins at 63 from the start
+* Supplies, bench reference and compliance threshold
 * ------------------------------------------------------------------------------
-.param iref = 1.6u
-.include $ROOT/benches/common/supplies.spi
+Vdd   vdd   0 {vdd}
+Vstim vstim 0 {vstim}
+Iref  iref  0 1.6u
+Rref  iref  0 1G
+Vcref vcr   0 1.30
+Rcref vcr   vcref 10k
 
-* The host pulls CODE5 low at 70 us, in the interphase gap, so the pins read 31
-Vhost host 0 pwl(0 0 70u 0 70.005u 1)
-Shost code5 0 host 0 hostsw
-.model hostsw sw vt=0.5 vh=0.1 ron=1 roff=1e12
+* ------------------------------------------------------------------------------
+* Code pins at 63 through 1 kOhm. The host lowers CODE5 with a 5 ns edge at
+* 70 us, in the interphase gap, so the pins then read 31.
+* ------------------------------------------------------------------------------
+Vc0 c0s 0 {vdd}
+Vc1 c1s 0 {vdd}
+Vc2 c2s 0 {vdd}
+Vc3 c3s 0 {vdd}
+Vc4 c4s 0 {vdd}
+Vc5 c5s 0 pwl(0 {vdd} 70u {vdd} 70.005u 0)
+Rc0 c0s code0 1k
+Rc1 c1s code1 1k
+Rc2 c2s code2 1k
+Rc3 c3s code3 1k
+Rc4 c4s code4 1k
+Rc5 c5s code5 1k
+
+* macro with COMP loaded by a logic input
+xdut vdd vstim 0 iref vcref code0 code1 code2 code3 code4 code5
++ wake cath anod seg0 seg1 seg2 seg3 e1 e2 comp onastim
+Ccomp comp 0 20f
 
 * one pulse of the sequencer's table, written as edges
 Vwake wakes 0 pwl(0 0 5u 0 5.005u {vdd} 280u {vdd} 280.005u 0)
@@ -39,7 +61,7 @@ Rseg3 segb  seg3 1k
 
 * a charge tolerance of 1 fC, as in the channel bench
 .options reltol=1e-4 abstol=1e-13 chgtol=1e-15
-.save i(vie) v(code5)
+.save i(vie) v(code5) v(xdut.sink)
 
 .control
 set num_threads=1
@@ -47,6 +69,8 @@ tran 100n 300u
 meas tran qc integ i(vie) from=5u to=70u
 meas tran qa integ i(vie) from=70u to=300u
 meas tran c5 find v(code5) at=100u
+meas tran sc find v(xdut.sink) at=40u
+meas tran sa find v(xdut.sink) at=175u
 if ( qc > 0 )
   let q_cath_nC = qc*1e9
   let q_anod_nC = -qa*1e9
@@ -56,6 +80,16 @@ if ( qc > 0 )
   echo "q_anod_nC = $&q_anod_nC"
   echo "imbalance1_pct = $&imbalance1_pct"
   echo "code5_V = $&code5_V"
+
+* SINK halfway through each phase against the core mismatch bench's levels
+  let sink_cath_V = sc
+  let sink_anod_V = sa
+  let level_cath_mV = 1000*(sc - vcath)
+  let level_anod_mV = 1000*(sa - vanod)
+  echo "sink_cath_V = $&sink_cath_V"
+  echo "sink_anod_V = $&sink_anod_V"
+  echo "level_cath_mV = $&level_cath_mV"
+  echo "level_anod_mV = $&level_anod_mV"
 else
   echo "no cathodic charge"
 end

@@ -3,12 +3,9 @@
 * coremm.sp  Core segment gains under mismatch, SINK swept
 * ------------------------------------------------------------------------------
 
-* SINK halfway through each phase at tt, code 63, read from v(xdut.sink) of
-* two transistor benches: the cathodic bench at 37 us (3.21 V, falling to
-* 2.81 V at the phase end) and the code-latch bench at 175 us, halfway through
-* its anodic phase (2.15 V, from 2.67 V to 1.62 V).
-.param vcath = 3.21
-.param vanod = 2.15
+* SINK halfway through each phase at tt, code 63, which the code-latch bench
+* checks against its own pulse at every run
+.include $ROOT/benches/sink_levels.spi
 
 .param vlow  = 0.5
 .param vhigh = 4
@@ -71,8 +68,11 @@ xshg  vdd vstim 0 ibs wkb shg shc ona_shg
 xcore vdd 0 idac ibn ib0 ib1 ib2 ib3 wk wkb en0 en1 en2 en3 enb0 enb1 enb2 enb3
 + sink g0 g1 g2 g3 shg ona_core
 
-* comparator bias output parked on a diode-level source
-Vibc ibc 0 0.6
+* compliance comparator on the cascode gates, as in the macro
+Vcref vcr 0 1.30
+Rcref vcr vcref 10k
+xcomp vdd 0 g0 g1 g2 g3 vcref ibc wk wkb comp ona_comp
+Ccomp comp 0 20f
 
 * ------------------------------------------------------------------------------
 * SINK ramped from the clamp level to 4 V and back, with breakpoints at the

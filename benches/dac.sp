@@ -9,16 +9,17 @@
 .param code = 0
 
 * ------------------------------------------------------------------------------
-* Supplies, reference and awake bias
+* Supplies, reference and awake bias through 1 kOhm
 * ------------------------------------------------------------------------------
 Vdd  vdd  0 {vdd}
 Iref iref 0 1.6u
 Rref iref 0 1G
-Vwk  wk   0 {vdd}
-Vwkb wkb  0 0
+Vhi  hi   0 {vdd}
+Rwk  hi   wk  1k
+Rwkb 0    wkb 1k
 
 * ------------------------------------------------------------------------------
-* Bias, DAC with active-low bit lines, reference branch of the sink
+* Bias, DAC with active-low bit lines through 1 kOhm, reference branch of the sink
 * ------------------------------------------------------------------------------
 .param b0 = 'code - 2*floor(code/2)'
 .param b1 = 'floor(code/2) - 2*floor(code/4)'
@@ -26,12 +27,18 @@ Vwkb wkb  0 0
 .param b3 = 'floor(code/8) - 2*floor(code/16)'
 .param b4 = 'floor(code/16) - 2*floor(code/32)'
 .param b5 = 'floor(code/32) - 2*floor(code/64)'
-Vd0 db0 0 {vdd*(1-b0)}
-Vd1 db1 0 {vdd*(1-b1)}
-Vd2 db2 0 {vdd*(1-b2)}
-Vd3 db3 0 {vdd*(1-b3)}
-Vd4 db4 0 {vdd*(1-b4)}
-Vd5 db5 0 {vdd*(1-b5)}
+Vd0 db0s 0 {vdd*(1-b0)}
+Vd1 db1s 0 {vdd*(1-b1)}
+Vd2 db2s 0 {vdd*(1-b2)}
+Vd3 db3s 0 {vdd*(1-b3)}
+Vd4 db4s 0 {vdd*(1-b4)}
+Vd5 db5s 0 {vdd*(1-b5)}
+Rd0 db0s db0 1k
+Rd1 db1s db1 1k
+Rd2 db2s db2 1k
+Rd3 db3s db3 1k
+Rd4 db4s db4 1k
+Rd5 db5s db5 1k
 
 xbias vdd 0 iref wk wkb vbpc ibn ib0 ib1 ib2 ib3 ibc ibs ona_bias
 xdac  vdd 0 iref vbpc db0 db1 db2 db3 db4 db5 iout ona_dac

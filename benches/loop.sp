@@ -24,7 +24,7 @@ Ren  hi   en  1k
 Renb 0    enb 1k
 
 * ------------------------------------------------------------------------------
-* Code on the active-low bit lines
+* Code on the active-low bit lines through 1 kOhm
 * ------------------------------------------------------------------------------
 .param b0 = 'code - 2*floor(code/2)'
 .param b1 = 'floor(code/2) - 2*floor(code/4)'
@@ -32,12 +32,18 @@ Renb 0    enb 1k
 .param b3 = 'floor(code/8) - 2*floor(code/16)'
 .param b4 = 'floor(code/16) - 2*floor(code/32)'
 .param b5 = 'floor(code/32) - 2*floor(code/64)'
-Vd0 db0 0 {vdd*(1-b0)}
-Vd1 db1 0 {vdd*(1-b1)}
-Vd2 db2 0 {vdd*(1-b2)}
-Vd3 db3 0 {vdd*(1-b3)}
-Vd4 db4 0 {vdd*(1-b4)}
-Vd5 db5 0 {vdd*(1-b5)}
+Vd0 db0s 0 {vdd*(1-b0)}
+Vd1 db1s 0 {vdd*(1-b1)}
+Vd2 db2s 0 {vdd*(1-b2)}
+Vd3 db3s 0 {vdd*(1-b3)}
+Vd4 db4s 0 {vdd*(1-b4)}
+Vd5 db5s 0 {vdd*(1-b5)}
+Rd0 db0s db0 1k
+Rd1 db1s db1 1k
+Rd2 db2s db2 1k
+Rd3 db3s db3 1k
+Rd4 db4s db4 1k
+Rd5 db5s db5 1k
 
 * ------------------------------------------------------------------------------
 * Bias, DAC, sink and the four op-amps
@@ -63,8 +69,11 @@ Cx_g2 g2 0 139f
 Cx_g3 g3 0 134f
 Cx_vrefd vrefd 0 176f
 
-* comparator bias output parked on a diode-level source
-Vibc ibc 0 0.6
+* compliance comparator on the cascode gates, as in the macro
+Vcref vcr 0 1.30
+Rcref vcr vcref 10k
+xcomp vdd 0 g0 g1 g2 g3 vcref ibc wk wkb comp ona_comp
+Ccomp comp 0 20f
 
 * cathodic state, SINK held where MS1 leaves it
 Vsink sink 0 2.5
