@@ -310,3 +310,88 @@ C {lab_pin.sym} 1060 3180 0 0 {name=l126 lab=NY}
 C {lab_pin.sym} 1100 3210 0 0 {name=l127 lab=VSS}
 C {lab_pin.sym} 1100 3180 0 0 {name=l128 lab=VSS}
 T {} 1120 3225 0 0 0.2 0.2 {}
+T {Wire estimates} 0 3400 0 0 0.35 0.35 {}
+C {capa.sym} 0 3600 0 0 {name=Cw_G0 value=20f m=1}
+C {lab_pin.sym} 0 3570 0 0 {name=l200 lab=G0}
+C {lab_pin.sym} 0 3630 0 0 {name=l201 lab=VSS}
+T {from the core's cascode gate} 20 3640 0 0 0.15 0.15 {}
+C {capa.sym} 300 3600 0 0 {name=Cw_G1 value=20f m=1}
+C {lab_pin.sym} 300 3570 0 0 {name=l202 lab=G1}
+C {lab_pin.sym} 300 3630 0 0 {name=l203 lab=VSS}
+T {from the core's cascode gate} 320 3640 0 0 0.15 0.15 {}
+C {capa.sym} 600 3600 0 0 {name=Cw_G2 value=20f m=1}
+C {lab_pin.sym} 600 3570 0 0 {name=l204 lab=G2}
+C {lab_pin.sym} 600 3630 0 0 {name=l205 lab=VSS}
+T {from the core's cascode gate} 620 3640 0 0 0.15 0.15 {}
+C {capa.sym} 900 3600 0 0 {name=Cw_G3 value=20f m=1}
+C {lab_pin.sym} 900 3570 0 0 {name=l206 lab=G3}
+C {lab_pin.sym} 900 3630 0 0 {name=l207 lab=VSS}
+T {from the core's cascode gate} 920 3640 0 0 0.15 0.15 {}
+C {capa.sym} 1200 3600 0 0 {name=Cw_VCREF value=20f m=1}
+C {lab_pin.sym} 1200 3570 0 0 {name=l208 lab=VCREF}
+C {lab_pin.sym} 1200 3630 0 0 {name=l209 lab=VSS}
+T {pin to four input gates} 1220 3640 0 0 0.15 0.15 {}
+C {capa.sym} 1500 3600 0 0 {name=Cw_IB value=20f m=1}
+C {lab_pin.sym} 1500 3570 0 0 {name=l210 lab=IB}
+C {lab_pin.sym} 1500 3630 0 0 {name=l211 lab=VSS}
+T {bias line to five tails} 1520 3640 0 0 0.15 0.15 {}
+C {capa.sym} 1800 3600 0 0 {name=Cw_NX value=10f m=1}
+C {lab_pin.sym} 1800 3570 0 0 {name=l212 lab=NX}
+C {lab_pin.sym} 1800 3630 0 0 {name=l213 lab=VSS}
+T {wired OR across four stages} 1820 3640 0 0 0.15 0.15 {}
+C {capa.sym} 0 3900 0 0 {name=Cw_NY value=3f m=1}
+C {lab_pin.sym} 0 3870 0 0 {name=l214 lab=NY}
+C {lab_pin.sym} 0 3930 0 0 {name=l215 lab=VSS}
+T {buffer} 20 3940 0 0 0.15 0.15 {}
+C {capa.sym} 300 3900 0 0 {name=Cw_COMP value=10f m=1}
+C {lab_pin.sym} 300 3870 0 0 {name=l216 lab=COMP}
+C {lab_pin.sym} 300 3930 0 0 {name=l217 lab=VSS}
+T {to the pin} 320 3940 0 0 0.15 0.15 {}
+C {capa.sym} 600 3900 0 0 {name=Cw_T0 value=3f m=1}
+C {lab_pin.sym} 600 3870 0 0 {name=l218 lab=T0}
+C {lab_pin.sym} 600 3930 0 0 {name=l219 lab=VSS}
+T {tail} 620 3940 0 0 0.15 0.15 {}
+C {capa.sym} 900 3900 0 0 {name=Cw_XA0 value=3f m=1}
+C {lab_pin.sym} 900 3870 0 0 {name=l220 lab=XA0}
+C {lab_pin.sym} 900 3930 0 0 {name=l221 lab=VSS}
+T {first stage} 920 3940 0 0 0.15 0.15 {}
+C {capa.sym} 1200 3900 0 0 {name=Cw_XB0 value=3f m=1}
+C {lab_pin.sym} 1200 3870 0 0 {name=l222 lab=XB0}
+C {lab_pin.sym} 1200 3930 0 0 {name=l223 lab=VSS}
+T {mirror gate} 1220 3940 0 0 0.15 0.15 {}
+C {capa.sym} 1500 3900 0 0 {name=Cw_T1 value=3f m=1}
+C {lab_pin.sym} 1500 3870 0 0 {name=l224 lab=T1}
+C {lab_pin.sym} 1500 3930 0 0 {name=l225 lab=VSS}
+T {tail} 1520 3940 0 0 0.15 0.15 {}
+C {capa.sym} 1800 3900 0 0 {name=Cw_XA1 value=3f m=1}
+C {lab_pin.sym} 1800 3870 0 0 {name=l226 lab=XA1}
+C {lab_pin.sym} 1800 3930 0 0 {name=l227 lab=VSS}
+T {first stage} 1820 3940 0 0 0.15 0.15 {}
+C {capa.sym} 0 4200 0 0 {name=Cw_XB1 value=3f m=1}
+C {lab_pin.sym} 0 4170 0 0 {name=l228 lab=XB1}
+C {lab_pin.sym} 0 4230 0 0 {name=l229 lab=VSS}
+T {mirror gate} 20 4240 0 0 0.15 0.15 {}
+C {capa.sym} 300 4200 0 0 {name=Cw_T2 value=3f m=1}
+C {lab_pin.sym} 300 4170 0 0 {name=l230 lab=T2}
+C {lab_pin.sym} 300 4230 0 0 {name=l231 lab=VSS}
+T {tail} 320 4240 0 0 0.15 0.15 {}
+C {capa.sym} 600 4200 0 0 {name=Cw_XA2 value=3f m=1}
+C {lab_pin.sym} 600 4170 0 0 {name=l232 lab=XA2}
+C {lab_pin.sym} 600 4230 0 0 {name=l233 lab=VSS}
+T {first stage} 620 4240 0 0 0.15 0.15 {}
+C {capa.sym} 900 4200 0 0 {name=Cw_XB2 value=3f m=1}
+C {lab_pin.sym} 900 4170 0 0 {name=l234 lab=XB2}
+C {lab_pin.sym} 900 4230 0 0 {name=l235 lab=VSS}
+T {mirror gate} 920 4240 0 0 0.15 0.15 {}
+C {capa.sym} 1200 4200 0 0 {name=Cw_T3 value=3f m=1}
+C {lab_pin.sym} 1200 4170 0 0 {name=l236 lab=T3}
+C {lab_pin.sym} 1200 4230 0 0 {name=l237 lab=VSS}
+T {tail} 1220 4240 0 0 0.15 0.15 {}
+C {capa.sym} 1500 4200 0 0 {name=Cw_XA3 value=3f m=1}
+C {lab_pin.sym} 1500 4170 0 0 {name=l238 lab=XA3}
+C {lab_pin.sym} 1500 4230 0 0 {name=l239 lab=VSS}
+T {first stage} 1520 4240 0 0 0.15 0.15 {}
+C {capa.sym} 1800 4200 0 0 {name=Cw_XB3 value=3f m=1}
+C {lab_pin.sym} 1800 4170 0 0 {name=l240 lab=XB3}
+C {lab_pin.sym} 1800 4230 0 0 {name=l241 lab=VSS}
+T {mirror gate} 1820 4240 0 0 0.15 0.15 {}
