@@ -218,6 +218,70 @@ now carries a tick source from WAKE on whose corners, 50 ns to 150 ns apart, hol
 the wake as the wake bench's 20 ns cap does. The latch then holds at every corner, and the
 long-sleep runs take about a minute each with KLU (commit d8e3a2d).
 
+4.7 Sequencer model lost in a checkout with capitals
+----------------------------------------------------
+ngspice lowers the case of the d_cosim card's argument string. From a checkout under a folder with
+a capital letter the absolute path of the compiled sequencer then no longer existed, Icarus could
+not open it, the co-simulated sequencer came up with no ports, and ngspice waited with no output
+until the run's time-out. The card now names the model by its absolute path only where that path
+holds no capital, and otherwise by its path from a sign-off run folder, six levels below the
+project's root. Its first line includes a marker file by the same path, so a path that does not
+resolve stops ngspice at once on a missing include, and the card is rewritten whenever the checkout
+moves. A test builds the card in a copied checkout under a folder with capitals and runs four clock
+cycles of the sequencer there, within a 60 s time-out.
+
+4.8 Charge tests blind to the sign of the imbalance
+---------------------------------------------------
+In every synthetic case of the charge tests the anodic segment factors added up to four, so the
+four-pulse imbalance and every anodic window were exactly zero. Of 22 one-line changes to the
+charge analysis and to the post script's printed figures (a factor of 2 or a flipped sign on the
+four-pulse and single-pulse imbalance, the net charge, both windows and the edge charges) 15
+passed every test. Cases with the current of four segments in the cathodic phase against anodic
+factors that add up to 3.99, in both orders, and a case whose second anodic current rises 150 ns
+after ANOD now catch all 22.
+
+4.9 Ideal drivers on the code lines and the comparator's bias
+-------------------------------------------------------------
+The DAC and loop benches drove the DAC's bit lines straight from ideal sources, the code-latch
+bench pulled CODE5 low through a 1 Ohm switch with no edge, and the loop and core mismatch
+benches held the comparator's bias output at an ideal 0.6 V. Every code line now reaches its block
+through 1 kOhm, with a 5 ns edge where it moves, and the comparator itself takes its bias and
+loads the cascode gates. The code-latch figure moved from 0.00855% to 0.00856% at tt (with the
+comparator's wire loads of entry 4.10), the DAC's 30 samples gave the same DNL of 0.432 LSB and
+INL of 0.242 LSB at their worst, and the core shares kept their four digits. The DAC bench still
+parks the op-amp, comparator and shield-gate bias outputs of ``ona_bias`` on ideal sources.
+
+4.10 Comparator simulated without wire loads
+--------------------------------------------
+``ona_comp`` (32 transistors) had no estimated wire loads. It now carries 20 fF on each cascode
+gate input, on VCREF and on its bias line, 10 fF on the wired OR and the output, and 3 fF on each
+inner node. At tt COMP rises 0.776 us after the output loses its headroom (0.755 us before) and
+falls after 0.291 us (0.261 us), and the phase margin at code 1 reads 77.9 degrees (77.6
+degrees) with a unity-gain frequency of 1.30 MHz (1.33 MHz), because the comparator now loads
+each cascode gate in the loop bench.
+
+4.11 Core mismatch levels typed in once
+---------------------------------------
+The core mismatch bench takes its shares at SINK levels (3.21 V and 2.15 V) copied from an
+earlier run, so a change that moved them would have left it measuring at stale levels. The levels
+now sit in one file that the code-latch bench reads as well, and its own pulse at code 63 prints
+SINK 25 us into the cathodic phase and 100 us into the anodic phase less each level. Two rows
+hold the difference within 50 mV at tt. It reads 3.2113 V and 2.1470 V, 1.3 mV and -3.0 mV
+from the levels.
+
+4.12 Step figures printed from a failed transient
+-------------------------------------------------
+The first cut of the loop step bench held its figures in vectors made by ``vector(4)``, which
+ngspice fills with 0, 1, 2 and 3. When a development run on a deck copied without the
+configuration's initialisation stopped in the kit's parameter check, every measure failed, the
+vectors kept their first contents, and the bench printed those indices as step sizes and
+overshoots. The figures now start at -1, each segment's measures have names of their own, and
+nothing is printed unless all four loops give a valid figure.
+
+The figures in entries 4.9 to 4.11 come from ``signoff sim signoff/onastim.toml BENCH --corner tt``
+with ``ona_core`` extracted, those before each fix from commit d4ed52c and those after from commit
+783f0ac.
+
 5 Wake after a long sleep
 =========================
 
