@@ -3,7 +3,8 @@
 * dac.sp  DAC differential and integral nonlinearity
 * ------------------------------------------------------------------------------
 
-* The sink's schematic, because the drawn core has no port for its cascode gates
+* The sink's schematic with its cascode gates at VSS, so the DAC feeds the
+* reference branch alone
 .include $ROOT/build/xschem/ona_sink.spice
 
 .param code = 0
