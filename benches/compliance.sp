@@ -38,7 +38,9 @@ Re2   e2   0 1G
 
 .control
 set num_threads=1
-tran 20n 60u
+* A 50 ns step cap takes half the points of the 20 ns print step, and the rise
+* and fall times move by 7 ns at most (tt).
+tran 20n 60u 0 50n
 let half = v(vdd)[0]/2
 meas tran hbefore max v(comp) from=12u to=25u
 meas tran hafter  max v(comp) from=50u to=60u
