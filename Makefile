@@ -61,7 +61,8 @@ build/model/ona_model.osdi: model/ona_model.va
 	@mkdir -p build/model
 	openvaf $< -o $@
 
-# 1,024 pulses and every code on the model at tt, into doc/model_records.rst
+# 64 pulses in the transistor bridge, 1,024 pulses and every code on the model
+# at tt, into doc/model_records.rst
 .PHONY: model-records
 model-records: all $(VENV)/ready
 	$(PATHVENV) python3 tools/model_records.py

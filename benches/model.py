@@ -16,6 +16,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from onastim.charge import ChargeError, analyse, integrate, read_table  # noqa: E402
+from onastim.model_params import (bit_currents, bridge_charges, cathodic_current, dac_currents,  # noqa: E402
+                                  four_on_ratio, full_scale_error_pct)
 from channel_post import figure_lines, table_code  # noqa: E402
 
 DECKS = ROOT / "benches" / "model"
@@ -72,26 +74,13 @@ def ngspice(work, stem, text):
     return output
 
 
-def number(output, pattern, stem):
-    match = re.search(pattern, output)
-    if not match:
-        raise BenchError(f"{stem}: no line matching '{pattern}'")
-    return float(match.group(1))
-
-
 # ------------------------------------------------------------------------------
 # DAC: bit currents into the core
 # ------------------------------------------------------------------------------
 
 def dac_bits(work):
     output = ngspice(work, "dac", deck_text(DECKS / "dac.sp", True))
-    current = {}
-    for code in (0, 1, 2, 4, 8, 16, 32, 63):
-        current[code] = 1e-9 * number(output, rf"code {code} idac_nA = (\S+)", "dac")
-    bits = [current[1 << bit] - current[0] for bit in range(6)]
-    if min(bits) <= 0:
-        raise BenchError(f"dac: a bit current is not positive ({bits})")
-    return current[0], bits, current[63]
+    return bit_currents(dac_currents(output))
 
 
 # ------------------------------------------------------------------------------
@@ -122,7 +111,7 @@ def core_tables(work):
     four_gain, four_cap = ramp_table(work / "core_4")
     alone = [ramp_table(work / f"core_{segment}") for segment in range(SEGMENTS)]
     gains = [gain for gain, _ in alone]
-    ratio = four_gain / np.sum(gains, axis=0)
+    ratio = four_on_ratio(four_gain, gains)
     one_cap = np.mean([cap for _, cap in alone], axis=0)
     return gains, ratio, one_cap, four_cap
 
@@ -194,7 +183,7 @@ def cathodic_mean(report, table):
 def transistor_cathodic(work):
     """Full-scale cathodic current of the whole channel on transistors."""
     output = ngspice(work, "cathodic", deck_text(ROOT / "benches" / "cathodic.sp", True))
-    return 1e-6 * number(output, r"(?m)^i_cath_uA = (\S+)", "cathodic")
+    return cathodic_current(output)
 
 
 def transistor_channel(work):
@@ -216,22 +205,30 @@ def channel_report(work):
 
 
 def parameters(work, vdd):
-    """Block runs into the model's parameters, written into the run folder and read back."""
+    """Block runs into the model's parameters, written into the run folder and read back.
+
+    The pulse runs carry the transistor bridge, whose edge charges are then in
+    the simulation itself, so the model's own edge charges stay at zero there.
+    """
     params = work / "params.spice"
     with ThreadPoolExecutor(2) as pool:
         dac = pool.submit(dac_bits, work)
         core = pool.submit(core_tables, work)
-        izero, bits, _ = dac.result()
+        izero, bits = dac.result()
         gains, ratio, one_cap, four_cap = core.result()
     write_params(params, model_values(vdd, izero, bits, gains, ratio, one_cap, four_cap))
-
-    # bridge charge: the bridge block run less the same pulse behind ideal switches
-    bridge, _ = pulse_report(work, "bridge", "bridge.sp", 1, transistors=True)
-    ideal, _ = pulse_report(work, "ideal", "pulses.sp", 1)
-    q_cath = bridge.pulses[0].q_cath - ideal.pulses[0].q_cath
-    q_anod = bridge.pulses[0].q_anod - ideal.pulses[0].q_anod
-    write_params(params, model_values(vdd, izero, bits, gains, ratio, one_cap, four_cap, q_cath, q_anod))
     return read_params(params)
+
+
+def model_pulses(work, pulses):
+    """Rotated pulses of the model inside the transistor bridge."""
+    return pulse_report(work, "four", "pulses.sp", pulses, transistors=True)
+
+
+def ideal_pulse(work):
+    """The first of those pulses behind ideal switches, for the bridge charges."""
+    report, _ = pulse_report(work, "ideal", "ideal.sp", 1)
+    return report.pulses[0]
 
 
 def print_parameters(values):
@@ -240,8 +237,6 @@ def print_parameters(values):
     middle = len(LEVELS) // 2
     for segment in range(SEGMENTS):
         print(f"gain{segment}_at_{LEVELS[middle]:.1f}V = {values[f'a{segment}_{middle}']:.7f}")
-    print(f"q_cath_pC = {values['q_cath'] * 1e12:.5f}")
-    print(f"q_anod_pC = {values['q_anod'] * 1e12:.5f}")
 
 
 def main(argv):
@@ -263,14 +258,14 @@ def main(argv):
             elif nominal:
                 cathodic_run = pool.submit(transistor_cathodic, work)
             values = parameters(work, float(os.environ["SIGNOFF_VDD"]))
-            four_run = pool.submit(pulse_report, work, "four", "pulses.sp", 4)
+            four_run = pool.submit(model_pulses, work, 4)
             if not against_channel:
-                long_run = pool.submit(pulse_report, work, "long", "pulses.sp", 64)
+                ideal_run = pool.submit(ideal_pulse, work)
             four, four_table = four_run.result()
             if against_channel:
                 channel = channel_run.result()
             else:
-                long, _ = long_run.result()
+                q_cath, q_anod = bridge_charges(four.pulses[0], ideal_run.result())
                 full_scale = cathodic_run.result() if nominal else None
     except (BenchError, subprocess.TimeoutExpired, KeyError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
@@ -287,15 +282,16 @@ def main(argv):
         print(f"imbalance_gap_pp = {four.imbalance_pct - channel.imbalance_pct:.6f}")
         return 0
 
+    print(f"q_cath_pC = {q_cath * 1e12:.5f}")
+    print(f"q_anod_pC = {q_anod * 1e12:.5f}")
     print(f"imbalance_pct = {four.imbalance_pct:.6f}")
     for pulse in four.pulses:
         print(f"imbalance1_pct = {pulse.imbalance_pct:.6f}")
-    print(f"imbalance64_pct = {long.imbalance_pct:.6f}")
     if full_scale is not None:
         model_full = cathodic_mean(four, four_table)
         print(f"i_cath_model_uA = {model_full * 1e6:.4f}")
         print(f"i_cath_transistors_uA = {full_scale * 1e6:.4f}")
-        print(f"fs_err_pct = {100 * abs(model_full / full_scale - 1):.4f}")
+        print(f"fs_err_pct = {full_scale_error_pct(model_full, full_scale):.4f}")
     return 0
 
 

@@ -114,3 +114,138 @@ def test_channel_table_that_cannot_serve_fails(tmp_path, monkeypatch, case, code
         monkeypatch.setenv("SIGNOFF_CODE", swept)
     with pytest.raises(model.BenchError):
         model.channel_report(channel_folder(tmp_path, case, code))
+
+
+# ------------------------------------------------------------------------------
+# Model parameters and figures from the block runs
+# ------------------------------------------------------------------------------
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from onastim import model_params  # noqa: E402
+from onastim.charge import analyse, read_table  # noqa: E402
+
+ZERO_CODE = 4e-9
+BIT_CURRENTS = (102.3e-9, 201.1e-9, 399.8e-9, 805.0e-9, 1608.6e-9, 3202.2e-9)
+
+
+def dac_log(currents):
+    """ngspice output of the DAC run with its 'code N idac_nA = X' lines."""
+    lines = ["Circuit: model_dac", "Note: Starting dynamic gmin stepping"]
+    lines += [f"code {code} idac_nA = {current * 1e9:.9g}" for code, current in currents.items()]
+    return "\n".join(lines + ["Total analysis time (seconds) = 5.6"]) + "\n"
+
+
+def dac_run():
+    currents = {0: ZERO_CODE}
+    currents |= {1 << bit: ZERO_CODE + current for bit, current in enumerate(BIT_CURRENTS)}
+    return currents
+
+
+def test_bit_currents_stand_above_the_zero_code_current():
+    zero, bits = model_params.bit_currents(model_params.dac_currents(dac_log(dac_run())))
+    assert zero == pytest.approx(ZERO_CODE, rel=1e-6)
+    assert bits == pytest.approx(BIT_CURRENTS, rel=1e-6)
+
+
+@pytest.mark.parametrize("change", ["missing", "garbled", "nan", "twice"])
+def test_dac_output_that_cannot_serve_fails(change):
+    currents = dac_run()
+    text = dac_log(currents)
+    if change == "missing":
+        text = text.replace("code 8 idac_nA", "code 9 idac_nA")
+    elif change == "garbled":
+        text = text.replace("code 16 idac_nA = 1612.6", "code 16 idac_nA = 16l2.6")
+    elif change == "nan":
+        text = text.replace("code 32 idac_nA = 3206.2", "code 32 idac_nA = nan")
+    else:
+        text += "code 32 idac_nA = 3206.2\n"
+    assert text != dac_log(currents)
+    with pytest.raises(model_params.ParameterError):
+        model_params.bit_currents(model_params.dac_currents(text))
+
+
+def test_bit_current_below_zero_code_fails():
+    currents = dac_run()
+    currents[4] = ZERO_CODE - 1e-9
+    with pytest.raises(model_params.ParameterError):
+        model_params.bit_currents(currents)
+
+
+@pytest.mark.parametrize("four", [(24.12, 23.95, 24.0), (23.95, 24.12, 24.0)])
+def test_four_on_ratio_in_both_orders(four):
+    gains = [(6.01, 5.99, 6.0), (6.02, 5.98, 6.0), (5.98, 6.0, 6.0), (6.0, 5.97, 5.9)]
+    ratio = model_params.four_on_ratio(four, gains)
+    sums = np.sum(gains, axis=0)
+    assert ratio == pytest.approx(np.array(four) / sums, rel=1e-12)
+    assert (ratio[0] > 1) == (four[0] > sums[0])
+
+
+@pytest.mark.parametrize("gains", [[(6.0, 6.0)] * 4, [(6.0, np.nan, 6.0)] * 4, [(0.0, 0.0, 0.0)] * 4])
+def test_four_on_ratio_that_cannot_serve_fails(gains):
+    with pytest.raises(model_params.ParameterError):
+        model_params.four_on_ratio((24.0, 24.0, 24.0), gains)
+
+
+def pulse_table(path, cathodic, anodic):
+    """One pulse as the pulse runs write it, cathodic and anodic plateau currents in amperes."""
+    edge = 10e-9
+    wake, cath, anod, end = (10e-6, 285e-6), (20e-6, 70e-6), (80e-6, 280e-6), 300e-6
+    corners = sorted({0.0, end} | {moment + offset for window in (wake, cath, anod)
+                                   for moment in window for offset in (0.0, edge)})
+    time = np.array(sorted(set(corners) | set(np.linspace(0, end, 301))))
+
+    def level(window):
+        return np.clip((time - window[0]) / edge, 0, 1) - np.clip((time - window[1]) / edge, 0, 1)
+
+    current = cathodic * level(cath) - anodic * level(anod)
+    steps = np.diff(time) * (current[1:] + current[:-1]) / 2
+    columns = {"time": time, "ie": current, "vc": 0.3 + np.concatenate(([0.0], np.cumsum(steps))) / 7e-9,
+               "wake": 1.8 * level(wake), "cath": 1.8 * level(cath), "anod": 1.8 * level(anod),
+               "seg0": 1.8 * level(wake), "ivdd": np.full_like(time, 60e-6), "ivstim": np.abs(current),
+               "comp": np.zeros_like(time)}
+    for segment in (1, 2, 3):
+        columns[f"seg{segment}"] = 1.8 * level((wake[0], 75e-6))
+    np.savetxt(path, np.column_stack(list(columns.values())), header=" ".join(columns), comments="")
+    return analyse(read_table(path), code=63, pulses=1).pulses[0]
+
+
+@pytest.mark.parametrize("bridge, ideal", [((151.3e-6, 37.79e-6), (151.2e-6, 37.82e-6)),
+                                           ((151.2e-6, 37.82e-6), (151.3e-6, 37.79e-6))])
+def test_bridge_charges_in_both_orders(tmp_path, bridge, ideal):
+    through_bridge = pulse_table(tmp_path / "bridge.dat", *bridge)
+    through_switches = pulse_table(tmp_path / "ideal.dat", *ideal)
+    q_cath, q_anod = model_params.bridge_charges(through_bridge, through_switches)
+    assert q_cath == pytest.approx((bridge[0] - ideal[0]) * 50e-6, rel=1e-6)
+    assert q_anod == pytest.approx((bridge[1] - ideal[1]) * 200e-6, rel=1e-6)
+
+
+def test_bridge_charge_of_no_pulse_fails(tmp_path):
+    through_bridge = pulse_table(tmp_path / "bridge.dat", 151.3e-6, 37.79e-6)
+    through_bridge.q_anod = float("nan")
+    with pytest.raises(model_params.ParameterError):
+        model_params.bridge_charges(through_bridge, pulse_table(tmp_path / "ideal.dat", 151.2e-6, 37.8e-6))
+    with pytest.raises(model_params.ParameterError):
+        model_params.bridge_charges(pulse_table(tmp_path / "ideal.dat", 151.2e-6, 37.8e-6), through_bridge)
+
+
+@pytest.mark.parametrize("model_uA, transistors_uA, error", [(151.2, 150.0, 0.8), (148.5, 150.0, 1.0)])
+def test_full_scale_error_in_both_orders(model_uA, transistors_uA, error):
+    output = f"Circuit: cathodic\ni_cath_uA = {transistors_uA}\ndroop_pct = 0.0015\n"
+    transistors = model_params.cathodic_current(output)
+    assert transistors == pytest.approx(transistors_uA * 1e-6, rel=1e-12)
+    assert model_params.full_scale_error_pct(model_uA * 1e-6, transistors) == pytest.approx(error, rel=1e-9)
+
+
+@pytest.mark.parametrize("output", ["no cathodic current\n", "i_cath_uA = 15o.4\n", "i_cath_uA = nan\n",
+                                    "i_cath_uA = -150.4\n", "i_cath_uA = 150.4\ni_cath_uA = 150.5\n"])
+def test_cathodic_output_that_cannot_serve_fails(output):
+    with pytest.raises(model_params.ParameterError):
+        model_params.cathodic_current(output)
+
+
+def test_full_scale_error_of_no_current_fails():
+    with pytest.raises(model_params.ParameterError):
+        model_params.full_scale_error_pct(150e-6, 0.0)
+    with pytest.raises(model_params.ParameterError):
+        model_params.full_scale_error_pct(float("nan"), 150e-6)

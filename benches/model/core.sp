@@ -19,6 +19,8 @@ Rref  iref  0 1G
 Vhi   hi    0 {vdd}
 Rwk   hi    wk  1k
 Rwkb  0     wkb 1k
+Vcref vcr   0 1.30
+Rcref vcr   vcref 10k
 
 * code 63 into the reference branch
 Idac 0 idac 6.3u
@@ -42,13 +44,14 @@ Renb2 enb2s enb2 1k
 Renb3 enb3s enb3 1k
 
 * ------------------------------------------------------------------------------
-* Bias and core
+* Bias, core and the comparator on the cascode gates
 * ------------------------------------------------------------------------------
 xbias vdd 0 iref wk wkb vbpc ibn ib0 ib1 ib2 ib3 ibc ibs ona_bias
 xshg  vdd vstim 0 ibs wkb shg shc ona_shg
 xcore vdd 0 idac ibn ib0 ib1 ib2 ib3 wk wkb en0 en1 en2 en3 enb0 enb1 enb2 enb3
 + sink g0 g1 g2 g3 shg ona_core
-Vibc ibc 0 0.6
+xcomp vdd 0 g0 g1 g2 g3 vcref ibc wk wkb comp ona_comp
+Ccomp comp 0 20f
 
 * SINK ramped up and down: the mean of the two ramps is the static current and
 * half their difference the displacement current of the SINK capacitance

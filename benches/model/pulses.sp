@@ -1,4 +1,4 @@
-* model_pulses  model of DAC and sink behind an ideal bridge
+* model_pulses  model of DAC and sink inside the transistor bridge
 * ------------------------------------------------------------------------------
 * pulses.sp  Rotated pulses on the Verilog-A model
 * ------------------------------------------------------------------------------
@@ -11,14 +11,14 @@
 .csparam pulses = {pulses}
 .param tclk   = 5u
 .param tedge  = 10n
-.param ron    = 200
-.param vclamp = 2.0
 
 * ------------------------------------------------------------------------------
-* Supplies and code pins
+* Supplies, bench reference and code pins
 * ------------------------------------------------------------------------------
 Vdd   vdd   0 {vdd}
 Vstim vstim 0 {vstim}
+Iref  iref  0 1.6u
+Rref  iref  0 1G
 
 .param b0 = 'code - 2*floor(code/2)'
 .param b1 = 'floor(code/2) - 2*floor(code/4)'
@@ -26,57 +26,56 @@ Vstim vstim 0 {vstim}
 .param b3 = 'floor(code/8) - 2*floor(code/16)'
 .param b4 = 'floor(code/16) - 2*floor(code/32)'
 .param b5 = 'floor(code/32) - 2*floor(code/64)'
-Vc0 code0 0 {vdd*b0}
-Vc1 code1 0 {vdd*b1}
-Vc2 code2 0 {vdd*b2}
-Vc3 code3 0 {vdd*b3}
-Vc4 code4 0 {vdd*b4}
-Vc5 code5 0 {vdd*b5}
+Vc0 c0s 0 {vdd*b0}
+Vc1 c1s 0 {vdd*b1}
+Vc2 c2s 0 {vdd*b2}
+Vc3 c3s 0 {vdd*b3}
+Vc4 c4s 0 {vdd*b4}
+Vc5 c5s 0 {vdd*b5}
+Rc0 c0s code0 1k
+Rc1 c1s code1 1k
+Rc2 c2s code2 1k
+Rc3 c3s code3 1k
+Rc4 c4s code4 1k
+Rc5 c5s code5 1k
 
 .include $ROOT/benches/common/sequencer.spi
 
-* logic input loads
-Cwake wake 0 20f
-Ccath cath 0 20f
-Canod anod 0 20f
-Cseg0 seg0 0 20f
-Cseg1 seg1 0 20f
-Cseg2 seg2 0 20f
-Cseg3 seg3 0 20f
-
-
 * ------------------------------------------------------------------------------
-* Model of DAC and sink
+* Control, bias, shield levels, level shifters and bridge as in the channel,
+* with the model in place of DAC and core
 * ------------------------------------------------------------------------------
+xctrl vdd 0 wake cath anod seg0 seg1 seg2 seg3 code0 code1 code2 code3 code4 code5
++ wk wkb en0 en1 en2 en3 enb0 enb1 enb2 enb3 db0 db1 db2 db3 db4 db5 mdg cp ap ona_ctrl
+xbias vdd 0 iref wk wkb vbpc ibn ib0 ib1 ib2 ib3 ibc ibs ona_bias
+xshg  vdd vstim 0 ibs wkb shg shc ona_shg
+
+xls_pc vdd vstim 0 cp  lspc gpc   ona_ls
+xls_s1 vdd vstim 0 cp  gs1  lss1b ona_ls
+xls_na vdd vstim 0 ap  gna  lsnab ona_ls
+xls_s2 vdd vstim 0 ap  gs2  lss2b ona_ls
+xls_md vdd vstim 0 mdg lsmd gmd   ona_ls
+
+xbridge vdd vstim 0 e1 e2 sink gpc gna gs1 gs2 shc gmd ona_bridge
+
+* the model reads the macro's own logic inputs
 Nsink code0 code1 code2 code3 code4 code5 wake seg0 seg1 seg2 seg3 cath anod sink 0 ona_sink_model
-
-* ------------------------------------------------------------------------------
-* Bridge: switches that follow the phase lines, clamp between phases
-* ------------------------------------------------------------------------------
-.func on(v) '0.5 + 0.5*tanh((v - vdd/2)/0.05)'
-Bpc  vstim e2   i = 'v(vstim, e2)*on(v(cath))/ron'
-Bs1  e1    sink i = 'v(e1, sink)*on(v(cath))/ron'
-Bna  vdd   e1   i = 'v(vdd, e1)*on(v(anod))/ron'
-Bs2  e2    sink i = 'v(e2, sink)*on(v(anod))/ron'
-Bmd  vcl   sink i = 'v(vcl, sink)*(1 - on(v(cath)))*(1 - on(v(anod)))/(5*ron)'
-Vcl  vcl   0 {vclamp}
-Csink sink 0 30f
-Ce1   e1   0 50f
-Ce2   e2   0 50f
 
 .include $ROOT/benches/common/electrode.spi
 
-* E2 meets only the switches here
-Rs1  e2 0  10G
-
-.options reltol=1e-4 abstol=1e-13 chgtol=1e-16 method=gear
+* A relative tolerance of 1e-3 ran a third faster but stopped on too small a
+* step at a level shifter in 8 of 50 mismatch samples, and so did a charge
+* tolerance of 1 fC in the third pulse. The truncation factor is the channel
+* deck's (below), which takes a third of the points off a pulse and moves its
+* imbalance by 0.00002 percentage points against a factor of 7 (tt).
+.options reltol=1e-4 abstol=1e-13 chgtol=1e-16
 .save i(vie) v(nc) v(e1) v(wake) v(cath) v(anod) v(seg0) v(seg1) v(seg2) v(seg3) v(sink)
 
 .control
 set num_threads=1
-set xtrtol=7
+set xtrtol=28
 let tstop = 300u*pulses + 10u
-tran 100n $&tstop 0 2u
+tran 100n $&tstop 0 1u
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
