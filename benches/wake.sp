@@ -36,17 +36,15 @@ Re2   e2   0 1G
 
 .control
 set num_threads=1
-* A 50 ns step cap takes half the points of the 20 ns print step. The exit
-* from the band is interpolated between points, so the figure does not move
-* with the step: it stays within 13 ns of the 20 ns run (tt, codes 1 and 63).
-tran 20n 80u 0 50n
+tran 20n 80u
 let half = v(vdd)[0]/2
 meas tran twake when v(wake)=$&half rise=2
 meas tran ifinal avg i(vhold) from=75u to=80u
 let isink = i(vhold)
 let band = abs(isink - ifinal) - 0.01*abs(ifinal)
-* last exit from the band after WAKE rises
-meas tran tlast when band=0 cross=last
+* last time point outside the band after WAKE rises
+let outside = (band gt 0) * (time gt twake)
+let tlast = vecmax(time * outside)
 if ( abs(ifinal) > 0 )
   let t_settle_us = (tlast - twake)*1e6
   let i_final_uA = abs(ifinal)*1e6
