@@ -38,9 +38,7 @@ Re2   e2   0 1G
 
 .control
 set num_threads=1
-* A 50 ns step cap takes half the points of the 20 ns print step, and the rise
-* and fall times move by 7 ns at most (tt).
-tran 20n 60u 0 50n
+tran 20n 60u
 let half = v(vdd)[0]/2
 meas tran hbefore max v(comp) from=12u to=25u
 meas tran hafter  max v(comp) from=50u to=60u
