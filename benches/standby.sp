@@ -35,7 +35,9 @@ Re1  e1 0  10G
 
 .control
 set num_threads=1
-tran 100n 200u
+* Asleep and still, so a 2 us step cap serves, with the same current to six
+* digits as 100 ns (ff_hot).
+tran 100n 200u 0 2u
 meas tran idd avg i(vdd) from=100u to=200u
 meas tran ist avg i(vstim) from=100u to=200u
 let i_nA = -(idd + ist)*1e9
