@@ -218,6 +218,44 @@ now carries a tick source from WAKE on whose corners, 50 ns to 150 ns apart, hol
 the wake as the wake bench's 20 ns cap does. The latch then holds at every corner, and the
 long-sleep runs take about a minute each with KLU (commit d8e3a2d).
 
+4.7 Ideal parts around the model in its sign-off runs
+----------------------------------------------------
+The model's pulse runs placed the Verilog-A model behind behavioural switches and an ideal 2.0 V
+clamp and added the bridge's edge charges from a one-pulse block run, the model's core and DAC
+runs biased the comparator line IBC from an ideal 0.6 V source, and the DAC run drove the bit
+lines straight from ideal sources (Design review, D4). The pulse runs now carry ona_ctrl,
+ona_bias, ona_shg, the five level shifters and ona_bridge around the model, so the edge charges
+are simulated and the model's own edge-charge parameters stay at zero there. The core and DAC runs
+load IBC with ona_comp, and the bit lines reach the DAC through 1 kOhm. At tt the model's
+four-pulse imbalance moved from 0.00944 % to 0.00961 % (0.00949 % on transistors). Over 50
+samples the mean less and plus 3 sigma spanned 0.00725 % to 0.01155 % before and 0.00739 % to
+0.01179 % after (``signoff sim`` of the model bench at tt, commits d4ed52c and 605bb34).
+
+4.8 Device bypass lost the bridge's edge charge
+-----------------------------------------------
+With ngspice's device bypass (``bypass=1``) the channel deck at tt took a fifth less time, but its
+four-pulse imbalance went from 0.0095 % to -0.0097 %, the cathodic window from 3.3 ns to 1.2 ns,
+the anodic window from -0.6 ns to 5.1 ns and the charge check from 0.0001 % to 0.0011 %. The DAC
+run's operating points gave 4 mA at code 1. Bypass keeps a device's last evaluation while its
+terminal voltages move less than the tolerances, which drops the small charges of the logic and
+bridge edges. No deck uses it.
+
+4.9 Level shifter stopped the model's pulses at looser tolerances
+-----------------------------------------------------------------
+With the transistor bridge in the model's pulse runs, a relative tolerance of 2e-4, or a charge
+tolerance of 0.3 fC or 1 fC with a truncation factor of 28, stopped the run on too small a step at
+the MS1 gate (node gs1) as WAKE fell at the end of the first or third pulse (tt). The runs keep a
+relative tolerance of 1e-4 and a charge tolerance of 0.1 fC, with which all 50 mismatch samples
+at tt ran.
+
+4.10 Wake and compliance figures moved with a longer step
+---------------------------------------------------------
+A 50 ns step cap in place of the 20 ns print step halved the points of the wake and compliance
+benches, but at ff, 0 C, 1.98 V, 4.5 V the wake at code 1 then settled in 2.82 us against
+2.50 us, and COMP rose 13 ns sooner at ff_hot. Both benches keep 20 ns. The cathodic bench takes
+a 50 ns cap, with the same current and the droop within 0.0005 percentage points at tt and
+ss_cold.
+
 5 Wake after a long sleep
 =========================
 
