@@ -142,7 +142,11 @@ def charge(capacitance):
 
 
 def model_values(vdd, izero, bits, gains, ratio, one_cap, four_cap, q_cath=0.0, q_anod=0.0):
-    values = {"vth": vdd / 2, "vw": 0.05, "izero": izero}
+    # A logic step 0.1 V wide leaves a level within 1e-7 of 0 or 1 at the rails,
+    # so an idle segment adds at most 2 fC to a phase. At 0.05 V the segments
+    # switched in a third of a nanosecond, and at ff_hot that step stopped the
+    # pulse runs on too small a step at a level shifter.
+    values = {"vth": vdd / 2, "vw": 0.1, "izero": izero}
     values |= {f"ibit{bit}": current for bit, current in enumerate(bits)}
     values |= {"v0": LEVELS[0], "dv": LEVELS[1] - LEVELS[0]}
     for segment, gain in enumerate(gains):
