@@ -240,13 +240,16 @@ run's operating points gave 4 mA at code 1. Bypass keeps a device's last evaluat
 terminal voltages move less than the tolerances, which drops the small charges of the logic and
 bridge edges. No deck uses it.
 
-4.9 Level shifter stopped the model's pulses at looser tolerances
------------------------------------------------------------------
-With the transistor bridge in the model's pulse runs, a relative tolerance of 2e-4, or a charge
-tolerance of 0.3 fC or 1 fC with a truncation factor of 28, stopped the run on too small a step at
-the MS1 gate (node gs1) as WAKE fell at the end of the first or third pulse (tt). The runs keep a
-relative tolerance of 1e-4 and a charge tolerance of 0.1 fC, with which all 50 mismatch samples
-at tt ran.
+4.9 Sharp model switching stopped the pulse runs at a level shifter
+-------------------------------------------------------------------
+With the transistor bridge around the model and the model's logic step 0.05 V wide, the segment
+enables switched the model's current in a third of a nanosecond. At ff_hot, with the channel
+deck's truncation factor of 28, the pulse run stopped on too small a step at the MS1 gate (node
+gs1) at 75.5 us, where three segments turn off in the interphase gap, and at tt a charge tolerance
+of 1 fC stopped it the same way as WAKE fell. The step is now 0.1 V wide, which leaves every level
+within 1e-7 of 0 or 1 at the rails, and the pulse runs pass at the four corners and in the 50
+samples at tt with a charge tolerance of 0.1 fC and the truncation factor of 28. The channel
+deck's 1 fC still stopped 21 of the 50 samples at a wake.
 
 4.10 Wake and compliance figures moved with a longer step
 ---------------------------------------------------------

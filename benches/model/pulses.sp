@@ -64,11 +64,11 @@ Nsink code0 code1 code2 code3 code4 code5 wake seg0 seg1 seg2 seg3 cath anod sin
 .include $ROOT/benches/common/electrode.spi
 
 * A relative tolerance of 1e-3 ran a third faster but stopped on too small a
-* step at a level shifter in 8 of 50 mismatch samples. The charge tolerance and
-* truncation factor are the channel deck's, against which the model is held.
-* Against 0.1 fC and a factor of 7 they take half the points, and the
-* four-pulse imbalance moves by 0.00004 percentage points (tt, ff_hot).
-.options reltol=1e-4 abstol=1e-13 chgtol=1e-15
+* step at a level shifter in 8 of 50 mismatch samples, and the channel deck's
+* charge tolerance of 1 fC in 21 of 50. The truncation factor is the channel
+* deck's (below), which takes a third of the points off a pulse and moves its
+* imbalance by 0.00002 percentage points against a factor of 7 (tt).
+.options reltol=1e-4 abstol=1e-13 chgtol=1e-16
 .save i(vie) v(nc) v(e1) v(wake) v(cath) v(anod) v(seg0) v(seg1) v(seg2) v(seg3) v(sink)
 
 .control
