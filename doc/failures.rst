@@ -229,7 +229,7 @@ are simulated and the model's own edge-charge parameters stay at zero there. The
 load IBC with ona_comp, and the bit lines reach the DAC through 1 kOhm. At tt the model's
 four-pulse imbalance moved from 0.00944 % to 0.00961 % (0.00949 % on transistors). Over 50
 samples the mean less and plus 3 sigma spanned 0.00725 % to 0.01155 % before and 0.00739 % to
-0.01179 % after (``signoff sim`` of the model bench at tt, commits d4ed52c and 605bb34).
+0.01179 % after (``signoff sim`` of the model bench at tt, commits d4ed52c and b7b98d9).
 
 4.8 Device bypass lost the bridge's edge charge
 -----------------------------------------------
