@@ -282,6 +282,47 @@ The figures in entries 4.9 to 4.11 come from ``signoff sim signoff/onastim.toml 
 with ``ona_core`` extracted, those before each fix from commit d4ed52c and those after from commit
 783f0ac.
 
+4.13 Ideal parts around the model in its sign-off runs
+------------------------------------------------------
+The model's pulse runs placed the Verilog-A model behind behavioural switches and an ideal 2.0 V
+clamp and added the bridge's edge charges from a one-pulse block run, the model's core and DAC
+runs biased the comparator line IBC from an ideal 0.6 V source, and the DAC run drove the bit
+lines straight from ideal sources (Design review, D4). The pulse runs now carry ona_ctrl,
+ona_bias, ona_shg, the five level shifters and ona_bridge around the model, so the edge charges
+are simulated and the model's own edge-charge parameters stay at zero there. The core and DAC runs
+load IBC with ona_comp, and the bit lines reach the DAC through 1 kOhm. At tt the model's
+four-pulse imbalance moved from 0.00944 % to 0.00961 % (0.00949 % on transistors). Over 50
+samples the mean less and plus 3 sigma spanned 0.00725 % to 0.01155 % before and 0.00739 % to
+0.01179 % after (``signoff sim`` of the model bench at tt, commits d4ed52c and b7b98d9).
+
+4.14 Device bypass lost the bridge's edge charge
+------------------------------------------------
+With ngspice's device bypass (``bypass=1``) the channel deck at tt took a fifth less time, but its
+four-pulse imbalance went from 0.0095 % to -0.0097 %, the cathodic window from 3.3 ns to 1.2 ns,
+the anodic window from -0.6 ns to 5.1 ns and the charge check from 0.0001 % to 0.0011 %. The DAC
+run's operating points gave 4 mA at code 1. Bypass keeps a device's last evaluation while its
+terminal voltages move less than the tolerances, which drops the small charges of the logic and
+bridge edges. No deck uses it.
+
+4.15 Sharp model switching stopped the pulse runs at a level shifter
+--------------------------------------------------------------------
+With the transistor bridge around the model and the model's logic step 0.05 V wide, the segment
+enables switched the model's current in a third of a nanosecond. At ff_hot, with the channel
+deck's truncation factor of 28, the pulse run stopped on too small a step at the MS1 gate (node
+gs1) at 75.5 us, where three segments turn off in the interphase gap, and at tt a charge tolerance
+of 1 fC stopped it the same way as WAKE fell. The step is now 0.1 V wide, which leaves every level
+within 1e-7 of 0 or 1 at the rails, and the pulse runs pass at the four corners and in the 50
+samples at tt with a charge tolerance of 0.1 fC and the truncation factor of 28. The channel
+deck's 1 fC still stopped 21 of the 50 samples at a wake.
+
+4.16 Wake and compliance figures moved with a longer step
+---------------------------------------------------------
+A 50 ns step cap in place of the 20 ns print step halved the points of the wake and compliance
+benches, but at ff, 0 C, 1.98 V, 4.5 V the wake at code 1 then settled in 2.82 us against
+2.50 us, and COMP rose 13 ns sooner at ff_hot. Both benches keep 20 ns. The cathodic bench takes
+a 50 ns cap, with the same current and the droop within 0.0005 percentage points at tt and
+ss_cold.
+
 5 Wake after a long sleep
 =========================
 
