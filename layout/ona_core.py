@@ -35,8 +35,8 @@ BUS_STEP    = 1.20
 RETURN      = 1.00     # met4 VSS return of one unit or block
 RETURN_STEP = 1.60
 JOIN        = 20.0     # height of the VSS join plate
-UNIT_PITCH  = 16.0     # mirror array
-ARRAY_PITCH = 30.0
+UNIT_PITCH  = 31.0     # mirror array
+ARRAY_PITCH = 22.0
 GAP         = 1.50     # between devices of a row
 GAP_HV      = 2.00
 
@@ -364,7 +364,7 @@ def array_plan():
 
 
 def unit(drain, gate, source):
-    return ("n", 24, 6, 2, drain, gate, source)
+    return ("n", 28, 7, 4, drain, gate, source)
 
 
 def sink_misc():
@@ -438,13 +438,13 @@ def ota(k):
         ("n", 30, 20, 3, n("X2"), n("NB"), vss),                # MN2
         ("n", 2, 0.5, 1, n("Y1"), n("VCN"), n("X1")),           # MNC1
         ("p", 0.42, 0.15, 1, n("Y1"), f"EN{k}", "VDD", "VDD"),  # MPO2
-        ("p", 2, 2, 1, n("Z1"), n("Y1"), "VDD", "VDD"),         # MP1
-        ("p", 2, 2, 1, n("Z2"), n("Y1"), "VDD", "VDD"),         # MP2
-        ("p", 2, 0.5, 1, n("Y1"), n("VCP"), n("Z1"), "VDD"),    # MPC1
-        ("pl", 10, 10, 1, n("X1"), "VREFD", n("TAIL"), n("TAIL")),  # MIA
-        ("pl", 10, 10, 1, n("X2"), f"D{k}", n("TAIL"), n("TAIL")),  # MIB
+        ("p", 3, 3, 1, n("Z1"), n("Y1"), "VDD", "VDD"),         # MP1
+        ("p", 3, 3, 1, n("Z2"), n("Y1"), "VDD", "VDD"),         # MP2
+        ("p", 4, 1, 1, n("Y1"), n("VCP"), n("Z1"), "VDD"),    # MPC1
+        ("pl", 20, 5, 2, n("X1"), "VREFD", n("TAIL"), n("TAIL")),  # MIA
+        ("pl", 20, 5, 2, n("X2"), f"D{k}", n("TAIL"), n("TAIL")),  # MIB
         ("n", 2, 0.5, 1, f"G{k}", n("VCN"), n("X2")),           # MNC2
-        ("p", 2, 0.5, 1, f"G{k}", n("VCP"), n("Z2"), "VDD"),    # MPC2
+        ("p", 4, 1, 1, f"G{k}", n("VCP"), n("Z2"), "VDD"),    # MPC2
         ("n", 0.42, 0.15, 1, f"G{k}", f"ENB{k}", vss),          # MOFF
         ("cap", 22, 22, f"G{k}", vss),                          # CC
     ]
