@@ -434,8 +434,8 @@ def ota(k):
         ("p", 0.5, 2, 1, n("VCP"), n("VCP"), "VDD", "VDD"),     # MPB
         ("p", 2, 2, 1, n("VCN"), n("PB"), "VDD", "VDD"),        # MP5
         ("p", 8, 2, 4, n("TAIL"), n("PB"), "VDD", "VDD"),       # MPT
-        ("n", 30, 20, 3, n("X1"), n("NB"), vss),                # MN1
-        ("n", 30, 20, 3, n("X2"), n("NB"), vss),                # MN2
+        ("n", 15, 10, 3, n("X1"), n("NB"), vss),                # MN1
+        ("n", 15, 10, 3, n("X2"), n("NB"), vss),                # MN2
         ("n", 2, 0.5, 1, n("Y1"), n("VCN"), n("X1")),           # MNC1
         ("p", 0.42, 0.15, 1, n("Y1"), f"EN{k}", "VDD", "VDD"),  # MPO2
         ("p", 3, 3, 1, n("Z1"), n("Y1"), "VDD", "VDD"),         # MP1

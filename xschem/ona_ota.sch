@@ -114,7 +114,7 @@ C {lab_pin.sym} 620 430 0 0 {name=l42 lab=X2}
 C {lab_pin.sym} 580 400 0 0 {name=l43 lab=INP}
 C {lab_pin.sym} 620 400 0 0 {name=l44 lab=TAIL}
 T {drives the output side, so a rising INP lowers OUT, 100 um2 as MIA} 640 440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=MN1 L=20 W=30 nf=3 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=MN1 L=10 W=15 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -122,8 +122,8 @@ C {lab_pin.sym} 320 570 0 0 {name=l45 lab=X1}
 C {lab_pin.sym} 320 630 0 0 {name=l46 lab=VSS}
 C {lab_pin.sym} 280 600 0 0 {name=l47 lab=NB}
 C {lab_pin.sym} 320 600 0 0 {name=l48 lab=VSS}
-T {3 units, 5 times longer and wider with the pair, so its offset share holds} 340 640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=MN2 L=20 W=30 nf=3 mult=1
+T {3 units, 150 um2, as large as the wake allows through the charge of NB} 340 640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=MN2 L=10 W=15 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
