@@ -22,7 +22,7 @@ LAYERS = {
     "via": (68, 44), "m2": (69, 20), "via2": (69, 44), "m3": (70, 20),
     "via3": (70, 44), "m4": (71, 20), "m4label": (71, 5), "nsdm": (93, 44),
     "psdm": (94, 20), "npc": (95, 20), "hvi": (75, 20), "lvtn": (125, 44),
-    "capm": (89, 44),
+    "capm": (89, 44), "diodeid": (81, 23),
 }
 
 GRID        = 0.005
@@ -198,6 +198,24 @@ def mos(d, x0, kind, width, length, fingers, drain, gate, source, body=None):
     return pins, pad + 0.4 + clear, finger + 1.1
 
 
+def diode(d, x0, net, size=1.5):
+    """Antenna diode (diode_pw2nd_05v5), n+ diffusion in the substrate."""
+    d.box("diff", x0, 0, x0 + size, size)
+    d.box("diodeid", x0, 0, x0 + size, size)
+    d.box("nsdm", x0 - 0.125, -0.125, x0 + size + 0.125, size + 0.125)
+    centres = column(x0, x0 + size, 0.17, 0.34, 0.12)
+    rows = column(0, size, 0.17, 0.34, 0.12)
+    for x in centres:
+        for y in rows:
+            d.square("licon", x, y, 0.17)
+    d.box("li", x0 + 0.04, 0.04, x0 + size - 0.04, size - 0.04)
+    for x in column(x0 + 0.04, x0 + size - 0.04, 0.17, 0.36, 0.06):
+        for y in column(0.04, size - 0.04, 0.17, 0.36, 0.06):
+            d.square("mcon", x, y, 0.17)
+    d.box("m1", x0 + 0.04, 0.04, x0 + size - 0.04, size - 0.04)
+    return [Pin(net, x0 + size / 2, size / 2)], x0 + size, size
+
+
 def mim(d, x0, width, length, top, bottom):
     """MIM capacitor on met3 with its plates brought to met2 pins above."""
     d.box("m3", x0, 0, x0 + width + 0.4, length + 0.4)
@@ -275,6 +293,8 @@ class Core:
             d.rise = y0
             if kind == "cap":
                 new, right, top = mim(d, x, *args)
+            elif kind == "diode":
+                new, right, top = diode(d, x, *args)
             else:
                 new, right, top = mos(d, x, kind, *args)
             d.rise = 0.0
@@ -410,6 +430,7 @@ def sink_misc():
         ("n", 1, 0.15, 1, "IDAC", "s.WKDD", "VG"),              # MH
         ("n", 40, 1, 4, "IDAC", "IBN", "VREFD"),                # MRC
         ("n", 0.42, 0.5, 1, "IDAC", "WKB", "VG"),               # MH2
+        ("diode", "WKB"),                                       # DA
     ]
 
 
@@ -446,6 +467,8 @@ def ota(k):
         ("n", 2, 0.5, 1, f"G{k}", n("VCN"), n("X2")),           # MNC2
         ("p", 4, 1, 1, f"G{k}", n("VCP"), n("Z2"), "VDD"),    # MPC2
         ("n", 0.42, 0.15, 1, f"G{k}", f"ENB{k}", vss),          # MOFF
+        ("diode", f"EN{k}"),                                    # DEN
+        ("diode", f"ENB{k}"),                                   # DENB
         ("cap", 22, 22, f"G{k}", vss),                          # CC
     ]
 

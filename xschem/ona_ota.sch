@@ -230,3 +230,11 @@ C {lab_pin.sym} 1920 70 0 0 {name=l95 lab=VDD}
 C {lab_pin.sym} 1920 130 0 0 {name=l96 lab=VCP}
 C {lab_pin.sym} 1880 100 0 0 {name=l97 lab=EN}
 C {lab_pin.sym} 1920 100 0 0 {name=l98 lab=VDD}
+T {Antenna diodes} 2200 -200 0 0 0.3 0.3 {}
+C {sky130_fd_pr/diode.sym} 2200 -100 0 0 {name=DEN model=diode_pw2nd_05v5 area=2.25 perim=6 spiceprefix=X}
+C {lab_pin.sym} 2200 -130 0 0 {name=l99 lab=EN}
+C {lab_pin.sym} 2200 -70 0 0 {name=l100 lab=VSS}
+C {sky130_fd_pr/diode.sym} 2400 -100 0 0 {name=DENB model=diode_pw2nd_05v5 area=2.25 perim=6 spiceprefix=X}
+C {lab_pin.sym} 2400 -130 0 0 {name=l101 lab=ENB}
+C {lab_pin.sym} 2400 -70 0 0 {name=l102 lab=VSS}
+T {the enables reach these small gates on long met3 tracks} 2200 -40 0 0 0.15 0.15 {}

@@ -606,3 +606,8 @@ C {lab_pin.sym} 2420 -1730 0 0 {name=lMV4Nt lab=WKDB}
 C {lab_pin.sym} 2380 -1700 0 0 {name=lMV4Ng lab=N2}
 C {lab_pin.sym} 2420 -1670 0 0 {name=lMV4Ns lab=VSS}
 C {lab_pin.sym} 2420 -1700 0 0 {name=lMV4Nb lab=VSS}
+T {Antenna diode} 3000 -1300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/diode.sym} 3000 -1200 0 0 {name=DA model=diode_pw2nd_05v5 area=2.25 perim=6 spiceprefix=X}
+C {lab_pin.sym} 3000 -1230 0 0 {name=lda1 lab=WKB}
+C {lab_pin.sym} 3000 -1170 0 0 {name=lda2 lab=VSS}
+T {WKB reaches MND and MH2 on a long met3 track} 3040 -1160 0 0 0.15 0.15 {}
