@@ -80,9 +80,17 @@ layout: build/layout/ona_core.gds
 # the core's netlist holds the sink and op-amp subcircuits
 build/xschem/ona_core.spice: xschem/ona_sink.sch xschem/ona_sink.sym xschem/ona_ota.sch xschem/ona_ota.sym
 
-build/layout/ona_core.gds: layout/ona_core.py
+build/layout/%.gds: layout/%.py
 	@mkdir -p build/layout
-	$(PYTHON_EXE) layout/ona_core.py $@
+	$(PYTHON_EXE) $< $@
+
+# The kit's antenna check in Magic on every drawn cell. The sign-off runs no
+# antenna rules, so a violation or a check that did not finish fails here.
+DRAWN = ona_core
+
+.PHONY: antenna
+antenna: $(DRAWN:%=build/layout/%.gds)
+	$(PYTHON_BASE) layout/antenna.py $^
 
 # the committed picture is made here only
 layout-png: build/layout/ona_core.gds
@@ -126,7 +134,7 @@ signoff: all $(VENV)/ready
 	done; \
 	echo "--- signoff/pending ---"; cat signoff/pending; exit $$status
 
-check: test signoff
+check: antenna test signoff
 
 # ------------------------------------------------------------------------------
 # Main job, plots and the code sweep
