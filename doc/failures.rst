@@ -138,6 +138,51 @@ MBB accounts for it. The IDAC node first rises with the wake kick on VREFD, and 
 it rose less (0.20 V against 0.26 V 2 us after WAKE). Extracted runs at ss_cold, ss_hot and
 ff_hot stay within 0.25 us of the figures in Datasheet section 7.1, and tt reads 17.1 us there.
 
+2.9 Single pulses within 1.2% to 1.4% at 3 sigma
+------------------------------------------------
+With 36 um2 mirror units and a 2 um by 2 um input pair, the core mismatch bench read a segment
+share sigma over mean of 0.0038 to 0.0045. An op-amp alone in its loop (cascode and 37.8 uA load,
+40 fixed seeds at tt) showed that the pair was not the only source of offset. At 100 um2 in the
+pair its sigma was still 5.4 mV, of which the output mirror MP1 and MP2 gave about 3 mV and their
+cascodes MPC1 and MPC2 about 2 mV, since MP1 and MP2 run close to the linear region and a
+cascode's threshold sets their drain voltage. A 10 um by 10 um pair also took the loop's
+unity-gain frequency down to 0.63 MHz at ss_cold, and 5 um by 5 um and 16 um by 4 um output
+devices cost 10 degrees of margin. The pair is now 20 um by 5 um (W/L of 4 for its gm), MN1 and
+MN2 are 15 um by 10 um, MP1 and MP2 3 um by 3 um, MPC1 and MPC2 4 um by 1 um, and the mirror units
+and MR are 28 um by 7 um in four fingers (1176 um2 a segment). Three attempts were recorded with
+``signoff sim signoff/onastim.toml coremm --samples 50`` at tt: units of 24 um by 6 um with a
+10 um by 10 um pair gave 0.0019 to 0.0022 (offset sigma 4.55 mV), the same units with the final
+op-amp 0.0015 to 0.0017, and 28 um by 7 um units 0.0011 to 0.0017. At commit 3900db4 the shares
+read 0.0013 to 0.0015 with an offset sigma of 2.41 mV, and the loop keeps 63.7 degrees or more.
+
+2.10 Folded sources delayed the wake
+------------------------------------
+With MN1 and MN2 at 30 um by 20 um (600 um2 each) the op-amp bias node NB, charged by the 1 uA
+input, carried about 10 pF, and the code-63 wake took 5.0 us to 6.9 us. At 15 um by 10 um it takes
+3.2 us at tt.
+
+2.11 Input pair kicks VREFD at wake (open)
+------------------------------------------
+With 100 um2 input pairs the code-1 wake does not settle within 25 us at any corner (wake bench,
+commit 3900db4), against 1.9 us to 2.1 us before. When the op-amps turn on, D_k and their tails
+jump and the pairs' gate capacitance kicks VREFD to 0.9 V. MRC turns off, IDAC and the copied VG
+rise by about 0.1 V, the segments overshoot to 16 uA to 20 uA, and after the hold switch closes VG
+is about 20 mV high and relaxes through the code-1 reference with a time constant of about 8 us.
+The same mechanism was met at a smaller scale in entry 2.3. None of the following brought the
+code-1 wake under 5 us at tt: 4 pF from VREFD to VSS (18 us), a delay capacitor of 2 pF or 4 pF
+with the final units (13.7 us and 9.6 us), 100 um2 mirror units (20 us), 36 um2 mirror units (13.5 us) and a 25 um2
+pair (11 us). The original pair with the larger output devices and folded sources settles in
+2.5 us. The fix needs VREFD held at the op-amp inputs during the wake, for example by a follower
+or a switch that joins the pairs to VREFD once their tails have settled.
+
+2.12 Enable lines over the antenna ratio
+----------------------------------------
+On the layout of commit 3686396 the kit's antenna check in Magic reported nine met3 tracks over
+the ratio of 400: EN0 to EN3
+(1,600 to 1,660), ENB0 to ENB3 (4,300 to 4,450) and WKB (2,470), each a long track on a gate of
+0.42 um by 0.15 um. A diode_pw2nd_05v5 of 1.5 um by 1.5 um now sits in the row of each of these
+gates, in the schematics as well, and ``make antenna`` reports no violation.
+
 3 Control and level shifters
 ============================
 
