@@ -178,10 +178,9 @@ or a switch that joins the pairs to VREFD once their tails have settled.
 2.12 Enable lines over the antenna ratio
 ----------------------------------------
 On the layout of commit 3686396 the kit's antenna check in Magic reported nine met3 tracks over
-the ratio of 400: EN0 to EN3
-(1,600 to 1,660), ENB0 to ENB3 (4,300 to 4,450) and WKB (2,470), each a long track on a gate of
-0.42 um by 0.15 um. A diode_pw2nd_05v5 of 1.5 um by 1.5 um now sits in the row of each of these
-gates, in the schematics as well, and ``make antenna`` reports no violation.
+the ratio of 400: EN0 to EN3 (1,600 to 1,660), ENB0 to ENB3 (4,300 to 4,450) and WKB (2,470),
+each a long track on gates 0.42 um wide. A diode_pw2nd_05v5 of 1.5 um by 1.5 um now sits in the
+row of each of these gates, in the schematics as well, and ``make antenna`` reports no violation.
 
 3 Control and level shifters
 ============================
