@@ -12,6 +12,9 @@ import klayout.db as db
 SHIELD_W  = 60
 SHIELD_NF = 6
 
+# first device of the sink row's upper half (MPT)
+SINK_FOLD = 19
+
 # ------------------------------------------------------------------------------
 # Layers and rules (um)
 # ------------------------------------------------------------------------------
@@ -431,6 +434,8 @@ def sink_misc():
         ("n", 40, 1, 4, "IDAC", "IBN", "VREFD"),                # MRC
         ("n", 0.42, 0.5, 1, "IDAC", "WKB", "VG"),               # MH2
         ("diode", "WKB"),                                       # DA
+        ("diode", "s.WKDB"),                                    # DWB
+        ("diode", "s.WKDD"),                                    # DWD
     ]
 
 
@@ -483,13 +488,28 @@ def cascodes():
 # Floorplan, bottom to top: VSS join, array, cascodes, sink, op-amps
 # ------------------------------------------------------------------------------
 
+def nets_of(devices):
+    names = set()
+    for device in devices:
+        names |= {arg for arg in device[1:] if isinstance(arg, str)}
+    return names
+
+
 def build():
     core = Core()
     core.bus_nets = set(PORTS) | {"VREFD", "VG", "D0", "D1", "D2", "D3"}
     plan = array_plan()
+
+    # The sink row is folded in two at the follower, and the nets of both
+    # halves join on bus lines.
+    misc = sink_misc()
+    fold = SINK_FOLD
+    timer, follower = misc[:fold], misc[fold:]
+    core.bus_nets |= nets_of(timer) & nets_of(follower)
+
     units = [[unit("VSS", "VSS", "VSS")] * 7]
     core.edge = max(core.width(units[0], pitch=UNIT_PITCH), core.width(cascodes(), hv=True),
-                    core.width(sink_misc()), core.width(ota(0)))
+                    core.width(timer), core.width(follower), core.width(ota(0)))
     for r in range(-1, 6):
         base = 8.0 + (r + 1) * ARRAY_PITCH
         units = []
@@ -504,7 +524,8 @@ def build():
         y = core.row(base, units, f"VSS@dummy{r + 1}", pitch=UNIT_PITCH)
         assert r == 5 or y <= base + ARRAY_PITCH, "array rows overlap"
     y = core.row(y + 1.5, cascodes(), "VSS@cascode", hv=True)
-    y = core.row(y + 1.5, sink_misc(), "VSS@misc")
+    y = core.row(y + 1.5, timer, "VSS@misc")
+    y = core.row(y, follower, "VSS@misc")
     for k in range(4):
         y = core.row(y, ota(k), f"VSS@ota{k}")
     core.buses(PORTS, 2.0)
