@@ -10,7 +10,7 @@ Core layout
 ===========
 
 ``ona_core`` holds the mirror array, the four cascodes and the shield, the rest of the sink cell
-and the four regulation op-amps in one flat cell of 459.6 um by 392.6 um (0.180 mm2). It is drawn
+and the four regulation op-amps in one flat cell of 345.9 um by 427.0 um (0.148 mm2). It is drawn
 by one Python script on klayout.db (``make layout``), with its own transistor, tap, contact and
 MIM capacitor functions. Devices stand in rows. Each row has its substrate tie below it and a
 channel of met3 tracks above it, one track a net, reached by met2 risers from the device
@@ -18,7 +18,9 @@ terminals. The tracks of nets that leave a row end on met4 lines at the right-ha
 a net, where every port is labelled. The rows end at a common right edge, so the tracks to the
 lines are short.
 
-In the sink row the hold timer's lines (WKD, N1, N2, WKDB, WKDD, TN, WK and WKB) take the lowest
+The sink row is folded in two at the follower's tail, because in one row it set the width of the
+cell. Nets that both halves use run on met4 lines at the right-hand side like the ports. In the
+sink row the hold timer's lines (WKD, N1, N2, WKDB, WKDD, TN, WK and WKB) take the lowest
 tracks of the channel, with the VDD and VSS tracks above them and the analog nets above those. A
 switch between a timer line and an analog net has its gate contact set 1.5 um further out, so its
 gate riser does not run beside the analog riser up to the channel. Before this the hold switch's
@@ -42,15 +44,20 @@ The rows are listed below from the bottom of the cell.
      - every return ends on it, VSS label at its centre
    * - mirror array, 7 rows
      - 24 mirror units and the reference unit MR in a 5 by 5 plan, ring of 24 dummies
-     - unit pitch 10 um by 20.5 um
+     - unit pitch 31 um by 22 um
    * - cascode row
      - MC0 to MC3, then MSH
      - thick oxide (hvi) over the row and its tie
-   * - sink row
-     - hold timer with CD, follower bias and load cascodes, follower, MSW2, MSW, MH, MRC, MH2
+   * - sink row, lower half
+     - hold timer with CD, follower bias and MPB
+     - the timer's lines take the lowest tracks
+   * - sink row, upper half
+     - follower tail, load cascode bias, follower, MSW2, MSW, MH, MRC, MH2, antenna diodes on WKB,
+       WKDB and WKDD
      - follower, hold switch and MRC next to the lines of VG, IDAC and VREFD
    * - op-amp rows 0 to 3
-     - one op-amp each with its 22 um by 22 um compensation capacitor
+     - one op-amp each with its 22 um by 22 um compensation capacitor, antenna diodes on EN_k
+       and ENB_k
      - drawn alike, inputs and output stage next to the capacitor
 
 The Onastim architecture (section 7) places each op-amp beside its own cascode and the follower
@@ -65,8 +72,10 @@ at W = 60 um with six fingers, a cascode's width.
 2 Mirror array
 ==============
 
-Every mirror unit is its own nfet_01v8 (W = 12 um, L = 3 um, two fingers), so each carries its
-own mismatch. The two units of each pair sit point-symmetrically about MR at the centre, so every
+Every mirror unit is its own nfet_01v8 (W = 28 um, L = 7 um, four fingers), so each carries its
+own mismatch. A segment holds 1176 um2 of gate, which keeps a single pulse within 0.5% at
+3 sigma (Design faults, section 2.9). Four fingers of 7 um keep every n-diffusion within 15 um of
+the tie below its row (rule LU.2). The two units of each pair sit point-symmetrically about MR at the centre, so every
 segment's six units share MR's centroid. The plan below gives the segment of each unit, row 4 at
 the top.
 
@@ -126,6 +135,10 @@ symmetrically about MR's return at the centre of the plate. Six dummy-row ties l
 and the seventh, the cascode row, the sink row and the op-amps at the right. The level above must
 take VSS from the centre of the plate.
 
+The estimate below was made on the drawing of commit 0eeb67d, with a unit pitch of 10 um and
+units of 12 um by 3 um. The wider units of this drawing lengthen every unit's track and return in
+the same proportion, so the two units of a pair still see the same source resistance.
+
 Capacitance-only extraction cannot show a shared resistance, so it is estimated here from the
 sheet and contact resistances of the kit's Magic extraction rules (met4 47 mOhm a square, via
 4.5 Ohm, via2 and via3 3.41 Ohm, diffusion contact 185 Ohm, mcon 9.3 Ohm). The plate carries
@@ -164,9 +177,10 @@ of a pair's, which keeps the mirror ratio.
 4 Extracted capacitance
 =======================
 
-Magic extracts 3808 fF of wiring capacitance in all, without resistance. The table below gives
-the wiring capacitance of the nets that the sink cell used to load with wire estimates, summed
-over every coupling capacitor on the net.
+Magic extracts 5177 fF of wiring capacitance in all, without resistance (``signoff run
+signoff/ona_core.toml`` at commit 115721f). The table below gives the wiring capacitance of the
+nets that the sink cell used to load with wire estimates, summed over every coupling capacitor on
+the net.
 
 .. list-table::
    :header-rows: 1
@@ -184,33 +198,74 @@ over every coupling capacitor on the net.
      - 30 fF
      - 52.4 fF
      - 4.1 fF
-   * - D0 to D3
-     - 15 fF
-     - 190.9 fF to 223.9 fF
-     - 64.6 fF to 106.5 fF
-   * - G0 to G3
-     - 15 fF
-     - 124.0 fF to 139.3 fF
-     - 62.6 fF to 67.3 fF
    * - VREFD
      - 15 fF
-     - 176.3 fF
-     - 53.3 fF
+     - 222.7 fF
+     - 83.8 fF
    * - VG
      - 50 fF
-     - 277.7 fF
-     - 203.7 fF
+     - 651.7 fF
+     - 500.1 fF
+
+The drain and gate lines of each segment are given in the next table from the same extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Segment
+     - D_k, all couplings
+     - D_k, to VSS
+     - G_k, all couplings
+     - G_k, to VSS
+   * - 0
+     - 294.1 fF
+     - 168.1 fF
+     - 127.6 fF
+     - 66.4 fF
+   * - 1
+     - 294.3 fF
+     - 161.5 fF
+     - 134.3 fF
+     - 63.6 fF
+   * - 2
+     - 277.6 fF
+     - 124.9 fF
+     - 142.8 fF
+     - 63.7 fF
+   * - 3
+     - 337.2 fF
+     - 199.7 fF
+     - 136.9 fF
+     - 68.7 fF
 
 Of the 26.9 fF on SINK, part couples to SHG and SHIELD inside MSH, whose drain
 strips run between its gates and its source strips. MSH's drain diffusion is drawn with 0.29 um
 strips, 8.7 um2 in all, which is the area that the schematic assumes. The drain lines carry far
 more than their former estimates, because each runs through five array rows, most of it beside
 source returns, and up the stack of op-amp rows. D3 reaches the highest op-amp row and carries
-33 fF more than D2. The gate lines G0 to G3 carry nearly the same capacitance to VSS whatever
-their length, so most of it sits in the op-amp row itself, at the output devices and the
-capacitor's plates.
+the most. The gate lines G0 to G3 carry nearly the same capacitance to VSS whatever their length,
+so most of it sits in the op-amp row itself, at the output devices and the capacitor's plates.
+The loop bench's wire loads were read from the drawing of commit ab4de2e (D_k 191 fF to 224 fF,
+VREFD 176 fF). With the loads of the drawing before the fold (D_k 273 fF to 333 fF, VREFD 213 fF),
+the phase margin at code 1 reads 60.6 degrees at ff_hot and 62.6 degrees at ss_hot (``signoff
+sim`` of the loop bench on a copy with those loads, commit 3900db4).
 
-5 Simulation views
+5 Antenna check
+===============
+
+The sign-off runs no antenna rules, so ``make antenna`` runs the kit's antenna check in Magic on
+every drawn cell (the list DRAWN in the Makefile), and ``make check`` runs it before the tests.
+Magic reads the cell's GDS, extracts it and runs ``antennacheck``, and any violation, a missing
+layout or a run that stops before the check has finished fails the target. The enable lines EN0
+to EN3 and ENB0 to ENB3 and the sleep line WKB reach small gates on long met3 tracks, so each has
+a diode_pw2nd_05v5 of 1.5 um by 1.5 um in the row of those gates, and in the schematics. The
+switches MSW and MH stand in the upper half of the folded sink row, away from the inverters that
+drive WKDB and WKDD, so those two lines have diodes as well. At commit 115721f Magic reports no
+violation. Without the diodes it reported nine, with ratios of
+1,603 to 4,447 against the limit of 400.
+
+6 Simulation views
 ==================
 
 The channel configuration lists ``ona_core`` with this layout in place of ``ona_sink`` and
@@ -221,14 +276,12 @@ cascode gates grounded. Both decks therefore include the schematic netlists of `
 ``ona_ota`` themselves. The loop bench adds the extracted capacitances of D0 to D3, G0 to G3 and
 VREFD from the table above as its wire loads.
 
-6 Verification
+7 Verification
 ==============
 
-The extracted capacitances in section 4 were read from ``signoff extract`` of the layout at
-commit ab4de2e, before the hold timer and the reference bias changed the sink row (Design faults,
-sections 2.8 and 5.7). The size above and the runs below are from commit 0eeb67d (``signoff run
-signoff/ona_core.toml`` and ``signoff sim`` of the channel configuration, except where a row names
-another run); Magic extracts 3941 fF of wiring there.
+The size above and the runs below are from commit 115721f (``signoff run
+signoff/ona_core.toml`` and ``make antenna``, and ``signoff sim`` of the channel configuration
+where a row names it).
 
 .. list-table::
    :header-rows: 1
@@ -241,17 +294,17 @@ another run); Magic extracts 3941 fF of wiring there.
      - no violation in the kit's KLayout deck or Magic's full rules
      - build/layout/ona_core.gds
    * - signoff run on ona_core, LVS
-     - 167 devices and 24 ports match
+     - 174 devices and 24 ports match
      - xschem netlist of ona_core
+   * - make antenna
+     - no violation
+     - build/layout/ona_core.gds
    * - signoff run on ona_core, fullscale_core, bench core
-     - 151.174 uA (tt), 151.160 uA (ss_cold), 151.169 uA (ss_hot), 151.181 uA (ff_hot), limits 143.64 uA to 158.76 uA
+     - 151.10 uA to 151.18 uA at the four corners, limits 143.64 uA to 158.76 uA
      - Magic extraction, capacitance only
    * - signoff run on ona_core, fault layout_segment_pair
      - caught by LVS (segment 0 with four units, segment 1 with eight)
      - patched script
-   * - signoff run of the channel configuration, bench cathodic, every corner
-     - 149.99 uA to 150.65 uA
-     - extracted core, other cells from their schematics
 
 The core mismatch bench of the channel configuration simulates the extracted core with 50
 mismatch samples at tt (Segment mismatch and rotation).
