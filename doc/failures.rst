@@ -174,9 +174,10 @@ with the final units (13.7 us and 9.6 us), 100 um2 mirror units (20 us), 36 um2 
 pair (11 us). With 36 um2 mirror units, the original pair and the larger output devices and
 folded sources settle in 2.5 us. The 1176 um2 segments alone also break the row: with the
 original pair the code-1 wake takes 19.1 us at tt and 16.3 us at ss_hot, because VG carries 5.4
-times the gate capacitance and relaxes through the 0.1 uA reference. The same kick at the
-interphase gap, where three op-amps turn off, moves the channel at tt (commit f0f3c45) to an
-anodic window of -6.1 ns and an imbalance of 0.0166%, against -0.6 ns and 0.0095% before. The
+times the gate capacitance and relaxes through the 0.1 uA reference. The channel at tt
+(commit 115721f) reads an anodic window of -6.1 ns, an imbalance of 0.0166% and a model agreement
+of -0.0075 pp, against -0.6 ns, 0.0095% and a met row before. Three op-amps turn off in the
+interphase gap, and the same kick on VREFD is the likely cause, which no run has isolated yet. The
 fix needs VREFD held at the op-amp inputs while they switch, for example by a follower or a
 switch that joins the pairs to VREFD once their tails have settled, and a hand-over of VG that
 does not rest on the code-1 reference current.
