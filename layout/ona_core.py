@@ -13,7 +13,7 @@ SHIELD_W  = 60
 SHIELD_NF = 6
 
 # first device of the sink row's upper half (MPT)
-SINK_FOLD = 19
+SINK_FOLD = 20
 
 # ------------------------------------------------------------------------------
 # Layers and rules (um)
@@ -38,8 +38,8 @@ BUS_STEP    = 1.20
 RETURN      = 1.00     # met4 VSS return of one unit or block
 RETURN_STEP = 1.60
 JOIN        = 20.0     # height of the VSS join plate
-UNIT_PITCH  = 31.0     # mirror array
-ARRAY_PITCH = 22.0
+UNIT_PITCH  = 10.0     # mirror array
+ARRAY_PITCH = 20.5
 GAP         = 1.50     # between devices of a row
 GAP_HV      = 2.00
 
@@ -387,7 +387,7 @@ def array_plan():
 
 
 def unit(drain, gate, source):
-    return ("n", 28, 7, 4, drain, gate, source)
+    return ("n", 12, 3, 2, drain, gate, source)
 
 
 def sink_misc():
@@ -403,6 +403,7 @@ def sink_misc():
         ("cap", 32, 16, "s.WKD", "VSS@misc"),                   # CD
         ("p", 0.42, 3, 1, "s.WKD", "s.PB", "WK", "WK"),         # MPD
         ("n", 0.42, 0.15, 1, "s.WKD", "WKB", "VSS@misc"),       # MND
+        ("diode", "WKB"),                                       # DA2
         ("n", 3, 3, 1, "s.TN", "VG", "VSS@misc"),               # MTN
         ("p", 2, 2, 1, "s.TN", "s.TN", "WK", "WK"),             # MTP
         ("p", 2, 2, 1, "s.WKD", "s.TN", "WK", "WK"),            # MTQ
@@ -460,17 +461,17 @@ def ota(k):
         ("p", 0.5, 2, 1, n("VCP"), n("VCP"), "VDD", "VDD"),     # MPB
         ("p", 2, 2, 1, n("VCN"), n("PB"), "VDD", "VDD"),        # MP5
         ("p", 8, 2, 4, n("TAIL"), n("PB"), "VDD", "VDD"),       # MPT
-        ("n", 15, 10, 3, n("X1"), n("NB"), vss),                # MN1
-        ("n", 15, 10, 3, n("X2"), n("NB"), vss),                # MN2
+        ("n", 6, 4, 3, n("X1"), n("NB"), vss),                  # MN1
+        ("n", 6, 4, 3, n("X2"), n("NB"), vss),                  # MN2
         ("n", 2, 0.5, 1, n("Y1"), n("VCN"), n("X1")),           # MNC1
         ("p", 0.42, 0.15, 1, n("Y1"), f"EN{k}", "VDD", "VDD"),  # MPO2
-        ("p", 3, 3, 1, n("Z1"), n("Y1"), "VDD", "VDD"),         # MP1
-        ("p", 3, 3, 1, n("Z2"), n("Y1"), "VDD", "VDD"),         # MP2
-        ("p", 4, 1, 1, n("Y1"), n("VCP"), n("Z1"), "VDD"),    # MPC1
-        ("pl", 20, 5, 2, n("X1"), "VREFD", n("TAIL"), n("TAIL")),  # MIA
-        ("pl", 20, 5, 2, n("X2"), f"D{k}", n("TAIL"), n("TAIL")),  # MIB
+        ("p", 2, 2, 1, n("Z1"), n("Y1"), "VDD", "VDD"),         # MP1
+        ("p", 2, 2, 1, n("Z2"), n("Y1"), "VDD", "VDD"),         # MP2
+        ("p", 2, 0.5, 1, n("Y1"), n("VCP"), n("Z1"), "VDD"),    # MPC1
+        ("pl", 2, 2, 1, n("X1"), "VREFD", n("TAIL"), n("TAIL")),  # MIA
+        ("pl", 2, 2, 1, n("X2"), f"D{k}", n("TAIL"), n("TAIL")),  # MIB
         ("n", 2, 0.5, 1, f"G{k}", n("VCN"), n("X2")),           # MNC2
-        ("p", 4, 1, 1, f"G{k}", n("VCP"), n("Z2"), "VDD"),    # MPC2
+        ("p", 2, 0.5, 1, f"G{k}", n("VCP"), n("Z2"), "VDD"),    # MPC2
         ("n", 0.42, 0.15, 1, f"G{k}", f"ENB{k}", vss),          # MOFF
         ("diode", f"EN{k}"),                                    # DEN
         ("diode", f"ENB{k}"),                                   # DENB

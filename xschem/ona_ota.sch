@@ -96,7 +96,7 @@ C {lab_pin.sym} 20 330 0 0 {name=l34 lab=TAIL}
 C {lab_pin.sym} -20 300 0 0 {name=l35 lab=PB}
 C {lab_pin.sym} 20 300 0 0 {name=l36 lab=VDD}
 T {4 units, 4 uA tail} 40 340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 400 0 0 {name=MIA L=5 W=20 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 400 0 0 {name=MIA L=2 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -104,8 +104,8 @@ C {lab_pin.sym} 320 370 0 0 {name=l37 lab=TAIL}
 C {lab_pin.sym} 320 430 0 0 {name=l38 lab=X1}
 C {lab_pin.sym} 280 400 0 0 {name=l39 lab=INN}
 C {lab_pin.sym} 320 400 0 0 {name=l40 lab=TAIL}
-T {reference side, 100 um2 for an offset sigma near 1.5 mV} 340 440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 400 0 0 {name=MIB L=5 W=20 nf=2 mult=1
+T {reference side, long for low gm} 340 440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 400 0 0 {name=MIB L=2 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -113,8 +113,8 @@ C {lab_pin.sym} 620 370 0 0 {name=l41 lab=TAIL}
 C {lab_pin.sym} 620 430 0 0 {name=l42 lab=X2}
 C {lab_pin.sym} 580 400 0 0 {name=l43 lab=INP}
 C {lab_pin.sym} 620 400 0 0 {name=l44 lab=TAIL}
-T {drives the output side, so a rising INP lowers OUT, 100 um2 as MIA} 640 440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=MN1 L=10 W=15 nf=3 mult=1
+T {drives the output side, so a rising INP lowers OUT} 640 440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=MN1 L=4 W=6 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -122,8 +122,8 @@ C {lab_pin.sym} 320 570 0 0 {name=l45 lab=X1}
 C {lab_pin.sym} 320 630 0 0 {name=l46 lab=VSS}
 C {lab_pin.sym} 280 600 0 0 {name=l47 lab=NB}
 C {lab_pin.sym} 320 600 0 0 {name=l48 lab=VSS}
-T {3 units, 150 um2, as large as the wake allows through the charge of NB} 340 640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=MN2 L=10 W=15 nf=3 mult=1
+T {3 units} 340 640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=MN2 L=4 W=6 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -131,7 +131,7 @@ C {lab_pin.sym} 620 570 0 0 {name=l49 lab=X2}
 C {lab_pin.sym} 620 630 0 0 {name=l50 lab=VSS}
 C {lab_pin.sym} 580 600 0 0 {name=l51 lab=NB}
 C {lab_pin.sym} 620 600 0 0 {name=l52 lab=VSS}
-T {as MN1} 640 640 0 0 0.15 0.15 {}
+T {3 units} 640 640 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 500 0 0 {name=MNC1 L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -149,7 +149,7 @@ C {lab_pin.sym} 620 530 0 0 {name=l58 lab=X2}
 C {lab_pin.sym} 580 500 0 0 {name=l59 lab=VCN}
 C {lab_pin.sym} 620 500 0 0 {name=l60 lab=VSS}
 T {Output mirror} 1000 200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 300 0 0 {name=MP1 L=3 W=3 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1000 300 0 0 {name=MP1 L=2 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -157,7 +157,7 @@ C {lab_pin.sym} 1020 270 0 0 {name=l61 lab=VDD}
 C {lab_pin.sym} 1020 330 0 0 {name=l62 lab=Z1}
 C {lab_pin.sym} 980 300 0 0 {name=l63 lab=Y1}
 C {lab_pin.sym} 1020 300 0 0 {name=l64 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 300 0 0 {name=MP2 L=3 W=3 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1300 300 0 0 {name=MP2 L=2 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -165,7 +165,7 @@ C {lab_pin.sym} 1320 270 0 0 {name=l65 lab=VDD}
 C {lab_pin.sym} 1320 330 0 0 {name=l66 lab=Z2}
 C {lab_pin.sym} 1280 300 0 0 {name=l67 lab=Y1}
 C {lab_pin.sym} 1320 300 0 0 {name=l68 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 400 0 0 {name=MPC1 L=1 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1000 400 0 0 {name=MPC1 L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -173,7 +173,7 @@ C {lab_pin.sym} 1020 370 0 0 {name=l69 lab=Z1}
 C {lab_pin.sym} 1020 430 0 0 {name=l70 lab=Y1}
 C {lab_pin.sym} 980 400 0 0 {name=l71 lab=VCP}
 C {lab_pin.sym} 1020 400 0 0 {name=l72 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 400 0 0 {name=MPC2 L=1 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1300 400 0 0 {name=MPC2 L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -181,8 +181,6 @@ C {lab_pin.sym} 1320 370 0 0 {name=l73 lab=Z2}
 C {lab_pin.sym} 1320 430 0 0 {name=l74 lab=OUT}
 C {lab_pin.sym} 1280 400 0 0 {name=l75 lab=VCP}
 C {lab_pin.sym} 1320 400 0 0 {name=l76 lab=VDD}
-T {MP1 and MP2 at 25 um2 and their cascodes at 64 um2: at 2 um by 2 um and 2 um by 0.5 um} 1000 480 0 0 0.15 0.15 {}
-T {they gave 4 mV of the 5.4 mV offset sigma, because MP1 and MP2 sit near the linear region} 1000 500 0 0 0.15 0.15 {}
 T {Compensation} 1000 600 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 700 0 0 {name=CC model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 670 0 0 {name=l77 lab=OUT}

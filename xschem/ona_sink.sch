@@ -23,7 +23,7 @@ C {ipin.sym} -400 220 0 0 {name=p14 lab=G3}
 C {iopin.sym} -400 260 0 0 {name=p15 lab=SINK}
 C {ipin.sym} -400 300 0 0 {name=p16 lab=SHG}
 T {Reference branch} 0 -200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MR L=7 W=28 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MR L=3 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -31,7 +31,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VREFD}
 C {lab_pin.sym} 20 30 0 0 {name=l2 lab=VSS}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=IDAC}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {mirror unit, 196 um2 like the segment units, W/L 4 keeps Vdsat near 0.13 V at 6.3 uA} 40 40 0 0 0.15 0.15 {}
+T {mirror unit, 36 um2 for matching, W/L 4 keeps Vdsat near 0.13 V at 6.3 uA} 40 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MRC L=1 W=40 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -239,7 +239,7 @@ C {lab_pin.sym} 580 0 0 0 {name=l29 lab=IBN}
 C {lab_pin.sym} 620 0 0 0 {name=l30 lab=VSS}
 T {weak, sets NX near 0.14 V. 2 um wide, because at 0.42 um the ss and ff width corners moved NX by 26 mV to 29 mV} 640 40 0 0 0.15 0.15 {}
 T {Segment 0} 0 300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M00 L=7 W=28 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M00 L=3 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -247,8 +247,8 @@ C {lab_pin.sym} 20 570 0 0 {name=l35 lab=D0}
 C {lab_pin.sym} 20 630 0 0 {name=l36 lab=VSS}
 C {lab_pin.sym} -20 600 0 0 {name=l37 lab=VG}
 C {lab_pin.sym} 20 600 0 0 {name=l38 lab=VSS}
-T {unit, six for 1:6, 1176 um2 a segment for a single pulse within 0.5%} 40 640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 180 600 0 0 {name=M01 L=7 W=28 nf=4 mult=1
+T {unit, six for 1:6} 40 640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 180 600 0 0 {name=M01 L=3 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -256,8 +256,8 @@ C {lab_pin.sym} 200 570 0 0 {name=l39 lab=D0}
 C {lab_pin.sym} 200 630 0 0 {name=l40 lab=VSS}
 C {lab_pin.sym} 160 600 0 0 {name=l41 lab=VG}
 C {lab_pin.sym} 200 600 0 0 {name=l42 lab=VSS}
-T {unit, 196 um2, its own mismatch draw} 220 640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 600 0 0 {name=M02 L=7 W=28 nf=4 mult=1
+T {unit} 220 640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 600 0 0 {name=M02 L=3 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -265,8 +265,8 @@ C {lab_pin.sym} 380 570 0 0 {name=l43 lab=D0}
 C {lab_pin.sym} 380 630 0 0 {name=l44 lab=VSS}
 C {lab_pin.sym} 340 600 0 0 {name=l45 lab=VG}
 C {lab_pin.sym} 380 600 0 0 {name=l46 lab=VSS}
-T {unit, 196 um2, its own mismatch draw} 400 640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 540 600 0 0 {name=M03 L=7 W=28 nf=4 mult=1
+T {unit} 400 640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 540 600 0 0 {name=M03 L=3 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -274,8 +274,8 @@ C {lab_pin.sym} 560 570 0 0 {name=l47 lab=D0}
 C {lab_pin.sym} 560 630 0 0 {name=l48 lab=VSS}
 C {lab_pin.sym} 520 600 0 0 {name=l49 lab=VG}
 C {lab_pin.sym} 560 600 0 0 {name=l50 lab=VSS}
-T {unit, 196 um2, its own mismatch draw} 580 640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 600 0 0 {name=M04 L=7 W=28 nf=4 mult=1
+T {unit} 580 640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 600 0 0 {name=M04 L=3 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -283,8 +283,8 @@ C {lab_pin.sym} 740 570 0 0 {name=l51 lab=D0}
 C {lab_pin.sym} 740 630 0 0 {name=l52 lab=VSS}
 C {lab_pin.sym} 700 600 0 0 {name=l53 lab=VG}
 C {lab_pin.sym} 740 600 0 0 {name=l54 lab=VSS}
-T {unit, 196 um2, its own mismatch draw} 760 640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 600 0 0 {name=M05 L=7 W=28 nf=4 mult=1
+T {unit} 760 640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 600 0 0 {name=M05 L=3 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -292,7 +292,7 @@ C {lab_pin.sym} 920 570 0 0 {name=l55 lab=D0}
 C {lab_pin.sym} 920 630 0 0 {name=l56 lab=VSS}
 C {lab_pin.sym} 880 600 0 0 {name=l57 lab=VG}
 C {lab_pin.sym} 920 600 0 0 {name=l58 lab=VSS}
-T {unit, 196 um2, its own mismatch draw} 940 640 0 0 0.15 0.15 {}
+T {unit} 940 640 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 400 0 0 {name=MC0 L=0.5 W=60 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -303,7 +303,7 @@ C {lab_pin.sym} -20 400 0 0 {name=l61 lab=G0}
 C {lab_pin.sym} 20 400 0 0 {name=l62 lab=VSS}
 T {gate 1.12 V at 37.8 uA at ss, 0 C, with 26 fF of drain} 40 440 0 0 0.15 0.15 {}
 T {Segment 1} 1200 300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=M10 L=7 W=28 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=M10 L=3 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -311,8 +311,8 @@ C {lab_pin.sym} 1220 570 0 0 {name=l63 lab=D1}
 C {lab_pin.sym} 1220 630 0 0 {name=l64 lab=VSS}
 C {lab_pin.sym} 1180 600 0 0 {name=l65 lab=VG}
 C {lab_pin.sym} 1220 600 0 0 {name=l66 lab=VSS}
-T {unit, six for 1:6, 1176 um2 a segment for a single pulse within 0.5%} 1240 640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 600 0 0 {name=M11 L=7 W=28 nf=4 mult=1
+T {unit, six for 1:6} 1240 640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 600 0 0 {name=M11 L=3 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -320,8 +320,8 @@ C {lab_pin.sym} 1400 570 0 0 {name=l67 lab=D1}
 C {lab_pin.sym} 1400 630 0 0 {name=l68 lab=VSS}
 C {lab_pin.sym} 1360 600 0 0 {name=l69 lab=VG}
 C {lab_pin.sym} 1400 600 0 0 {name=l70 lab=VSS}
-T {unit, 196 um2, its own mismatch draw} 1420 640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 600 0 0 {name=M12 L=7 W=28 nf=4 mult=1
+T {unit} 1420 640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 600 0 0 {name=M12 L=3 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -329,8 +329,8 @@ C {lab_pin.sym} 1580 570 0 0 {name=l71 lab=D1}
 C {lab_pin.sym} 1580 630 0 0 {name=l72 lab=VSS}
 C {lab_pin.sym} 1540 600 0 0 {name=l73 lab=VG}
 C {lab_pin.sym} 1580 600 0 0 {name=l74 lab=VSS}
-T {unit, 196 um2, its own mismatch draw} 1600 640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1740 600 0 0 {name=M13 L=7 W=28 nf=4 mult=1
+T {unit} 1600 640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1740 600 0 0 {name=M13 L=3 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -338,8 +338,8 @@ C {lab_pin.sym} 1760 570 0 0 {name=l75 lab=D1}
 C {lab_pin.sym} 1760 630 0 0 {name=l76 lab=VSS}
 C {lab_pin.sym} 1720 600 0 0 {name=l77 lab=VG}
 C {lab_pin.sym} 1760 600 0 0 {name=l78 lab=VSS}
-T {unit, 196 um2, its own mismatch draw} 1780 640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 600 0 0 {name=M14 L=7 W=28 nf=4 mult=1
+T {unit} 1780 640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 600 0 0 {name=M14 L=3 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -347,8 +347,8 @@ C {lab_pin.sym} 1940 570 0 0 {name=l79 lab=D1}
 C {lab_pin.sym} 1940 630 0 0 {name=l80 lab=VSS}
 C {lab_pin.sym} 1900 600 0 0 {name=l81 lab=VG}
 C {lab_pin.sym} 1940 600 0 0 {name=l82 lab=VSS}
-T {unit, 196 um2, its own mismatch draw} 1960 640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 600 0 0 {name=M15 L=7 W=28 nf=4 mult=1
+T {unit} 1960 640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 600 0 0 {name=M15 L=3 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -356,7 +356,7 @@ C {lab_pin.sym} 2120 570 0 0 {name=l83 lab=D1}
 C {lab_pin.sym} 2120 630 0 0 {name=l84 lab=VSS}
 C {lab_pin.sym} 2080 600 0 0 {name=l85 lab=VG}
 C {lab_pin.sym} 2120 600 0 0 {name=l86 lab=VSS}
-T {unit, 196 um2, its own mismatch draw} 2140 640 0 0 0.15 0.15 {}
+T {unit} 2140 640 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 400 0 0 {name=MC1 L=0.5 W=60 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -367,7 +367,7 @@ C {lab_pin.sym} 1180 400 0 0 {name=l89 lab=G1}
 C {lab_pin.sym} 1220 400 0 0 {name=l90 lab=VSS}
 T {gate 1.12 V at 37.8 uA at ss, 0 C, with 26 fF of drain} 1240 440 0 0 0.15 0.15 {}
 T {Segment 2} 2400 300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 600 0 0 {name=M20 L=7 W=28 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2400 600 0 0 {name=M20 L=3 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -375,8 +375,8 @@ C {lab_pin.sym} 2420 570 0 0 {name=l91 lab=D2}
 C {lab_pin.sym} 2420 630 0 0 {name=l92 lab=VSS}
 C {lab_pin.sym} 2380 600 0 0 {name=l93 lab=VG}
 C {lab_pin.sym} 2420 600 0 0 {name=l94 lab=VSS}
-T {unit, six for 1:6, 1176 um2 a segment for a single pulse within 0.5%} 2440 640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2580 600 0 0 {name=M21 L=7 W=28 nf=4 mult=1
+T {unit, six for 1:6} 2440 640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2580 600 0 0 {name=M21 L=3 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -384,8 +384,8 @@ C {lab_pin.sym} 2600 570 0 0 {name=l95 lab=D2}
 C {lab_pin.sym} 2600 630 0 0 {name=l96 lab=VSS}
 C {lab_pin.sym} 2560 600 0 0 {name=l97 lab=VG}
 C {lab_pin.sym} 2600 600 0 0 {name=l98 lab=VSS}
-T {unit, 196 um2, its own mismatch draw} 2620 640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2760 600 0 0 {name=M22 L=7 W=28 nf=4 mult=1
+T {unit} 2620 640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2760 600 0 0 {name=M22 L=3 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -393,8 +393,8 @@ C {lab_pin.sym} 2780 570 0 0 {name=l99 lab=D2}
 C {lab_pin.sym} 2780 630 0 0 {name=l100 lab=VSS}
 C {lab_pin.sym} 2740 600 0 0 {name=l101 lab=VG}
 C {lab_pin.sym} 2780 600 0 0 {name=l102 lab=VSS}
-T {unit, 196 um2, its own mismatch draw} 2800 640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2940 600 0 0 {name=M23 L=7 W=28 nf=4 mult=1
+T {unit} 2800 640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2940 600 0 0 {name=M23 L=3 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -402,8 +402,8 @@ C {lab_pin.sym} 2960 570 0 0 {name=l103 lab=D2}
 C {lab_pin.sym} 2960 630 0 0 {name=l104 lab=VSS}
 C {lab_pin.sym} 2920 600 0 0 {name=l105 lab=VG}
 C {lab_pin.sym} 2960 600 0 0 {name=l106 lab=VSS}
-T {unit, 196 um2, its own mismatch draw} 2980 640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3120 600 0 0 {name=M24 L=7 W=28 nf=4 mult=1
+T {unit} 2980 640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3120 600 0 0 {name=M24 L=3 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -411,8 +411,8 @@ C {lab_pin.sym} 3140 570 0 0 {name=l107 lab=D2}
 C {lab_pin.sym} 3140 630 0 0 {name=l108 lab=VSS}
 C {lab_pin.sym} 3100 600 0 0 {name=l109 lab=VG}
 C {lab_pin.sym} 3140 600 0 0 {name=l110 lab=VSS}
-T {unit, 196 um2, its own mismatch draw} 3160 640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3300 600 0 0 {name=M25 L=7 W=28 nf=4 mult=1
+T {unit} 3160 640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 600 0 0 {name=M25 L=3 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -420,7 +420,7 @@ C {lab_pin.sym} 3320 570 0 0 {name=l111 lab=D2}
 C {lab_pin.sym} 3320 630 0 0 {name=l112 lab=VSS}
 C {lab_pin.sym} 3280 600 0 0 {name=l113 lab=VG}
 C {lab_pin.sym} 3320 600 0 0 {name=l114 lab=VSS}
-T {unit, 196 um2, its own mismatch draw} 3340 640 0 0 0.15 0.15 {}
+T {unit} 3340 640 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 400 0 0 {name=MC2 L=0.5 W=60 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -431,7 +431,7 @@ C {lab_pin.sym} 2380 400 0 0 {name=l117 lab=G2}
 C {lab_pin.sym} 2420 400 0 0 {name=l118 lab=VSS}
 T {gate 1.12 V at 37.8 uA at ss, 0 C, with 26 fF of drain} 2440 440 0 0 0.15 0.15 {}
 T {Segment 3} 3600 300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 600 0 0 {name=M30 L=7 W=28 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 3600 600 0 0 {name=M30 L=3 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -439,8 +439,8 @@ C {lab_pin.sym} 3620 570 0 0 {name=l119 lab=D3}
 C {lab_pin.sym} 3620 630 0 0 {name=l120 lab=VSS}
 C {lab_pin.sym} 3580 600 0 0 {name=l121 lab=VG}
 C {lab_pin.sym} 3620 600 0 0 {name=l122 lab=VSS}
-T {unit, six for 1:6, 1176 um2 a segment for a single pulse within 0.5%} 3640 640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3780 600 0 0 {name=M31 L=7 W=28 nf=4 mult=1
+T {unit, six for 1:6} 3640 640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3780 600 0 0 {name=M31 L=3 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -448,8 +448,8 @@ C {lab_pin.sym} 3800 570 0 0 {name=l123 lab=D3}
 C {lab_pin.sym} 3800 630 0 0 {name=l124 lab=VSS}
 C {lab_pin.sym} 3760 600 0 0 {name=l125 lab=VG}
 C {lab_pin.sym} 3800 600 0 0 {name=l126 lab=VSS}
-T {unit, 196 um2, its own mismatch draw} 3820 640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3960 600 0 0 {name=M32 L=7 W=28 nf=4 mult=1
+T {unit} 3820 640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3960 600 0 0 {name=M32 L=3 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -457,8 +457,8 @@ C {lab_pin.sym} 3980 570 0 0 {name=l127 lab=D3}
 C {lab_pin.sym} 3980 630 0 0 {name=l128 lab=VSS}
 C {lab_pin.sym} 3940 600 0 0 {name=l129 lab=VG}
 C {lab_pin.sym} 3980 600 0 0 {name=l130 lab=VSS}
-T {unit, 196 um2, its own mismatch draw} 4000 640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4140 600 0 0 {name=M33 L=7 W=28 nf=4 mult=1
+T {unit} 4000 640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4140 600 0 0 {name=M33 L=3 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -466,8 +466,8 @@ C {lab_pin.sym} 4160 570 0 0 {name=l131 lab=D3}
 C {lab_pin.sym} 4160 630 0 0 {name=l132 lab=VSS}
 C {lab_pin.sym} 4120 600 0 0 {name=l133 lab=VG}
 C {lab_pin.sym} 4160 600 0 0 {name=l134 lab=VSS}
-T {unit, 196 um2, its own mismatch draw} 4180 640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4320 600 0 0 {name=M34 L=7 W=28 nf=4 mult=1
+T {unit} 4180 640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4320 600 0 0 {name=M34 L=3 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -475,8 +475,8 @@ C {lab_pin.sym} 4340 570 0 0 {name=l135 lab=D3}
 C {lab_pin.sym} 4340 630 0 0 {name=l136 lab=VSS}
 C {lab_pin.sym} 4300 600 0 0 {name=l137 lab=VG}
 C {lab_pin.sym} 4340 600 0 0 {name=l138 lab=VSS}
-T {unit, 196 um2, its own mismatch draw} 4360 640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4500 600 0 0 {name=M35 L=7 W=28 nf=4 mult=1
+T {unit} 4360 640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4500 600 0 0 {name=M35 L=3 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -484,7 +484,7 @@ C {lab_pin.sym} 4520 570 0 0 {name=l139 lab=D3}
 C {lab_pin.sym} 4520 630 0 0 {name=l140 lab=VSS}
 C {lab_pin.sym} 4480 600 0 0 {name=l141 lab=VG}
 C {lab_pin.sym} 4520 600 0 0 {name=l142 lab=VSS}
-T {unit, 196 um2, its own mismatch draw} 4540 640 0 0 0.15 0.15 {}
+T {unit} 4540 640 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3600 400 0 0 {name=MC3 L=0.5 W=60 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -618,3 +618,7 @@ C {sky130_fd_pr/diode.sym} 3400 -1200 0 0 {name=DWD model=diode_pw2nd_05v5 area=
 C {lab_pin.sym} 3400 -1230 0 0 {name=ldd1 lab=WKDD}
 C {lab_pin.sym} 3400 -1170 0 0 {name=ldd2 lab=VSS}
 T {MSW and MH sit in the folded row's upper half, away from their drivers} 3240 -1160 0 0 0.15 0.15 {}
+C {sky130_fd_pr/diode.sym} 3600 -1200 0 0 {name=DA2 model=diode_pw2nd_05v5 area=2.25 perim=6 spiceprefix=X}
+C {lab_pin.sym} 3600 -1230 0 0 {name=lda3 lab=WKB}
+C {lab_pin.sym} 3600 -1170 0 0 {name=lda4 lab=VSS}
+T {a second WKB diode beside MND, whose met3 piece DA does not reach} 3640 -1160 0 0 0.15 0.15 {}
