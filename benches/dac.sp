@@ -7,7 +7,6 @@
 * reference branch alone
 .include $ROOT/build/xschem/ona_sink.spice
 
-.param code = 0
 
 * ------------------------------------------------------------------------------
 * Supplies, reference and awake bias through 1 kOhm
@@ -22,18 +21,15 @@ Rwkb 0    wkb 1k
 * ------------------------------------------------------------------------------
 * Bias, DAC with active-low bit lines through 1 kOhm, reference branch of the sink
 * ------------------------------------------------------------------------------
-.param b0 = 'code - 2*floor(code/2)'
-.param b1 = 'floor(code/2) - 2*floor(code/4)'
-.param b2 = 'floor(code/4) - 2*floor(code/8)'
-.param b3 = 'floor(code/8) - 2*floor(code/16)'
-.param b4 = 'floor(code/16) - 2*floor(code/32)'
-.param b5 = 'floor(code/32) - 2*floor(code/64)'
-Vd0 db0s 0 {vdd*(1-b0)}
-Vd1 db1s 0 {vdd*(1-b1)}
-Vd2 db2s 0 {vdd*(1-b2)}
-Vd3 db3s 0 {vdd*(1-b3)}
-Vd4 db4s 0 {vdd*(1-b4)}
-Vd5 db5s 0 {vdd*(1-b5)}
+* The code is a swept voltage, so one DC sweep walks the 64 codes and each
+* point starts from the last one instead of a fresh operating point.
+Vcode ncode 0 0
+Bd0 db0s 0 v = 'vdd*(1 - (floor(floor(v(ncode) + 0.5)/1) - 2*floor(floor(v(ncode) + 0.5)/2)))'
+Bd1 db1s 0 v = 'vdd*(1 - (floor(floor(v(ncode) + 0.5)/2) - 2*floor(floor(v(ncode) + 0.5)/4)))'
+Bd2 db2s 0 v = 'vdd*(1 - (floor(floor(v(ncode) + 0.5)/4) - 2*floor(floor(v(ncode) + 0.5)/8)))'
+Bd3 db3s 0 v = 'vdd*(1 - (floor(floor(v(ncode) + 0.5)/8) - 2*floor(floor(v(ncode) + 0.5)/16)))'
+Bd4 db4s 0 v = 'vdd*(1 - (floor(floor(v(ncode) + 0.5)/16) - 2*floor(floor(v(ncode) + 0.5)/32)))'
+Bd5 db5s 0 v = 'vdd*(1 - (floor(floor(v(ncode) + 0.5)/32) - 2*floor(floor(v(ncode) + 0.5)/64)))'
 Rd0 db0s db0 1k
 Rd1 db1s db1 1k
 Rd2 db2s db2 1k
@@ -57,15 +53,8 @@ Vibs ibs 0 0.6
 
 .control
 set num_threads=1
-let icode = vector(64)
-let c = 0
-while c < 64
-  alterparam code = $&c
-  reset
-  op
-  let icode[c] = i(vout)
-  let c = c + 1
-end
+dc Vcode 0 63 1
+let icode = i(vout)
 let lsb = (icode[63] - icode[0])/63
 let dnl = vector(63)
 let inl = vector(64)
