@@ -138,8 +138,8 @@ MBB accounts for it. The IDAC node first rises with the wake kick on VREFD, and 
 it rose less (0.20 V against 0.26 V 2 us after WAKE). Extracted runs at ss_cold, ss_hot and
 ff_hot stay within 0.25 us of the figures in Datasheet section 7.1, and tt reads 17.1 us there.
 
-2.9 Single pulses within 1.2% to 1.4% at 3 sigma
-------------------------------------------------
+2.9 Single pulses within 1.2% to 1.4% at 3 sigma (open)
+-------------------------------------------------------
 With 36 um2 mirror units and a 2 um by 2 um input pair, the core mismatch bench read a segment
 share sigma over mean of 0.0038 to 0.0045. An op-amp alone in its loop (cascode and 37.8 uA load,
 40 fixed seeds at tt) showed that the pair was not the only source of offset. At 100 um2 in the
@@ -154,12 +154,14 @@ and MR are 28 um by 7 um in four fingers (1176 um2 a segment). Three attempts we
 10 um by 10 um pair gave 0.0019 to 0.0022 (offset sigma 4.55 mV), the same units with the final
 op-amp 0.0015 to 0.0017, and 28 um by 7 um units 0.0011 to 0.0017. At commit 3900db4 the shares
 read 0.0013 to 0.0015 with an offset sigma of 2.41 mV, and the loop keeps 63.7 degrees or more.
+Every one of these sizes broke the wake at code 1 (entry 2.11), so the core keeps its 36 um2 units
+and its 2 um by 2 um pair (commit 9fb3057), and the share rows stay on the pending list.
 
 2.10 Folded sources delayed the wake
 ------------------------------------
 With MN1 and MN2 at 30 um by 20 um (600 um2 each) the op-amp bias node NB, charged by the 1 uA
-input, carried about 10 pF, and the code-63 wake took 5.0 us to 6.9 us. At 15 um by 10 um it takes
-3.2 us at tt.
+input, carried about 10 pF, and the code-63 wake took 5.0 us to 6.9 us. At 15 um by 10 um it took
+3.2 us at tt. These sizes went with the larger input pair and were not kept (entry 2.11).
 
 2.11 Input pair kicks VREFD at wake (open)
 ------------------------------------------
@@ -180,14 +182,19 @@ of -0.0075 pp, against -0.6 ns, 0.0095% and a met row before. Three op-amps turn
 interphase gap, and the same kick on VREFD is the likely cause, which no run has isolated yet. The
 fix needs VREFD held at the op-amp inputs while they switch, for example by a follower or a
 switch that joins the pairs to VREFD once their tails have settled, and a hand-over of VG that
-does not rest on the code-1 reference current.
+does not rest on the code-1 reference current. Until that change is made and drawn, the core keeps
+its earlier sizes (commit 9fb3057), with which the wake rows read as before.
 
 2.12 Enable lines over the antenna ratio
 ----------------------------------------
 On the layout of commit 3686396 the kit's antenna check in Magic reported nine met3 tracks over
 the ratio of 400: EN0 to EN3 (1,600 to 1,660), ENB0 to ENB3 (4,300 to 4,450) and WKB (2,470),
 each a long track on gates 0.42 um wide. A diode_pw2nd_05v5 of 1.5 um by 1.5 um now sits in the
-row of each of these gates, in the schematics as well, and ``make antenna`` reports no violation.
+row of each of these gates, in the schematics as well. Folding the sink row in two moved the hold
+and follower switches away from their drivers, so WKDB and WKDD carry a diode each too. On the
+earlier sizes (commit 9fb3057) the WKB track beside MND had become a met3 piece of its own, which
+the diode at the end of the row did not reach (ratio 4,740), and a second WKB diode now sits
+beside MND. ``make antenna`` reports no violation.
 
 3 Control and level shifters
 ============================

@@ -10,7 +10,7 @@ Core layout
 ===========
 
 ``ona_core`` holds the mirror array, the four cascodes and the shield, the rest of the sink cell
-and the four regulation op-amps in one flat cell of 345.9 um by 427.0 um (0.148 mm2). It is drawn
+and the four regulation op-amps in one flat cell of 333.3 um by 417.0 um (0.139 mm2). It is drawn
 by one Python script on klayout.db (``make layout``), with its own transistor, tap, contact and
 MIM capacitor functions. Devices stand in rows. Each row has its substrate tie below it and a
 channel of met3 tracks above it, one track a net, reached by met2 risers from the device
@@ -44,7 +44,7 @@ The rows are listed below from the bottom of the cell.
      - every return ends on it, VSS label at its centre
    * - mirror array, 7 rows
      - 24 mirror units and the reference unit MR in a 5 by 5 plan, ring of 24 dummies
-     - unit pitch 31 um by 22 um
+     - unit pitch 10 um by 20.5 um
    * - cascode row
      - MC0 to MC3, then MSH
      - thick oxide (hvi) over the row and its tie
@@ -53,7 +53,7 @@ The rows are listed below from the bottom of the cell.
      - the timer's lines take the lowest tracks
    * - sink row, upper half
      - follower tail, load cascode bias, follower, MSW2, MSW, MH, MRC, MH2, antenna diodes on WKB,
-       WKDB and WKDD
+       WKDB and WKDD (a second WKB diode stands beside MND in the lower half)
      - follower, hold switch and MRC next to the lines of VG, IDAC and VREFD
    * - op-amp rows 0 to 3
      - one op-amp each with its 22 um by 22 um compensation capacitor, antenna diodes on EN_k
@@ -72,10 +72,11 @@ at W = 60 um with six fingers, a cascode's width.
 2 Mirror array
 ==============
 
-Every mirror unit is its own nfet_01v8 (W = 28 um, L = 7 um, four fingers), so each carries its
-own mismatch. A segment holds 1176 um2 of gate, which keeps a single pulse within 0.5% at
-3 sigma (Design faults, section 2.9). Four fingers of 7 um keep every n-diffusion within 15 um of
-the tie below its row (rule LU.2). The two units of each pair sit point-symmetrically about MR at the centre, so every
+Every mirror unit is its own nfet_01v8 (W = 12 um, L = 3 um, two fingers), so each carries its
+own mismatch. A segment holds 216 um2 of gate. Units of 1176 um2 a segment would keep a single
+pulse within 0.5% at 3 sigma, but they and the larger op-amp input pair broke the wake at code 1
+(Design faults, sections 2.9 and 2.11), so the drawing keeps the earlier units. The two units of
+each pair sit point-symmetrically about MR at the centre, so every
 segment's six units share MR's centroid. The plan below gives the segment of each unit, row 4 at
 the top.
 
@@ -135,9 +136,8 @@ symmetrically about MR's return at the centre of the plate. Six dummy-row ties l
 and the seventh, the cascode row, the sink row and the op-amps at the right. The level above must
 take VSS from the centre of the plate.
 
-The estimate below was made on the drawing of commit 0eeb67d, with a unit pitch of 10 um and
-units of 12 um by 3 um. The wider units of this drawing lengthen every unit's track and return in
-the same proportion, so the two units of a pair still see the same source resistance.
+The estimate below was made on the drawing of commit 0eeb67d, whose array and returns the present
+drawing keeps unchanged.
 
 Capacitance-only extraction cannot show a shared resistance, so it is estimated here from the
 sheet and contact resistances of the kit's Magic extraction rules (met4 47 mOhm a square, via
@@ -177,8 +177,8 @@ of a pair's, which keeps the mirror ratio.
 4 Extracted capacitance
 =======================
 
-Magic extracts 5177 fF of wiring capacitance in all, without resistance (``signoff run
-signoff/ona_core.toml`` at commit 115721f). The table below gives the wiring capacitance of the
+Magic extracts 4035 fF of wiring capacitance in all, without resistance (``signoff run
+signoff/ona_core.toml`` at commit 9fb3057). The table below gives the wiring capacitance of the
 nets that the sink cell used to load with wire estimates, summed over every coupling capacitor on
 the net.
 
@@ -200,12 +200,12 @@ the net.
      - 4.1 fF
    * - VREFD
      - 15 fF
-     - 222.7 fF
-     - 83.8 fF
+     - 184.4 fF
+     - 60.9 fF
    * - VG
      - 50 fF
-     - 651.7 fF
-     - 500.1 fF
+     - 310.6 fF
+     - 211.2 fF
 
 The drain and gate lines of each segment are given in the next table from the same extraction.
 
@@ -219,25 +219,25 @@ The drain and gate lines of each segment are given in the next table from the sa
      - G_k, all couplings
      - G_k, to VSS
    * - 0
-     - 294.1 fF
-     - 168.1 fF
-     - 127.6 fF
-     - 66.4 fF
+     - 195.9 fF
+     - 86.3 fF
+     - 128.1 fF
+     - 66.1 fF
    * - 1
-     - 294.3 fF
-     - 161.5 fF
-     - 134.3 fF
-     - 63.6 fF
+     - 203.3 fF
+     - 87.0 fF
+     - 134.8 fF
+     - 63.3 fF
    * - 2
-     - 277.6 fF
-     - 124.9 fF
-     - 142.8 fF
-     - 63.7 fF
+     - 194.9 fF
+     - 64.7 fF
+     - 143.3 fF
+     - 63.4 fF
    * - 3
-     - 337.2 fF
-     - 199.7 fF
-     - 136.9 fF
-     - 68.7 fF
+     - 227.7 fF
+     - 106.7 fF
+     - 137.4 fF
+     - 68.4 fF
 
 Of the 26.9 fF on SINK, part couples to SHG and SHIELD inside MSH, whose drain
 strips run between its gates and its source strips. MSH's drain diffusion is drawn with 0.29 um
@@ -247,9 +247,8 @@ source returns, and up the stack of op-amp rows. D3 reaches the highest op-amp r
 the most. The gate lines G0 to G3 carry nearly the same capacitance to VSS whatever their length,
 so most of it sits in the op-amp row itself, at the output devices and the capacitor's plates.
 The loop bench's wire loads were read from the drawing of commit ab4de2e (D_k 191 fF to 224 fF,
-VREFD 176 fF). With the loads of the drawing before the fold (D_k 273 fF to 333 fF, VREFD 213 fF),
-the phase margin at code 1 reads 60.6 degrees at ff_hot and 62.6 degrees at ss_hot (``signoff
-sim`` of the loop bench on a copy with those loads, commit 3900db4).
+VREFD 176 fF), within 4% of this drawing's except D3 (228 fF against 224 fF) and VREFD (184 fF
+against 176 fF). The loop step bench simulates the extracted core itself.
 
 5 Antenna check
 ===============
@@ -261,9 +260,9 @@ layout or a run that stops before the check has finished fails the target. The e
 to EN3 and ENB0 to ENB3 and the sleep line WKB reach small gates on long met3 tracks, so each has
 a diode_pw2nd_05v5 of 1.5 um by 1.5 um in the row of those gates, and in the schematics. The
 switches MSW and MH stand in the upper half of the folded sink row, away from the inverters that
-drive WKDB and WKDD, so those two lines have diodes as well. At commit 115721f Magic reports no
-violation. Without the diodes it reported nine, with ratios of
-1,603 to 4,447 against the limit of 400.
+drive WKDB and WKDD, so those two lines have diodes as well. Magic reports no violation (commit
+9fb3057). Without the diodes it reported nine, with ratios of 1,326 to 3,702 against the limit of
+400 (Onastim design review, section 4, case D6).
 
 6 Simulation views
 ==================
@@ -279,9 +278,8 @@ VREFD from the table above as its wire loads.
 7 Verification
 ==============
 
-The size above and the runs below are from commit 115721f (``signoff run
-signoff/ona_core.toml`` and ``make antenna``, and ``signoff sim`` of the channel configuration
-where a row names it).
+The size above and the runs below are from commit 9fb3057 (``signoff run
+signoff/ona_core.toml`` and ``make antenna``).
 
 .. list-table::
    :header-rows: 1
@@ -294,13 +292,13 @@ where a row names it).
      - no violation in the kit's KLayout deck or Magic's full rules
      - build/layout/ona_core.gds
    * - signoff run on ona_core, LVS
-     - 174 devices and 24 ports match
+     - 175 devices and 24 ports match
      - xschem netlist of ona_core
    * - make antenna
      - no violation
      - build/layout/ona_core.gds
    * - signoff run on ona_core, fullscale_core, bench core
-     - 151.10 uA to 151.18 uA at the four corners, limits 143.64 uA to 158.76 uA
+     - 151.16 uA to 151.18 uA at the four corners, limits 143.64 uA to 158.76 uA
      - Magic extraction, capacitance only
    * - signoff run on ona_core, fault layout_segment_pair
      - caught by LVS (segment 0 with four units, segment 1 with eight)
