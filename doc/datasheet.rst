@@ -186,10 +186,13 @@ current with SINK at 0.15 V, and COMP stays low until the output falls further.
 Every figure of section 5 names its source. The transistor figures come from ngspice with the
 SKY130 models, ``ona_core`` extracted (capacitance only) and the other cells as schematics. The
 loop figures use the schematics of the sink and op-amps with the extracted wire capacitances,
-because the drawn core joins each op-amp to its cascode gate inside the cell. The model figures
+because the drawn core joins each op-amp to its cascode gate inside the cell, and the loop step
+bench gives a second view of the same loops on the extracted core (the overshoot of each cascode
+gate after a step of 1% of the segment current into its mirror drain). The model figures
 come from the Verilog-A model with parameters from block simulations at the same corner and
 sample (Model of DAC and sink). The sequencer is checked by a self-checking Icarus testbench, a
-reset test, and the stock OpenROAD flow on sky130hd.
+reset test, and the stock OpenROAD flow on sky130hd. The sign-off runs no antenna rules, so
+``make antenna`` runs the kit's antenna check in Magic on the drawn core in every CI run.
 
 The following were not verified:
 
@@ -206,6 +209,8 @@ prints them with every run.
 9 Layout
 ========
 
-The drawn core, 460 um by 393 um at commit 0eeb67d, is shown below (Core layout).
+The drawn core, 333 um by 417 um (0.139 mm2) at commit 9fb3057, is shown below (Core layout).
+The architecture's target of 0.05 mm2, with the op-amps beside their cascodes and guard rings
+around the 5 V row, is not drawn yet.
 
 .. image:: ona_core_layout.png

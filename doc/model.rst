@@ -4,7 +4,7 @@ Model of DAC and sink
 ``model/ona_model.va`` is a Verilog-A model of the DAC and the four-segment sink, compiled by
 OpenVAF in ``make all`` and loaded through the configuration's ``[spice] osdi``. It takes the
 macro's own logic lines (CODE, WAKE, SEG, CATH and ANOD) as voltages and drives the SINK node. It
-uses no event function, so every logic line enters through a smooth step of width 50 mV about
+uses no event function, so every logic line enters through a smooth step of width 100 mV about
 VDD/2, and every table through a smooth interpolation.
 
 1 Equations
@@ -23,9 +23,12 @@ where V is the SINK voltage, g_k(V) is segment k's gain alone (its current into 
 r(V) is the current of the four together over the sum of the four alone, and Q(V) is the charge of
 the SINK capacitance, taken between its one-on and four-on tables by F. Each table holds nine
 levels from 0.5 V to 4.5 V, and the model joins them by straight lines rounded over a tenth of an
-interval. Below about 0.2 V the current falls smoothly to zero. I_edge carries the bridge's charge of
-each phase, q_cath or q_anod, as a pulse of 50 ns at the start of the phase, formed from the phase
-level less a copy of it delayed through an internal RC node.
+interval. Below about 0.2 V the current falls smoothly to zero. I_edge can carry a charge for each
+phase, q_cath or q_anod, as a pulse of 50 ns at the start of the phase, formed from the phase level
+less a copy of it delayed through an internal RC node. The sign-off runs set both to zero, because
+the model stands inside the transistor bridge there (section 3). A 50 mV step stopped the pulse
+runs at a level shifter at ff_hot, where the segments switched too sharply (Design faults, section
+4.15).
 
 Because g_k, r and Q are functions of the SINK voltage, the shield's body current, the output
 resistance and the difference between four segments in the cathodic phase and one in the anodic
@@ -46,29 +49,29 @@ folder and reads them back in the same run. The block runs are given in the foll
      - Circuit
      - Parameters
    * - ``benches/model/dac.sp``
-     - ona_bias and ona_dac into the extracted core, four segments on, SINK at 2.5 V, codes 0, the
-       six single bits and 63 (operating points)
-     - I0 and the bit currents Ib, b = 0 to 5
+     - ona_bias and ona_dac into the extracted core with the comparator on its bias line, four
+       segments on, SINK at 2.5 V, code lines through 1 kOhm, codes 0 and the six single bits in
+       one DC sweep
+     - I0 and the bit currents Ib less I0, b = 0 to 5
    * - ``benches/model/core.sp``
-     - ona_bias, ona_shg and the extracted core, 6.3 uA into IDAC through 1 GOhm, SINK ramped from
-       0.4 V to 4.6 V and back in 100 us each way, four segments on and each one alone
+     - ona_bias, ona_shg, ona_comp and the extracted core, 6.3 uA into IDAC through 1 GOhm, SINK
+       ramped from 0.4 V to 4.6 V and back in 100 us each way, four segments on and each one alone
      - g_k, r (the mean of the two ramps) and Q (half their difference)
-   * - ``benches/model/bridge.sp``
-     - ona_ctrl, ona_bias, ona_shg, the five level shifters and ona_bridge with the model in place
-       of DAC and core, one pulse from the co-simulated sequencer into the electrode
-     - q_cath and q_anod, the phase charges less those of the same pulse behind the ideal
-       switches of ``benches/model/pulses.sp``
 
 3 Model runs
 ------------
 
-``benches/model/pulses.sp`` places the model behind a bridge of smooth switches (200 Ohm) with a
-clamp to 2 V between phases, drives it from the co-simulated sequencer and loads it with the
-electrode (6 kOhm and 7 nF). The bench runs it for four and for 64 pulses at code 63 and prints
-``imbalance_pct``, ``imbalance1_pct`` (each pulse) and ``imbalance64_pct``, with the charges
-integrated by the same product code as the channel bench. At the nominal sample it also runs the
-channel's cathodic bench on transistors and prints ``fs_err_pct``, the model's mean cathodic
-current over that of the transistors, less one.
+``benches/model/pulses.sp`` places the model, in place of DAC and core, inside the macro's own
+ona_ctrl, ona_bias, ona_shg, five level shifters and ona_bridge, drives them from the co-simulated
+sequencer through 1 kOhm and loads the bridge with the electrode (6 kOhm and 7 nF). The bench runs
+it for four pulses at code 63 and prints ``imbalance_pct`` and ``imbalance1_pct`` (each pulse),
+with the charges integrated by the same product code as the channel bench. At the nominal sample
+it also runs the channel's cathodic bench on transistors and prints ``fs_err_pct``, the model's
+mean cathodic current over that of the transistors, less one. The bridge's own phase charges,
+``q_cath_pC`` and ``q_anod_pC``, are printed for the record as the first transistor pulse less
+the same pulse behind the ideal switches of ``benches/model/ideal.sp``, and feed no row. Each
+measurement of the bench (bit currents, four-on ratio, bridge charges, cathodic current and
+full-scale error) is a function of ``onastim/model_params.py`` with tests of its own.
 
 The channel bench (``benches/model.py --channel``, bench ``channel``) makes the same parameters
 and runs the model's four pulses beside the channel deck on transistors. It prints the channel's
@@ -77,5 +80,7 @@ own figures under the names of ``benches/channel_post.py``, the model's four-pul
 transistors'. The channel transient thus runs once for both, and the ``model`` bench stays short
 for the mismatch samples and the planted fault of the core.
 
-The long records (1,024 pulses, every code from 1 to 63) are made by ``make model-records`` and
-given in Model records.
+The long records are made by ``make model-records`` and given in Model records. The 64-pulse
+record runs the model inside the transistor bridge, as the sign-off bench does, and the 1,024-pulse
+record and the sweep over every code from 1 to 63 run it behind the ideal switches carrying the
+bridge's phase charges, because the transistor bridge would take hours there.

@@ -106,7 +106,7 @@ def mismatch(values, row):
 
 def sample_figures(folder):
     """Each mismatch sample's model figures, from the model bench's own run folders."""
-    figures = {"imbalance1_pct": [], "imbalance_pct": [], "imbalance64_pct": []}
+    figures = {"imbalance1_pct": [], "imbalance_pct": []}
     logs = sorted(Path(folder).glob("tt_sample_*/command.log")) or sorted(Path(folder).glob("tt_sample_*.log"))
     for log in logs:
         text = log.read_text()
@@ -127,8 +127,7 @@ def sample_table(count, figures):
              "each in percent.", "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - Figure", "     - Range", "     - Mean", "     - Sigma", "     - Mean less and plus 3 sigma"]
-    names = {"imbalance1_pct": "single pulse (four a sample)", "imbalance_pct": "four pulses",
-             "imbalance64_pct": "64 pulses"}
+    names = {"imbalance1_pct": "single pulse (four a sample)", "imbalance_pct": "four pulses"}
     for name, label in names.items():
         if len(figures[name]) < 2:
             lines += [f"   * - {label}", "     - no figures", "     -", "     -", "     -"]
