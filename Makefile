@@ -45,19 +45,22 @@ build/rtl/ona_seq.vvp: rtl/ona_seq.sv
 
 # ngspice lowers the case of sim_args and leaves $ROOT unexpanded there, and
 # Icarus then waits with no output on a model it cannot open. The card names
-# the model by its absolute path where that holds no capital, and otherwise by
-# its path from a sign-off run folder, six levels below the root. It first
-# includes a marker by the same path, so a path that does not resolve stops
-# ngspice at once. The card is rewritten whenever the checkout moves.
+# the model by its absolute path where that holds no capital, and otherwise
+# through links in a folder under /tmp named by a hash of the checkout's path.
+# It first includes a marker by the same path, so a path that does not resolve
+# stops ngspice at once. The card is rewritten whenever the checkout moves.
 SEQ_MODEL = build/rtl/ona_seq.vvp
-SEQ_RUN   = ../../../../../..
+SEQ_LINKS = /tmp/onastim-$(shell printf '%s' '$(CURDIR)' | md5sum | cut -c1-12)
 
 build/rtl/ona_seq.cosim.spice: $(SEQ_MODEL) FORCE
 	@printf '%s\n' '* ona_seq.vvp.spi  Marker beside the sequencer model, made by make rtl' > $(SEQ_MODEL).spi
 	@root='$(CURDIR)'; \
 	if [ "$$root" = "$$(printf '%s' "$$root" | tr A-Z a-z)" ]; then model="$$root/$(SEQ_MODEL)"; \
-	else model="$(SEQ_RUN)/$(SEQ_MODEL)"; \
-	  echo "note: $$root holds capitals, so the sequencer card reaches its model from sign-off run folders only"; fi; \
+	else mkdir -p $(SEQ_LINKS) && \
+	  ln -sfn "$$root/$(SEQ_MODEL)" $(SEQ_LINKS)/ona_seq.vvp && \
+	  ln -sfn "$$root/$(SEQ_MODEL).spi" $(SEQ_LINKS)/ona_seq.vvp.spi || exit 1; \
+	  model="$(SEQ_LINKS)/ona_seq.vvp"; \
+	  echo "note: $$root holds capitals, so the sequencer card reaches its model through $(SEQ_LINKS)"; fi; \
 	printf '%s\n' '* ona_seq.cosim.spice  Sequencer model card, made by make rtl' \
 	  ".include $$model.spi" \
 	  ".model ona_seq d_cosim simulation=\"ivlng\" sim_args=[\"$$model\"]" > $@.new; \

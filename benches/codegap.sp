@@ -59,8 +59,10 @@ Rseg3 segb  seg3 1k
 * ------------------------------------------------------------------------------
 .include $ROOT/benches/common/electrode.spi
 
-* a charge tolerance of 1 fC, as in the channel bench
-.options reltol=1e-4 abstol=1e-13 chgtol=1e-15
+* A charge tolerance of 10 fC: at 1 fC the step collapsed where WAKE falls
+* and the electrode floats behind the open bridge (ss_hot, with the antenna
+* diodes on the enable lines), while 10 fC moves the figure by 0.0001 points.
+.options reltol=1e-4 abstol=1e-13 chgtol=1e-14
 .save i(vie) v(code5) v(xdut.sink)
 
 .control

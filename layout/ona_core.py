@@ -12,9 +12,6 @@ import klayout.db as db
 SHIELD_W  = 60
 SHIELD_NF = 6
 
-# first device of the sink row's upper half (MPT)
-SINK_FOLD = 20
-
 # ------------------------------------------------------------------------------
 # Layers and rules (um)
 # ------------------------------------------------------------------------------
@@ -403,7 +400,6 @@ def sink_misc():
         ("cap", 32, 16, "s.WKD", "VSS@misc"),                   # CD
         ("p", 0.42, 3, 1, "s.WKD", "s.PB", "WK", "WK"),         # MPD
         ("n", 0.42, 0.15, 1, "s.WKD", "WKB", "VSS@misc"),       # MND
-        ("diode", "WKB"),                                       # DA2
         ("n", 3, 3, 1, "s.TN", "VG", "VSS@misc"),               # MTN
         ("p", 2, 2, 1, "s.TN", "s.TN", "WK", "WK"),             # MTP
         ("p", 2, 2, 1, "s.WKD", "s.TN", "WK", "WK"),            # MTQ
@@ -435,8 +431,6 @@ def sink_misc():
         ("n", 40, 1, 4, "IDAC", "IBN", "VREFD"),                # MRC
         ("n", 0.42, 0.5, 1, "IDAC", "WKB", "VG"),               # MH2
         ("diode", "WKB"),                                       # DA
-        ("diode", "s.WKDB"),                                    # DWB
-        ("diode", "s.WKDD"),                                    # DWD
     ]
 
 
@@ -489,28 +483,14 @@ def cascodes():
 # Floorplan, bottom to top: VSS join, array, cascodes, sink, op-amps
 # ------------------------------------------------------------------------------
 
-def nets_of(devices):
-    names = set()
-    for device in devices:
-        names |= {arg for arg in device[1:] if isinstance(arg, str)}
-    return names
-
-
 def build():
     core = Core()
     core.bus_nets = set(PORTS) | {"VREFD", "VG", "D0", "D1", "D2", "D3"}
     plan = array_plan()
 
-    # The sink row is folded in two at the follower, and the nets of both
-    # halves join on bus lines.
-    misc = sink_misc()
-    fold = SINK_FOLD
-    timer, follower = misc[:fold], misc[fold:]
-    core.bus_nets |= nets_of(timer) & nets_of(follower)
-
     units = [[unit("VSS", "VSS", "VSS")] * 7]
     core.edge = max(core.width(units[0], pitch=UNIT_PITCH), core.width(cascodes(), hv=True),
-                    core.width(timer), core.width(follower), core.width(ota(0)))
+                    core.width(sink_misc()), core.width(ota(0)))
     for r in range(-1, 6):
         base = 8.0 + (r + 1) * ARRAY_PITCH
         units = []
@@ -525,8 +505,7 @@ def build():
         y = core.row(base, units, f"VSS@dummy{r + 1}", pitch=UNIT_PITCH)
         assert r == 5 or y <= base + ARRAY_PITCH, "array rows overlap"
     y = core.row(y + 1.5, cascodes(), "VSS@cascode", hv=True)
-    y = core.row(y + 1.5, timer, "VSS@misc")
-    y = core.row(y, follower, "VSS@misc")
+    y = core.row(y + 1.5, sink_misc(), "VSS@misc")
     for k in range(4):
         y = core.row(y, ota(k), f"VSS@ota{k}")
     core.buses(PORTS, 2.0)

@@ -80,21 +80,32 @@ def check_edges(done):
     assert values["cath_us"] == pytest.approx(20.5e-6, abs=0.1e-6)
 
 
-def test_capitals_run_from_run_folder(tmp_path):
+def links_of(card):
+    """The folder of links that a card names, where it names one."""
+    found = re.search(r'sim_args=\["(/tmp/onastim-[0-9a-f]+)/ona_seq\.vvp"\]', card)
+    return Path(found.group(1)) if found else None
+
+
+def test_capitals_run_anywhere(tmp_path):
     base = tmp_path / "ChipTeam" / "Onastim"
     base.mkdir(parents=True)
     made = checkout(base)
     card = (base / "build/rtl/ona_seq.cosim.spice").read_text()
     assert not re.search(r"sim_args=\[\"[^\"]*[A-Z]", card), card
+    assert links_of(card) is not None, card
     assert "capitals" in made.stdout
     check_edges(run_deck(base, base / RUN_FOLDER))
+    check_edges(run_deck(base, base / "build" / "Records"))
+    shutil.rmtree(links_of(card))
 
 
-def test_capitals_elsewhere_stop_at_once(tmp_path):
+def test_capitals_without_links_stop_at_once(tmp_path):
     base = tmp_path / "Onastim"
     base.mkdir()
     checkout(base)
-    done = run_deck(base, base / "build" / "Records")
+    card = (base / "build/rtl/ona_seq.cosim.spice").read_text()
+    shutil.rmtree(links_of(card))
+    done = run_deck(base, base / RUN_FOLDER)
     assert done.returncode != 0
     assert "ona_seq.vvp.spi" in done.stdout + done.stderr
 

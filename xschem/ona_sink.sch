@@ -611,14 +611,3 @@ C {sky130_fd_pr/diode.sym} 3000 -1200 0 0 {name=DA model=diode_pw2nd_05v5 area=2
 C {lab_pin.sym} 3000 -1230 0 0 {name=lda1 lab=WKB}
 C {lab_pin.sym} 3000 -1170 0 0 {name=lda2 lab=VSS}
 T {WKB reaches MND and MH2 on a long met3 track} 3040 -1160 0 0 0.15 0.15 {}
-C {sky130_fd_pr/diode.sym} 3200 -1200 0 0 {name=DWB model=diode_pw2nd_05v5 area=2.25 perim=6 spiceprefix=X}
-C {lab_pin.sym} 3200 -1230 0 0 {name=ldb1 lab=WKDB}
-C {lab_pin.sym} 3200 -1170 0 0 {name=ldb2 lab=VSS}
-C {sky130_fd_pr/diode.sym} 3400 -1200 0 0 {name=DWD model=diode_pw2nd_05v5 area=2.25 perim=6 spiceprefix=X}
-C {lab_pin.sym} 3400 -1230 0 0 {name=ldd1 lab=WKDD}
-C {lab_pin.sym} 3400 -1170 0 0 {name=ldd2 lab=VSS}
-T {MSW and MH sit in the folded row's upper half, away from their drivers} 3240 -1160 0 0 0.15 0.15 {}
-C {sky130_fd_pr/diode.sym} 3600 -1200 0 0 {name=DA2 model=diode_pw2nd_05v5 area=2.25 perim=6 spiceprefix=X}
-C {lab_pin.sym} 3600 -1230 0 0 {name=lda3 lab=WKB}
-C {lab_pin.sym} 3600 -1170 0 0 {name=lda4 lab=VSS}
-T {a second WKB diode beside MND, whose met3 piece DA does not reach} 3640 -1160 0 0 0.15 0.15 {}
