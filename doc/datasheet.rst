@@ -209,7 +209,7 @@ prints them with every run.
 9 Layout
 ========
 
-The drawn core, 333 um by 417 um (0.139 mm2) at commit 9fb3057, is shown below (Core layout).
+The drawn core, 463 um by 393 um (0.182 mm2) at commit 04bb1cd, is shown below (Core layout).
 The architecture's target of 0.05 mm2, with the op-amps beside their cascodes and guard rings
 around the 5 V row, is not drawn yet.
 

@@ -155,7 +155,7 @@ and MR are 28 um by 7 um in four fingers (1176 um2 a segment). Three attempts we
 op-amp 0.0015 to 0.0017, and 28 um by 7 um units 0.0011 to 0.0017. At commit 3900db4 the shares
 read 0.0013 to 0.0015 with an offset sigma of 2.41 mV, and the loop keeps 63.7 degrees or more.
 Every one of these sizes broke the wake at code 1 (entry 2.11), so the core keeps its 36 um2 units
-and its 2 um by 2 um pair (commit 9fb3057), and the share rows stay on the pending list.
+and its 2 um by 2 um pair (commit 04bb1cd), and the share rows stay on the pending list.
 
 2.10 Folded sources delayed the wake
 ------------------------------------
@@ -183,18 +183,28 @@ interphase gap, and the same kick on VREFD is the likely cause, which no run has
 fix needs VREFD held at the op-amp inputs while they switch, for example by a follower or a
 switch that joins the pairs to VREFD once their tails have settled, and a hand-over of VG that
 does not rest on the code-1 reference current. Until that change is made and drawn, the core keeps
-its earlier sizes (commit 9fb3057), with which the wake rows read as before.
+its earlier sizes (commit 04bb1cd), with which the wake rows read as before.
 
 2.12 Enable lines over the antenna ratio
 ----------------------------------------
 On the layout of commit 3686396 the kit's antenna check in Magic reported nine met3 tracks over
 the ratio of 400: EN0 to EN3 (1,600 to 1,660), ENB0 to ENB3 (4,300 to 4,450) and WKB (2,470),
 each a long track on gates 0.42 um wide. A diode_pw2nd_05v5 of 1.5 um by 1.5 um now sits in the
-row of each of these gates, in the schematics as well. Folding the sink row in two moved the hold
-and follower switches away from their drivers, so WKDB and WKDD carry a diode each too. On the
-earlier sizes (commit 9fb3057) the WKB track beside MND had become a met3 piece of its own, which
-the diode at the end of the row did not reach (ratio 4,740), and a second WKB diode now sits
-beside MND. ``make antenna`` reports no violation.
+row of each of these gates, in the schematics as well, and ``make antenna`` reports no violation
+(commit 04bb1cd).
+
+2.13 Antenna diodes on the hold timer's lines stopped the code-latch bench
+--------------------------------------------------------------------------
+Folding the sink row in two brought the core to 0.139 mm2 but moved the hold and follower
+switches away from the inverters that drive WKDB and WKDD, so those two lines needed antenna
+diodes too. With those diodes the code-latch bench stopped on a step of 1e-19 s at tt, 0.51 us
+after WAKE rose, where the hold timer hands VG over (``signoff run`` on a clean clone of commit
+0213a92). Commenting the two diodes out of the extracted netlist let the same deck run, and a
+10 ns WAKE edge, a 1 us step cap, a tighter charge tolerance or a truncation factor of 28 did not.
+The sink row is unfolded again, which needs no diode on WKDB or WKDD, and the core is 462.6 um
+by 392.6 um (0.182 mm2). The same bench then stopped where WAKE falls at ss_hot, with the electrode
+floating behind the open bridge, until its charge tolerance went from 1 fC to 10 fC, which moves
+its figure by 0.0001 percentage points (commit 04bb1cd).
 
 3 Control and level shifters
 ============================
@@ -282,11 +292,15 @@ ngspice lowers the case of the d_cosim card's argument string. From a checkout u
 a capital letter the absolute path of the compiled sequencer then no longer existed, Icarus could
 not open it, the co-simulated sequencer came up with no ports, and ngspice waited with no output
 until the run's time-out. The card now names the model by its absolute path only where that path
-holds no capital, and otherwise by its path from a sign-off run folder, six levels below the
-project's root. Its first line includes a marker file by the same path, so a path that does not
-resolve stops ngspice at once on a missing include, and the card is rewritten whenever the checkout
-moves. A test builds the card in a copied checkout under a folder with capitals and runs four clock
-cycles of the sequencer there, within a 60 s time-out.
+holds no capital, and otherwise through links in a folder under /tmp named by a hash of the
+checkout's path. A first cut named it by its path from a sign-off run folder, six levels below the
+root, which the sign-off's deck check and the deeper folders of the planted faults could not reach
+(``.ci/run`` on a clean clone of commit 0213a92 under a folder with a capital). The card's first
+line includes a marker file by the same path, so a path that does not resolve stops ngspice at
+once on a missing include, and the card is rewritten whenever the checkout moves. Tests build the
+card in a copied checkout under a folder with capitals, run four clock cycles of the sequencer
+there from two folders within a 60 s time-out, and check that ngspice stops at once once the links
+are gone.
 
 4.8 Charge tests blind to the sign of the imbalance
 ---------------------------------------------------

@@ -10,7 +10,7 @@ Core layout
 ===========
 
 ``ona_core`` holds the mirror array, the four cascodes and the shield, the rest of the sink cell
-and the four regulation op-amps in one flat cell of 333.3 um by 417.0 um (0.139 mm2). It is drawn
+and the four regulation op-amps in one flat cell of 462.6 um by 392.6 um (0.182 mm2). It is drawn
 by one Python script on klayout.db (``make layout``), with its own transistor, tap, contact and
 MIM capacitor functions. Devices stand in rows. Each row has its substrate tie below it and a
 channel of met3 tracks above it, one track a net, reached by met2 risers from the device
@@ -18,9 +18,7 @@ terminals. The tracks of nets that leave a row end on met4 lines at the right-ha
 a net, where every port is labelled. The rows end at a common right edge, so the tracks to the
 lines are short.
 
-The sink row is folded in two at the follower's tail, because in one row it set the width of the
-cell. Nets that both halves use run on met4 lines at the right-hand side like the ports. In the
-sink row the hold timer's lines (WKD, N1, N2, WKDB, WKDD, TN, WK and WKB) take the lowest
+In the sink row the hold timer's lines (WKD, N1, N2, WKDB, WKDD, TN, WK and WKB) take the lowest
 tracks of the channel, with the VDD and VSS tracks above them and the analog nets above those. A
 switch between a timer line and an analog net has its gate contact set 1.5 um further out, so its
 gate riser does not run beside the analog riser up to the channel. Before this the hold switch's
@@ -48,12 +46,9 @@ The rows are listed below from the bottom of the cell.
    * - cascode row
      - MC0 to MC3, then MSH
      - thick oxide (hvi) over the row and its tie
-   * - sink row, lower half
-     - hold timer with CD, follower bias and MPB
-     - the timer's lines take the lowest tracks
-   * - sink row, upper half
-     - follower tail, load cascode bias, follower, MSW2, MSW, MH, MRC, MH2, antenna diodes on WKB,
-       WKDB and WKDD (a second WKB diode stands beside MND in the lower half)
+   * - sink row
+     - hold timer with CD, follower bias and load cascodes, follower, MSW2, MSW, MH, MRC, MH2, antenna
+       diode on WKB
      - follower, hold switch and MRC next to the lines of VG, IDAC and VREFD
    * - op-amp rows 0 to 3
      - one op-amp each with its 22 um by 22 um compensation capacitor, antenna diodes on EN_k
@@ -177,8 +172,8 @@ of a pair's, which keeps the mirror ratio.
 4 Extracted capacitance
 =======================
 
-Magic extracts 4035 fF of wiring capacitance in all, without resistance (``signoff run
-signoff/ona_core.toml`` at commit 9fb3057). The table below gives the wiring capacitance of the
+Magic extracts 3979 fF of wiring capacitance in all, without resistance (``signoff run
+signoff/ona_core.toml`` at commit 04bb1cd). The table below gives the wiring capacitance of the
 nets that the sink cell used to load with wire estimates, summed over every coupling capacitor on
 the net.
 
@@ -200,12 +195,12 @@ the net.
      - 4.1 fF
    * - VREFD
      - 15 fF
-     - 184.4 fF
-     - 60.9 fF
+     - 174.5 fF
+     - 62.4 fF
    * - VG
      - 50 fF
-     - 310.6 fF
-     - 211.2 fF
+     - 327.9 fF
+     - 208.2 fF
 
 The drain and gate lines of each segment are given in the next table from the same extraction.
 
@@ -219,25 +214,25 @@ The drain and gate lines of each segment are given in the next table from the sa
      - G_k, all couplings
      - G_k, to VSS
    * - 0
-     - 195.9 fF
-     - 86.3 fF
-     - 128.1 fF
-     - 66.1 fF
+     - 190.9 fF
+     - 86.4 fF
+     - 123.3 fF
+     - 66.0 fF
    * - 1
-     - 203.3 fF
-     - 87.0 fF
-     - 134.8 fF
-     - 63.3 fF
+     - 198.6 fF
+     - 86.8 fF
+     - 130.0 fF
+     - 63.1 fF
    * - 2
-     - 194.9 fF
-     - 64.7 fF
-     - 143.3 fF
-     - 63.4 fF
+     - 190.1 fF
+     - 64.5 fF
+     - 138.5 fF
+     - 63.2 fF
    * - 3
-     - 227.7 fF
-     - 106.7 fF
-     - 137.4 fF
-     - 68.4 fF
+     - 223.0 fF
+     - 106.4 fF
+     - 133.7 fF
+     - 67.5 fF
 
 Of the 26.9 fF on SINK, part couples to SHG and SHIELD inside MSH, whose drain
 strips run between its gates and its source strips. MSH's drain diffusion is drawn with 0.29 um
@@ -247,8 +242,8 @@ source returns, and up the stack of op-amp rows. D3 reaches the highest op-amp r
 the most. The gate lines G0 to G3 carry nearly the same capacitance to VSS whatever their length,
 so most of it sits in the op-amp row itself, at the output devices and the capacitor's plates.
 The loop bench's wire loads were read from the drawing of commit ab4de2e (D_k 191 fF to 224 fF,
-VREFD 176 fF), within 4% of this drawing's except D3 (228 fF against 224 fF) and VREFD (184 fF
-against 176 fF). The loop step bench simulates the extracted core itself.
+VREFD 176 fF), within 1% of this drawing's. The loop step bench simulates the extracted core
+itself.
 
 5 Antenna check
 ===============
@@ -258,10 +253,8 @@ every drawn cell (the list DRAWN in the Makefile), and ``make check`` runs it be
 Magic reads the cell's GDS, extracts it and runs ``antennacheck``, and any violation, a missing
 layout or a run that stops before the check has finished fails the target. The enable lines EN0
 to EN3 and ENB0 to ENB3 and the sleep line WKB reach small gates on long met3 tracks, so each has
-a diode_pw2nd_05v5 of 1.5 um by 1.5 um in the row of those gates, and in the schematics. The
-switches MSW and MH stand in the upper half of the folded sink row, away from the inverters that
-drive WKDB and WKDD, so those two lines have diodes as well. Magic reports no violation (commit
-9fb3057). Without the diodes it reported nine, with ratios of 1,326 to 3,702 against the limit of
+a diode_pw2nd_05v5 of 1.5 um by 1.5 um in the row of those gates, and in the schematics. Magic
+reports no violation (commit 04bb1cd). Without the diodes it reported nine, with ratios of 1,326 to 3,702 against the limit of
 400 (Onastim design review, section 4, case D6).
 
 6 Simulation views
@@ -278,7 +271,7 @@ VREFD from the table above as its wire loads.
 7 Verification
 ==============
 
-The size above and the runs below are from commit 9fb3057 (``signoff run
+The size above and the runs below are from commit 04bb1cd (``signoff run
 signoff/ona_core.toml`` and ``make antenna``).
 
 .. list-table::
@@ -292,7 +285,7 @@ signoff/ona_core.toml`` and ``make antenna``).
      - no violation in the kit's KLayout deck or Magic's full rules
      - build/layout/ona_core.gds
    * - signoff run on ona_core, LVS
-     - 175 devices and 24 ports match
+     - 172 devices and 24 ports match
      - xschem netlist of ona_core
    * - make antenna
      - no violation
