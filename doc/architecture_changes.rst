@@ -158,3 +158,19 @@ drawn core the timer's lines take the lowest tracks of the sink row's channel, b
 and a switch between a timer line and an analog net has its gate contact set 1.5 um clear of the
 analog riser (Core layout, section 1). The wake rows then read 1.2 us to 2.4 us at every corner
 and code, and standby at ff_hot stays at 61 nA (commit 0eeb67d, Design faults, section 5.7).
+
+12 Model inside the transistor bridge
+=====================================
+
+The model's pulse runs no longer put the model behind smooth switches and an ideal 2 V clamp.
+They carry the macro's own control, bias, shield levels, five level shifters and bridge around
+the model, which stands in for the DAC and core alone, so the model's own edge charges are zero
+there and the bridge block run of section 10 is gone. The bridge's phase charges are still printed
+for the record, as the first transistor pulse less the same pulse behind ideal switches. The
+four-pulse run through the transistor bridge takes about 27 s of analysis a sample against a few
+seconds before, so the 64-pulse record left the sign-off bench for ``make model-records``, which
+runs it through the transistor bridge as well. The comparator now loads its bias line in the
+model's block runs, and the DAC's code lines reach it through 1 kOhm (Onastim design review,
+section 4, case D4). With these changes the whole of ``.ci/run`` took 123.8 CPU minutes and 19.1
+minutes on 8 cores (clean clone of commit 04bb1cd under a folder with a capital), within the
+150 CPU minutes that the architecture (section 5.5) sets aside for the specification's benches.

@@ -217,3 +217,186 @@ extracted core) unless the row names another run.
      - minor
      - The bench passes its code to the analysis, and the expected charge follows it.
      - pytest cases at two codes; the lower-code rows
+
+4 Findings of the review of the built design
+============================================
+
+With the whole specification built, three readers with no part in the work checked it from
+different sides: the model's and the core mismatch bench's figures recomputed from their own
+outputs, the drawn core read with a sign-off run, the kit's antenna check and a hand estimate of
+its returns, and every bench, test and script read against the specification's rules, with
+one-line mutations of the measurement code. The table gives each case, what was done and the
+run or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Every synthetic case had anodic segment factors that add up to four, so the four-pulse
+       imbalance was zero in all of them, and doubling or negating the reported imbalance or the
+       anodic window passed every test.
+     - serious
+     - Synthetic cases with the current of four segments in the cathodic phase against anodic
+       factors that add up to 3.99 (a known +0.25 %), in both orders, and a second anodic current
+       that rises 150 ns late (a known -150 ns window). Each of 22 one-line changes of the analysis
+       and of the post script's figures (a factor of 2 or a flipped sign) now fails a test, where
+       15 had passed.
+     - pytest (charge analysis and the channel's post script)
+   * - D2
+     - The model bench's own measurements had no tests: the full-scale error halved, the bridge
+       charge subtracted the wrong way round, the bit currents taken without the zero-code current
+       and the segment ratio inverted each passed.
+     - serious
+     - The full-scale error, the bridge charges, the bit currents less the zero-code current and
+       the four-on ratio are functions of their own, tested on synthetic simulator output with
+       unequal values in both orders and on missing or garbled input. Each of the four changes
+       above fails two tests.
+     - pytest (the model bench's measurements)
+   * - D3
+     - From a checkout whose path holds a capital letter, ngspice lower-cased the d_cosim card's
+       path to the compiled sequencer, Icarus could not open it, and ``make channel`` waited with
+       no output for over 11 minutes.
+     - serious
+     - The card names the compiled sequencer by a path that survives lower-casing (through links
+       under /tmp where the checkout's path holds a capital), and first includes a marker by the
+       same path, so a path that does not resolve stops ngspice at once.
+     - pytest runs four clock cycles of the sequencer in a copied checkout under a folder with
+       capitals, within 60 s; ``.ci/run`` on a clean clone under such a folder
+   * - D4
+     - Ideal parts stood in for blocks of the macro in sign-off benches: behavioural switches and
+       an ideal 2.0 V clamp around the model, an ideal 0.6 V comparator bias in the core mismatch
+       and model core runs, DAC bit lines driven straight from ideal sources, and CODE5 pulled low
+       through a 1 Ohm switch with no edge.
+     - serious
+     - The model's pulse runs carry ona_ctrl, ona_bias, ona_shg, the five level shifters and
+       ona_bridge around the model, whose own edge charges are zero there. The comparator itself
+       loads the cascode gates and its bias line in the loop, core mismatch and model core runs.
+       Every code line reaches the DAC through 1 kOhm, with a 5 ns edge in the code-latch bench.
+       The 64-pulse record moved to ``make model-records``. The DAC bench still holds the
+       op-amp, comparator and shield-gate bias outputs at ideal 0.6 V, because the real loads
+       cost 47 s a sample against 17 s and left the nominal DNL unchanged.
+     - ``model_single``, ``model_channel``, ``imbalance_mismatch``, ``model_agreement``,
+       ``code_latch``, ``dnl``, ``phase_margin``
+   * - D5
+     - ona_comp was simulated with no estimated wire loads, and the loop bench loaded only D_k,
+       G_k and VREFD, leaving the op-amps' inner nodes bare for the phase margin and UGF rows.
+     - moderate
+     - ona_comp carries 21 estimated wire loads. A loop step bench puts a step of 1 % of the
+       segment current into each mirror drain of the extracted core and holds the cascode gate's
+       overshoot at 13 % or less, the overshoot of a two-pole loop with 55 degrees of margin.
+     - ``comp_rise``, ``comp_fall``, ``comp_false``; ``loop_overshoot`` at codes 1 and 63 at
+       every corner
+   * - D6
+     - Nine met3 tracks of the drawn core exceeded the kit's antenna ratio of 400 (EN0 to EN3 at
+       1,326 to 1,379, ENB0 to ENB3 at 3,557 to 3,702, WKB at 2,469), and the sign-off runs no
+       antenna rules.
+     - serious
+     - A diode_pw2nd_05v5 beside each of those gates, in the schematics too, and ``make antenna``,
+       run by ``make check``, runs the kit's antenna check in Magic on every drawn cell and fails
+       on any violation or on a check that does not finish.
+     - ``make antenna`` in ``.ci/run``; LVS of ``signoff/ona_core.toml``
+   * - D7
+     - The core covered 0.180 mm2 with 4.7 % of it in devices, the op-amps stood above the sink
+       row, away from their cascodes (D_k lines of 210 um to 331 um), and the 5 V cascode row had
+       no guard ring.
+     - moderate
+     - Not drawn yet. A sink row folded in two gave 0.139 mm2, but the antenna diodes that it
+       needed on the hold timer's lines stopped the code-latch bench (Design faults, section
+       2.13), so the core stays at 0.182 mm2 with the op-amps stacked, 0.13 mm2 over the target.
+     - open, listed in the pending list; DRC and LVS of ``signoff/ona_core.toml``
+   * - D8
+     - A single pulse lay within 1.2 % to 1.4 % at 3 sigma. The op-amp's 2 um by 2 um input pair
+       (offset sigma 7.6 mV, 0.040 % of segment current a millivolt) gave 41 % of the variance and
+       the 216 um2 of mirror gate a segment the rest.
+     - moderate
+     - An input pair of 100 um2 and mirror units of 1176 um2 a segment brought the share to a
+       sigma over mean of 0.0015, but each of them alone broke the wake at code 1 (over 25 us
+       against 5 us), so the core keeps its earlier sizes. The fix needs VREFD held at the op-amp
+       inputs while they switch and a VG hand-over that does not rest on the code-1 reference
+       (Design faults, sections 2.9 and 2.11).
+     - ``core_share_0`` to ``core_share_3`` at 0.0017, pending with three attempts recorded;
+       ``wake``
+   * - D9
+     - The four-pulse imbalance times the code is 0.57 to 0.59 at every code at tt, so a fixed
+       0.69 pC a pulse is the whole imbalance and 0.1 % fails below code 6. A pad on each
+       terminal adds to it.
+     - moderate
+     - Target of 0.4 pC a pulse in the fixed mode and 0.2 pC in the scaled mode, rows at codes 4
+       and 8, and the imbalance recorded with 0, 1 and 2 pF on each terminal (Onastim
+       architecture, section 5.2).
+     - later work: the edge charge and the drawn stimulus path; until then ``imbalance_low`` at
+       codes 8, 16 and 32 and the code sweep
+   * - D10
+     - The core mismatch bench took its SINK levels (3.21 V and 2.15 V) from an earlier run at tt,
+       so a design change that moved them left it measuring at stale levels.
+     - minor
+     - The levels stand in one file, and the code-latch bench prints SINK in its own pulse's
+       phases less each level.
+     - ``sink_level_cathodic`` and ``sink_level_anodic`` within 50 mV at tt
+
+5 Findings of the review of the plan beyond the specification
+=============================================================
+
+The additions to the architecture (the fixed-charge and single-pulse targets, the CPU budget of
+CI, the energy and area targets, the whole macro drawn and the scaled stimulus supply) went to one
+more reviewer with no part in them, who worked the cases by hand and ran one DC sweep of MPC at
+ss, 0 C. The architecture carries each fix. Only E3 is built so far, and the table names the work
+that will cover the others.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - At ss, 0 C, 4.5 V and VSC = 1.50 V, MPC with its n-well on VSTIM carries 34 nA at a 0.1 V
+       drop against 34 uA with its well on its source, and a width that carries code 16 would put
+       2 to 4 pF on E2.
+     - serious
+     - An nfet_g5v0d10v5 switch MNC from VSC to E2, its gate driven to VSTIM, carries levels 0
+       and 1, and MPC, unchanged, levels 2 and 3 and the fixed mode.
+     - later work: the scaled supply's ``channel_dvs`` bench at code 63 at every corner and at
+       codes 8 and 32 at tt
+   * - E2
+     - A stored level short from the first instant of a phase (level 0, then CODE raised from 8 to
+       63) loses 95 to 155 pC, 1.3 % to 2.1 % of the pulse, before COMP and a raise can act.
+     - serious
+     - A change of the latched code sets level 3 at the next wake, and LOWER steps down only when
+       a second comparator found headroom to spare at the end of the last cathodic phase.
+     - later work: the deck of the cases of a change (code step from 8 to 63, LOWER with and
+       without headroom)
+   * - E3
+     - The scaled mode's channel runs on top of the present ones would take 208 CPU minutes or
+       more before the converter's edges, the drawn cells and the macro's checks, against 180.
+     - serious
+     - ``.ci/run`` prints its own CPU minutes as its last line. Step caps on the short benches, the
+       DAC's codes in one DC sweep and the 64-pulse record moved out of the model bench brought
+       the whole of ``.ci/run`` to 123.8 CPU minutes and 19.1 minutes on 8 cores (clean clone of
+       commit 04bb1cd), with the model inside the transistor bridge and every corner, code and
+       sample kept, within 150 of the 180 CPU minutes. The scaled mode runs at code 63 at four
+       corners and at codes 8 and 32 at tt, with its cases of a change in one deck.
+     - the CPU line of ``.ci/run``; the README; later work for the scaled mode's runs
+   * - E4
+     - The terminals' swing of about VSTIM less VDD on some 60 fF each gives 0.35 to 0.43 pC a
+       pulse, so precharging SINK alone cannot reach 0.2 pC in the fixed mode.
+     - moderate
+     - 0.4 pC in the fixed mode and 0.2 pC in the scaled mode, where E1 and E2 swing about 0.3 V
+       at level 0, and the assembly's capacitance on E1, E2 and SINK in the channel decks.
+     - later work: the edge charge with the drawn stimulus path, and the assembled macro
+   * - E5
+     - The clamp draws 42 pC times the code a pulse from VSTIM, which the converter does not
+       scale, so the saving at code 32 would be 17 % against 25 %.
+     - moderate
+     - The clamp takes its drain from VSC at levels 1 and 2, a converter efficiency of 70 %, and
+       targets of 25 % at code 32 and 40 % at code 16 with the clamp counted.
+     - later work: the energy rows of the scaled supply at tt

@@ -267,7 +267,7 @@ kick coupled into VG, which took about 0.3 us to recover. With the shield the ca
 longer step, and the droop figure is 0.021% at ss_cold.
 
 4.5 Compliance bench too mild at ff, 0 C
----------------------------------------
+----------------------------------------
 At the crossing ff, 0 C, 1.98 V, 4.5 V (Crossings of the ranges) COMP never rose, so the
 compliance rows had no figure. A development run of the compliance bench there (commit of this
 change) showed why: with E1 pulled to 0.2 V through 100 Ohm, SINK sat at 0.151 V and the sink
@@ -518,7 +518,7 @@ iterations instead of 26,510.
 ---------------------------------------------------------
 The rounded tables and the low-voltage knee used ln(1 + exp(x)) directly. Newton steps that put
 SINK tens of volts away overflowed it, and the bridge run needed 18 iterations a time point. The
-function is now limited outside |x| = 30, where it equals x or exp(x) to double precision.
+function is now limited outside ``|x| = 30``, where it equals x or exp(x) to double precision.
 
 6.4 Bridge run stopped in eight of 50 samples
 ---------------------------------------------

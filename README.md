@@ -72,57 +72,60 @@ time, and a change while WAKE is high takes effect at the next wake.
 ## 2 Results
 
 <!-- results: made by tools/results_table.py -->
-The table below was made by `tools/results_table.py` from `signoff run signoff/onastim.toml` in `.ci/run` on a clean clone of commit d8e3a2d with an empty HOME, with `ona_core` simulated from the capacitance-only extraction of its layout and every other cell from its schematic netlist (the loop and DAC benches use the schematics of the sink and op-amps, because the drawn core joins each op-amp to its cascode gate inside). Model rows come from the Verilog-A model with parameters from block runs at the same corner and sample, and the sequencer rows from Icarus and the stock OpenROAD flow. Each corner gives the worst value there, or the range over segments, pulses and samples. The verdict was SIGNOFF OPEN, with every failing row on the pending list, and the whole of `.ci/run` exited 0 after 28.7 minutes on 8 cores, under the 30-minute aim (the run of commit 38be0ee took 28.9 minutes, those of commits 1ff1b26, f1e0a27 and 3cdbe98 26.6, 28.9 and 30.8 minutes, and the landing run of 1c13a12 33.2 minutes). In the drawn core's own configuration, `signoff run signoff/ona_core.toml` passed (SIGNOFF PASS): DRC clean in both decks, LVS matched, and fullscale_core within its limits at the four corners. The four planted faults (a DAC bit, a core unit drawn narrow, a sequencer stop one pulse early, and a layout pair moved to the wrong segment) were caught. The status words are the sign-off tool's own, which says "on the schematic" for every run in which any cell is simulated from its schematic.
+The table below was made by `tools/results_table.py` from `signoff run signoff/onastim.toml` in `.ci/run` on a clean clone of commit 04bb1cd, under a folder whose path holds a capital letter, with an empty HOME, with `ona_core` simulated from the capacitance-only extraction of its layout and every other cell from its schematic netlist (the loop and DAC benches use the schematics of the sink and op-amps, because the drawn core joins each op-amp to its cascode gate inside, and the loop step bench gives the second view of the loops on the extracted core). Model rows come from the Verilog-A model inside the transistor bridge, with parameters from block runs at the same corner and sample, and the sequencer rows from Icarus and the stock OpenROAD flow. Each corner gives the worst value there, or the range over segments, pulses and samples. The verdict was SIGNOFF OPEN, with every failing row on the pending list, and the whole of `.ci/run` exited 0 after 123.8 CPU minutes and 19.1 minutes on 8 cores, within the CPU budget of 150 minutes. In the drawn core's own configuration, `signoff run signoff/ona_core.toml` passed (SIGNOFF PASS): DRC clean in both decks, LVS matched, and fullscale_core within its limits at the four corners, and `make antenna` found no antenna violation. The four planted faults (a DAC bit, a core unit drawn narrow, a sequencer stop one pulse early, and a layout pair moved to the wrong segment) were caught. The status words are the sign-off tool's own, which says "on the schematic" for every run in which any cell is simulated from its schematic.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
 | function_tt | >= 4 | pulses | 4 |  |  |  | met on the schematic |
 | function | >= 4 | pulses | 4 | 4 | 4 | 4 | met on the schematic |
 | fullscale | >= 143.64 and <= 158.76 | uA | 150.4 | 150 | 150.4 | 150.6 | met on the schematic |
-| droop | <= 0.1 | % |  | 0.0005333 |  |  | met on the schematic |
-| imbalance | >= -0.1 and <= 0.1 | % | 0.009495 | 0.00861 | 0.008959 | 0.0006379 | met on the schematic |
-| imbalance_mismatch | >= -0.1 and <= 0.1 | % | 0.007245, 0.01155 (3sigma of 50 samples) |  |  |  | met on the schematic |
-| wake | <= 5 | us | 1.914 (code 1), 1.343 (code 63) | 2.007 (code 1), 1.708 (code 63) | 2.103 (code 1), 1.539 (code 63) | 1.901 (code 1), 1.235 (code 63) | met on the schematic |
-| standby | <= 200 | nA |  |  |  | 60.87 | met on the schematic |
+| droop | <= 0.1 | % |  | 0.0009333 |  |  | met on the schematic |
+| imbalance | >= -0.1 and <= 0.1 | % | 0.009496 | 0.008615 | 0.008962 | 0.0006413 | met on the schematic |
+| imbalance_mismatch | >= -0.1 and <= 0.1 | % | 0.007323, 0.01192 (3sigma of 50 samples) |  |  |  | met on the schematic |
+| wake | <= 5 | us | 1.931 (code 1), 1.345 (code 63) | 2.027 (code 1), 1.721 (code 63) | 2.13 (code 1), 1.541 (code 63) | 1.925 (code 1), 1.261 (code 63) | met on the schematic |
+| standby | <= 200 | nA |  |  |  | 60.89 | met on the schematic |
 | overhead | <= 120 | uA | 57.68 |  |  |  | met on the schematic |
-| phase_margin | >= 55 | deg | 77.61 to 78.7 (code 1), 87.74 to 87.77 (code 63) | 78.5 to 79.49 (code 1), 87.68 to 87.71 (code 63) | 78.06 to 79.11 (code 1), 87.89 to 87.92 (code 63) | 76.69 to 77.89 (code 1), 87.66 to 87.7 (code 63) | met on the schematic |
-| model_agreement | <= 2 | % | 0.0081 | 0.011 | 0.0081 | 0.0053 | met on the schematic |
+| phase_margin | >= 55 | deg | 77.88 to 78.95 (code 1), 87.8 to 87.82 (code 63) | 78.74 to 79.71 (code 1), 87.73 to 87.75 (code 63) | 78.3 to 79.33 (code 1), 87.94 to 87.97 (code 63) | 77 to 78.18 (code 1), 87.72 to 87.75 (code 63) | met on the schematic |
+| model_agreement | <= 2 | % | 0.0055 | 0.0052 | 0.0048 | 0.0041 | met on the schematic |
 | sequencer_bench | <= 0 |  | 0 |  |  |  | met |
 | sequencer_reset | <= 0 |  | 0 |  |  |  | met |
 | flow_violations | <= 0 |  | 0 |  |  |  | met |
 | flow_setup | >= 0 | ns | 3996, 3999 |  |  |  | met |
 | flow_hold | >= 0 | ns | 0.4041, 0.1196 |  |  |  | met |
-| imbalance_stretch | >= -0.02 and <= 0.02 | % | 0.009495 | 0.00861 | 0.008959 | 0.0006379 | met on the schematic (stretch) |
-| imbalance_mismatch_stretch | >= -0.02 and <= 0.02 | % | 0.007245, 0.01155 (3sigma of 50 samples) |  |  |  | met on the schematic (stretch) |
+| imbalance_stretch | >= -0.02 and <= 0.02 | % | 0.009496 | 0.008615 | 0.008962 | 0.0006413 | met on the schematic (stretch) |
+| imbalance_mismatch_stretch | >= -0.02 and <= 0.02 | % | 0.007323, 0.01192 (3sigma of 50 samples) |  |  |  | met on the schematic (stretch) |
 | dnl | <= 0.5 | LSB | 0.0704 to 0.4322 (30 samples) |  |  |  | met on the schematic (stretch) |
-| comp_rise | <= 2 | us | 0.7546 | 0.6556 | 0.531 | 0.7779 | met on the schematic |
-| comp_fall | <= 2 | us | 0.2606 | 0.1404 | 0.1737 | 0.3719 | met on the schematic |
+| comp_rise | <= 2 | us | 0.7776 | 0.6731 | 0.5464 | 0.8022 | met on the schematic |
+| comp_fall | <= 2 | us | 0.2889 | 0.1621 | 0.1956 | 0.4025 | met on the schematic |
 | comp_quiet | <= 0 |  | 0 | 0 | 0 | 0 | met on the schematic |
-| comp_rise_ff_cold | <= 2 | us |  |  |  | 0.2514 (temp=0 vlow=0 vstim=4.5) | met on the schematic |
-| comp_fall_ff_cold | <= 2 | us |  |  |  | 0.4112 (temp=0 vlow=0 vstim=4.5) | met on the schematic |
+| comp_rise_ff_cold | <= 2 | us |  |  |  | 0.2612 (temp=0 vlow=0 vstim=4.5) | met on the schematic |
+| comp_fall_ff_cold | <= 2 | us |  |  |  | 0.4414 (temp=0 vlow=0 vstim=4.5) | met on the schematic |
 | comp_quiet_ff_cold | <= 0 |  |  |  |  | 0 (temp=0 vlow=0 vstim=4.5) | met on the schematic |
-| wake_ff_cold | <= 5 | us |  |  |  | 2.502 (code 1 temp=0 vstim=4.5), 1.241 (code 63 temp=0 vstim=4.5) | met on the schematic |
+| wake_ff_cold | <= 5 | us |  |  |  | 1.78 (code 1 temp=0 vstim=4.5), 1.242 (code 63 temp=0 vstim=4.5) | met on the schematic |
 | vrefd_ff_cold | >= 0.15 and <= 0.2 | V |  |  |  | 0.1582 (temp=0 vstim=4.5) | met on the schematic |
 | gate_headroom | <= 1.2 | V |  | 1.077 |  |  | met on the schematic |
 | gate_below_vcref | >= 30 | mV | 309.5 | 223.4 | 276.9 | 410.2 | met on the schematic |
 | vrefd | >= 0.15 and <= 0.2 | V | 0.1716 | 0.1643 | 0.1919 | 0.185 | met on the schematic |
-| ugf | >= 1 and <= 3 | MHz | 1.328 to 1.344 (code 1), 1.349 to 1.367 (code 63) | 1.3 to 1.315 (code 1), 1.315 to 1.33 (code 63) | 1.132 to 1.144 (code 1), 1.146 to 1.16 (code 63) | 1.319 to 1.337 (code 1), 1.317 to 1.336 (code 63) | met on the schematic |
-| powerup_charge | >= -1 and <= 1 | pC | -0.008714 | -0.007589 | -0.01145 | -0.01491 | met on the schematic |
-| code_latch | >= -1 and <= 1 | % | 0.00855 | 0.007733 | 0.008472 | -0.0003982 | met on the schematic |
+| ugf | >= 1 and <= 3 | MHz | 1.297 to 1.313 (code 1), 1.316 to 1.333 (code 63) | 1.272 to 1.286 (code 1), 1.284 to 1.298 (code 63) | 1.107 to 1.12 (code 1), 1.12 to 1.132 (code 63) | 1.286 to 1.303 (code 1), 1.282 to 1.3 (code 63) | met on the schematic |
+| loop_overshoot | <= 13 | % | 0.2626 to 0.6188 (code 1), 0 (code 63) | 0.404, 0 (code 1), 0 (code 63) | 0.1461 to 0.4057 (code 1), 0 (code 63) | 0.3516 to 0.8036 (code 1), 0 (code 63) | met on the schematic |
+| powerup_charge | >= -1 and <= 1 | pC | -0.008663 | -0.007585 | -0.01135 | -0.01485 | met on the schematic |
+| code_latch | >= -1 and <= 1 | % | 0.00847 | 0.007666 | 0.008379 | -0.0005044 | met on the schematic |
+| sink_level_cathodic | >= -50 and <= 50 | mV | 1.278 |  |  |  | met on the schematic |
+| sink_level_anodic | >= -50 and <= 50 | mV | -2.993 |  |  |  | met on the schematic |
 | comp_false | <= 0 |  | 0 | 0 | 0 | 0 | met on the schematic |
-| charge_check | >= -0.005 and <= 0.005 | % | 0.0001255 | 8.671e-05 | 0.0001156 | 0.0001206 | met on the schematic |
-| window_cathodic | >= -3 and <= 3 | ns | 3.232 to 3.317 | 2.722 to 2.772 | 3.361 to 3.373 | 3.788 to 3.846 | pending |
-| window_anodic | >= -3 and <= 3 | ns | -0.5992 to -0.5908 | -0.2623 to -0.2535 | -2.19 to -2.178 | -0.6456 to -0.6409 | met on the schematic |
-| model_channel | >= -0.005 and <= 0.005 | pp | -5.2e-05 | 0.00025 | -1.7e-05 | 3.1e-05 | met on the schematic |
-| model_single | >= -0.1 and <= 0.1 | % | 0.009279 to 0.009646 | 0.008737 to 0.008985 | 0.008884 to 0.0091 | 0.000443 to 0.000989 | met on the schematic |
-| wake_long_sleep | <= 5 | us | 2.413 (code 1), 1.313 (code 63) | 1.962 (code 1), 1.671 (code 63) | 2.092 (code 1), 1.513 (code 63) | 1.901 (code 1), 1.235 (code 63) | met on the schematic |
+| charge_check | >= -0.005 and <= 0.005 | % | 0.0001213 | 8.234e-05 | 0.0001113 | 0.000116 | met on the schematic |
+| window_cathodic | >= -3 and <= 3 | ns | 3.231 to 3.316 | 2.721 to 2.772 | 3.361 to 3.372 | 3.787 to 3.845 | pending |
+| window_anodic | >= -3 and <= 3 | ns | -0.5952 to -0.5817 | -0.265 to -0.2621 | -2.193 to -2.176 | -0.6446 to -0.6411 | met on the schematic |
+| model_channel | >= -0.005 and <= 0.005 | pp | 0.000123 | 0.000345 | -4e-06 | 0.000361 | met on the schematic |
+| model_single | >= -0.1 and <= 0.1 | % | 0.009599 to 0.009672 | 0.00894 to 0.00901 | 0.008937 to 0.009012 | 0.000982 to 0.001015 | met on the schematic |
+| wake_long_sleep | <= 5 | us | 2.413 (code 1), 1.33 (code 63) | 2.005 (code 1), 1.692 (code 63) | 2.105 (code 1), 1.53 (code 63) | 1.913 (code 1), 1.256 (code 63) | met on the schematic |
 | function_low | >= 4 | pulses | 4 (code 8), 4 (code 16), 4 (code 32) | 4 (code 8), 4 (code 16), 4 (code 32) | 4 (code 8), 4 (code 16), 4 (code 32) | 4 (code 8), 4 (code 16), 4 (code 32) | met on the schematic |
-| imbalance_low | >= -0.1 and <= 0.1 | % | 0.07248 (code 8), 0.03622 (code 16), 0.01841 (code 32) | 0.06643 (code 8), 0.03309 (code 16), 0.01678 (code 32) | 0.07424 (code 8), 0.03648 (code 16), 0.01805 (code 32) | 0.00341 (code 8), 0.001502 (code 16), 0.001065 (code 32) | met on the schematic |
-| core_share_0 | <= 0.0033 |  | 0.004043 (sigma/mean of 50 samples) |  |  |  | pending |
-| core_share_1 | <= 0.0033 |  | 0.00453 (sigma/mean of 50 samples) |  |  |  | pending |
-| core_share_2 | <= 0.0033 |  | 0.003987 (sigma/mean of 50 samples) |  |  |  | pending |
-| core_share_3 | <= 0.0033 |  | 0.003808 (sigma/mean of 50 samples) |  |  |  | pending |
-| core_rotation | >= -0.01 and <= 0.01 | % | -0.0004273 to -0.0001529 (50 samples) |  |  |  | met on the schematic |
+| imbalance_low | >= -0.1 and <= 0.1 | % | 0.07248 (code 8), 0.03623 (code 16), 0.01842 (code 32) | 0.06644 (code 8), 0.03309 (code 16), 0.01678 (code 32) | 0.07425 (code 8), 0.03648 (code 16), 0.01805 (code 32) | 0.003407 (code 8), 0.0015 (code 16), 0.001065 (code 32) | met on the schematic |
+| core_share_0 | <= 0.0017 |  | 0.004689 (sigma/mean of 50 samples) |  |  |  | pending |
+| core_share_1 | <= 0.0017 |  | 0.00428 (sigma/mean of 50 samples) |  |  |  | pending |
+| core_share_2 | <= 0.0017 |  | 0.005171 (sigma/mean of 50 samples) |  |  |  | pending |
+| core_share_3 | <= 0.0017 |  | 0.003856 (sigma/mean of 50 samples) |  |  |  | pending |
+| core_rotation | >= -0.01 and <= 0.01 | % | -0.0004257 to -0.0001568 (50 samples) |  |  |  | met on the schematic |
 <!-- /results -->
 
 The electrode current and the voltage on the 7 nF capacitor over the four pulses of the channel
@@ -151,11 +154,18 @@ commit 0eeb67d, the channel deck with the model's block runs beside it):
 
     make channel
 
-The tests run pytest on the charge integration, then `signoff run` whole on
-`signoff/onastim.toml` (the channel, kind models) and `signoff/ona_core.toml` (the drawn core,
-kind analog, with DRC, LVS and extraction), and print `signoff/pending`:
+The tests run the kit's antenna check on the drawn core, pytest on the charge integration and
+the model bench's measurements, then `signoff run` whole on `signoff/onastim.toml` (the channel,
+kind models) and `signoff/ona_core.toml` (the drawn core, kind analog, with DRC, LVS and
+extraction), and print `signoff/pending`:
 
     make check
+
+The sign-off runs no antenna rules, so `make antenna` stands in for them. It runs the kit's
+antenna check in Magic on every drawn cell, and any violation, or a check that does not finish,
+fails it. `.ci/run` runs `make all` and `make check` and prints its own CPU minutes (user and
+system time of everything that it ran) beside its wall time as its last line, because a CI
+machine may have fewer cores than this one.
 
 `make seq` runs the sequencer's testbench and reset test, and `make flow` the OpenROAD flow of the
 sequencer (about three minutes on two cores).
