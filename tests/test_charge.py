@@ -106,19 +106,25 @@ def test_phase_high_at_start_fails():
 # Synthetic pulse trains
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name, factors", [("forward.dat", FORWARD), ("reverse.dat", FORWARD[::-1])])
-def test_exact_pulses(name, factors):
+@pytest.mark.parametrize("name, factors, imbalance", [
+    ("forward.dat", FORWARD, 0.0),
+    ("reverse.dat", FORWARD[::-1], 0.0),
+    ("unbalanced.dat", UNBALANCED, IMBALANCE_UNBALANCED),
+    ("unbalanced_reverse.dat", UNBALANCED[::-1], IMBALANCE_UNBALANCED),
+])
+def test_exact_pulses(name, factors, imbalance):
     report = analyse(load(name), code=63)
     assert [pulse.segment for pulse in report.pulses] == [0, 1, 2, 3]
     for pulse, factor in zip(report.pulses, factors):
         assert close(pulse.q_cath, Q_CATH)
         assert close(pulse.q_anod, factor * Q_CATH)
+        assert close(pulse.net, (1 - factor) * Q_CATH)
         assert pulse.imbalance_pct == pytest.approx(100 * (1 - factor), abs=1e-9)
         assert pulse.window_cath_ns == pytest.approx(0, abs=1e-6)
         assert pulse.window_anod_ns == pytest.approx(0, abs=1e-6)
         for charge in pulse.edges.values():
             assert charge == pytest.approx(0, abs=1e-20)
-    assert report.imbalance_pct == pytest.approx(0, abs=1e-9)
+    assert report.imbalance_pct == pytest.approx(imbalance, abs=1e-9)
     assert report.pulses_ok == 4
     assert close(report.overhead_uA, OVERHEAD_UA)
     assert report.q_check_pct == pytest.approx(0, abs=1e-9)
@@ -160,23 +166,6 @@ def test_late_current_edge():
     assert close(first.q_cath, Q_CATH - Q_EDGE_LAG)
     assert report.pulses[1].window_cath_ns == pytest.approx(0, abs=1e-6)
     assert report.imbalance_pct == pytest.approx(-100 * Q_EDGE_LAG / (Q_TOTAL - Q_EDGE_LAG), rel=1e-9)
-
-
-@pytest.mark.parametrize("name, factors", [("unbalanced.dat", UNBALANCED),
-                                           ("unbalanced_reverse.dat", UNBALANCED[::-1])])
-def test_unbalanced_pulses(name, factors):
-    report = analyse(load(name), code=63)
-    assert [pulse.segment for pulse in report.pulses] == [0, 1, 2, 3]
-    for pulse, factor in zip(report.pulses, factors):
-        assert close(pulse.q_cath, Q_CATH)
-        assert close(pulse.q_anod, factor * Q_CATH)
-        assert close(pulse.net, (1 - factor) * Q_CATH)
-        assert pulse.imbalance_pct == pytest.approx(100 * (1 - factor), abs=1e-9)
-        assert pulse.window_cath_ns == pytest.approx(0, abs=1e-6)
-        assert pulse.window_anod_ns == pytest.approx(0, abs=1e-6)
-    assert report.imbalance_pct == pytest.approx(IMBALANCE_UNBALANCED, abs=1e-9)
-    assert report.pulses_ok == 4
-    assert report.q_check_pct == pytest.approx(0, abs=1e-9)
 
 
 def test_unbalanced_worst_pulse_either_order():
