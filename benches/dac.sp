@@ -6,6 +6,7 @@
 * The sink's schematic with its cascode gates at VSS, so the DAC feeds the
 * reference branch alone
 .include $ROOT/build/xschem/ona_sink.spice
+.include $ROOT/build/xschem/ona_ota.spice
 
 
 * ------------------------------------------------------------------------------
@@ -43,13 +44,18 @@ Vout  iout idac 0
 xsink vdd 0 idac ibn wk wkb vrefd d0 d1 d2 d3 0 0 0 0 sink wk ona_sink
 Vsink sink 0 2.5
 
-* op-amp and comparator bias loads
-Vib0 ib0 0 0.6
-Vib1 ib1 0 0.6
-Vib2 ib2 0 0.6
-Vib3 ib3 0 0.6
-Vibc ibc 0 0.6
-Vibs ibs 0 0.6
+* Bias loads: the four op-amps, awake on the mirror drains with their outputs
+* left open (the sink's cascode gates are held at VSS here), the comparator
+* and the shield gate level
+xota0 vdd 0 d0 vrefd g0 ib0 wk wkb ona_ota
+xota1 vdd 0 d1 vrefd g1 ib1 wk wkb ona_ota
+xota2 vdd 0 d2 vrefd g2 ib2 wk wkb ona_ota
+xota3 vdd 0 d3 vrefd g3 ib3 wk wkb ona_ota
+Vcref vcr 0 1.30
+Rcref vcr vcref 10k
+xcomp vdd 0 0 0 0 0 vcref ibc wk wkb comp ona_comp
+Vstim vstim 0 {vstim}
+xshg  vdd vstim 0 ibs wkb shg shc ona_shg
 
 .control
 set num_threads=1

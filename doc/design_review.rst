@@ -278,9 +278,8 @@ run or test that covers it.
        ona_bridge around the model, whose own edge charges are zero there. The comparator itself
        loads the cascode gates and its bias line in the loop, core mismatch and model core runs.
        Every code line reaches the DAC through 1 kOhm, with a 5 ns edge in the code-latch bench.
-       The 64-pulse record moved to ``make model-records``. The DAC bench still holds the
-       op-amp, comparator and shield-gate bias outputs at ideal 0.6 V, because the real loads
-       cost 47 s a sample against 17 s and left the nominal DNL unchanged.
+       The 64-pulse record moved to ``make model-records``. The DAC bench loads the bias outputs
+       with the four op-amps, the comparator and the shield level.
      - ``model_single``, ``model_channel``, ``imbalance_mismatch``, ``model_agreement``,
        ``code_latch``, ``dnl``, ``phase_margin``
    * - D5

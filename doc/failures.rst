@@ -320,8 +320,12 @@ benches held the comparator's bias output at an ideal 0.6 V. Every code line now
 through 1 kOhm, with a 5 ns edge where it moves, and the comparator itself takes its bias and
 loads the cascode gates. The code-latch figure moved from 0.00855% to 0.00856% at tt (with the
 comparator's wire loads of entry 4.10), the DAC's 30 samples gave the same DNL of 0.432 LSB and
-INL of 0.242 LSB at their worst, and the core shares kept their four digits. The DAC bench still
-parks the op-amp, comparator and shield-gate bias outputs of ``ona_bias`` on ideal sources.
+INL of 0.242 LSB at their worst, and the core shares kept their four digits. The DAC bench parked
+the op-amp, comparator and shield-gate bias outputs of ``ona_bias`` on ideal sources a while
+longer, because the real loads made each sample's 64 operating points three times as costly.
+Once the bench walked the codes in one DC sweep, the four op-amps, the comparator and the shield
+level took their place, with the same DNL and INL to six digits in three samples at tt and
+about 40 s a sample (commit of this change).
 
 4.10 Comparator simulated without wire loads
 --------------------------------------------
