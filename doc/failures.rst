@@ -325,7 +325,7 @@ the op-amp, comparator and shield-gate bias outputs of ``ona_bias`` on ideal sou
 longer, because the real loads made each sample's 64 operating points three times as costly.
 Once the bench walked the codes in one DC sweep, the four op-amps, the comparator and the shield
 level took their place, with the same DNL and INL to six digits in three samples at tt and
-about 40 s a sample (commit of this change).
+about 40 s a sample (``signoff sim`` of the DAC bench at tt, commit 7102ff1).
 
 4.10 Comparator simulated without wire loads
 --------------------------------------------
