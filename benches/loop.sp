@@ -59,15 +59,15 @@ xota3 vdd 0 d3 vrefd o3 ib3 en enb ona_ota
 
 * Wire loads taken from the capacitance extraction of the drawn core, since
 * these schematics carry none
-Cx_d0 d0 0 192f
-Cx_d1 d1 0 199f
-Cx_d2 d2 0 191f
-Cx_d3 d3 0 224f
-Cx_g0 g0 0 124f
-Cx_g1 g1 0 131f
-Cx_g2 g2 0 139f
-Cx_g3 g3 0 134f
-Cx_vrefd vrefd 0 176f
+Cx_d0 d0 0 132f
+Cx_d1 d1 0 133f
+Cx_d2 d2 0 117f
+Cx_d3 d3 0 144f
+Cx_g0 g0 0 92f
+Cx_g1 g1 0 95f
+Cx_g2 g2 0 89f
+Cx_g3 g3 0 98f
+Cx_vrefd vrefd 0 125f
 
 * compliance comparator on the cascode gates, as in the macro
 Vcref vcr 0 1.30

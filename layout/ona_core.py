@@ -32,11 +32,11 @@ TRACK       = 0.34     # met3 track width
 TRACK_STEP  = 0.70
 BUS         = 0.60     # met4 bus line width
 BUS_STEP    = 1.20
-RETURN      = 1.00     # met4 VSS return of one unit or block
-RETURN_STEP = 1.60
+RETURN      = 0.80     # met4 VSS return of one unit or block
+RETURN_STEP = 1.20
 JOIN        = 20.0     # height of the VSS join plate
 UNIT_PITCH  = 10.0     # mirror array
-ARRAY_PITCH = 20.5
+ARRAY_PITCH = 17.5
 GAP         = 1.50     # between devices of a row
 GAP_HV      = 2.00
 
@@ -44,6 +44,7 @@ GAP_HV      = 2.00
 SWITCHING = {"s.WKD", "s.N1", "s.N2", "s.WKDB", "s.WKDD", "s.TN", "WK", "WKB"}
 SHIELDS   = {"VDD", "VSS@misc"}
 SENSITIVE = {"IDAC", "VG", "VREFD", "IBN", "s.OUT", "s.OUTS"}
+ENABLES   = {f"{name}{k}" for name in ("EN", "ENB") for k in range(4)}
 
 
 def snap(value):
@@ -80,7 +81,7 @@ def column(low, high, size, pitch, margin):
     """Centres of contacts that fit between low and high."""
     count = max(1, int((high - low - 2 * margin - size) / pitch + 1e-9) + 1)
     span = (count - 1) * pitch
-    start = (low + high) / 2 - span / 2
+    start = snap((low + high) / 2 - span / 2)
     return [snap(start + i * pitch) for i in range(count)]
 
 
@@ -246,10 +247,12 @@ def mim(d, x0, width, length, top, bottom):
 # ------------------------------------------------------------------------------
 
 class Core:
-    def __init__(self):
+    def __init__(self, spine=0.0):
         self.d = Drawing("ona_core")
-        self.taps = {}      # bus net: list of (track y, track right end)
-        self.edge = 0.0
+        self.taps = {}      # bus net: list of (track y, track end at the spine, side)
+        self.edge = 0.0     # left column rows end here
+        self.spine = spine  # right column rows start here
+        self.side = "L"
 
     def width(self, devices, pitch=None, hv=False):
         """Width of a row, from a placement on scratch."""
@@ -259,25 +262,30 @@ class Core:
         return x
 
     def row(self, y0, devices, tie, pitch=None, hv=False):
-        """Place devices at height y0, ending at the bus side; returns the top of the channel."""
+        """Place devices at height y0 against the spine; returns the top of the channel."""
         d = self.d
-        d.shift = snap(self.edge - self.width(devices, pitch, hv))
+        if self.side == "L":
+            d.shift = snap(self.edge - self.width(devices, pitch, hv) - (3.5 if hv else 0.0))
+        else:
+            d.shift = snap(self.spine + 1.0)
         pins, x, heights = self.devices(y0, devices, pitch, hv)
 
-        # substrate tie below the row
+        # substrate tie below the row, a ring round a 5 V row
         tap_y = y0 - 2.9
-        d.box("tap", -0.8, tap_y - 0.205, x, tap_y + 0.205)
-        d.box("psdm", -0.925, tap_y - 0.33, x + 0.125, tap_y + 0.33)
-        d.box("li", -0.76, tap_y - 0.085, x - 0.04, tap_y + 0.085)
-        for cx in column(-0.8, x, 0.17, 0.34, 0.13):
-            d.square("licon", cx, tap_y, 0.17)
-        for cx in column(-0.76, x - 0.04, 0.17, 0.36, 0.03):
-            d.square("mcon", cx, tap_y, 0.17)
-        d.box("m1", -0.8, tap_y - 0.15, x, tap_y + 0.15)
-        pins.append(Pin(tie, -0.5, tap_y))
+        top = y0 + max(heights)
         if hv:
-            d.box("hvi", -1.5, tap_y - 1.0, x + 0.2, y0 + max(heights) + 0.8)
-        top = self.channel(pins, y0 + max(heights) + 1.0)
+            top = rings(d, -0.8, tap_y, x, top + 0.9, pins)
+        else:
+            d.box("tap", -0.8, tap_y - 0.205, x, tap_y + 0.205)
+            d.box("psdm", -0.925, tap_y - 0.33, x + 0.125, tap_y + 0.33)
+            d.box("li", -0.76, tap_y - 0.085, x - 0.04, tap_y + 0.085)
+            for cx in column(-0.8, x, 0.17, 0.34, 0.13):
+                d.square("licon", cx, tap_y, 0.17)
+            for cx in column(-0.76, x - 0.04, 0.17, 0.36, 0.03):
+                d.square("mcon", cx, tap_y, 0.17)
+            d.box("m1", -0.8, tap_y - 0.15, x, tap_y + 0.15)
+        pins.append(Pin(tie, -0.5, tap_y))
+        top = self.channel(pins, top + 1.0)
         d.shift = 0.0
         return top
 
@@ -324,43 +332,151 @@ class Core:
             ty = track_y[net]
             left, right = min(xs) - 0.17, max(xs) + 0.17
             if net in self.bus_nets or net.startswith("VSS"):
-                self.taps.setdefault(net, []).append((ty, right + d.shift))
+                end = right if self.side == "L" else left
+                self.taps.setdefault(net, []).append((ty, end + d.shift, self.side))
             d.box("m3", left, ty - TRACK / 2, right, ty + TRACK / 2)
-        return snap(y_low + 0.5 + len(nets) * TRACK_STEP + 3.5)
+        return snap(y_low + 0.5 + len(nets) * TRACK_STEP + 0.8)
 
     def buses(self, ports, join_y):
-        """Met4 bus lines right of the rows, one per net; VSS lines end on the join."""
+        """Met4 lines in the spine between the columns, one per net; VSS lines end on the join.
+
+        Lines of nets that only one column taps sit on that column's side of the
+        spine, so the tracks of the two columns never cross. Lines whose spans
+        do not overlap share a column of the spine.
+        """
         d = self.d
-        x = self.edge + 3.0
+        sides = {net: {side for _, _, side in taps} for net, taps in self.taps.items()}
+        returns = [net for net in self.taps if net.startswith("VSS")]
+
         # Unit returns in array order, so that the two units of a pair land
-        # symmetrically about the reference's return at the join's centre.
-        units = sorted((net for net in self.taps if net.startswith("VSS@u") or net == "VSS@ref"),
+        # symmetrically about the reference's return.
+        units = sorted((net for net in returns if net.startswith("VSS@u") or net == "VSS@ref"),
                        key=lambda net: 12 if net == "VSS@ref" else 5 * int(net[5]) + int(net[6]))
-        blocks = [net for net in self.taps if net.startswith("VSS") and net not in units]
-        half = len(blocks) // 2
-        returns = blocks[:half] + units + blocks[half:]
-        others = [net for net in self.taps if not net.startswith("VSS")]
-        first = x
+        left_returns = [net for net in returns if sides[net] == {"L"}]
+        right_returns = units + [net for net in returns if sides[net] == {"R"} and net not in units]
+        assert set(left_returns) | set(right_returns) == set(returns), "a return taps both columns"
+        others = [net for net in self.taps if net not in returns]
+        groups = [[net for net in others if sides[net] == {"L"}],
+                  [net for net in others if sides[net] == {"L", "R"}],
+                  [net for net in others if sides[net] == {"R"}]]
+
+        # Lines of small gates next to their column, so their tracks stay short,
+        # and the returns between those lines and the shared ones.
+        order = lambda net: 0 if net in SWITCHING or net in ENABLES else 2 if net in SENSITIVE else 1
+        groups[0].sort(key=order)
+        groups[2].sort(key=lambda net: -order(net))
+        groups = [(groups[0], BUS_STEP), (left_returns, RETURN_STEP), (groups[1], BUS_STEP),
+                  (right_returns, RETURN_STEP), (groups[2], BUS_STEP)]
+
+        spans = {net: (min(t for t, _, _ in self.taps[net]) - 0.3,
+                       max(t for t, _, _ in self.taps[net]) + 0.3) for net in others}
+        assert all(low > join_y + 0.5 for low, _ in spans.values()), "a line reaches the join"
+        place = {}
+        x = self.edge + 3.0
+        for group, step in groups:
+            columns = []
+            for net in group:
+                if net in returns:
+                    columns.append((x, []))
+                    place[net] = x
+                    x += step
+                    continue
+                low, high = spans[net]
+                for column in columns:
+                    if all(high + 1.0 < l or low > h + 1.0 for l, h in column[1]):
+                        column[1].append((low, high))
+                        place[net] = column[0]
+                        break
+                else:
+                    columns.append((x, [(low, high)]))
+                    place[net] = x
+                    x += step
+            x += 0.6
+        self.spine_end = x - BUS_STEP - 0.6 + BUS / 2
+        self.place = place
+
+        # tracks of the two columns must not meet inside the spine
+        left_taps = [(t, place[n]) for n, taps in self.taps.items() for t, _, s in taps if s == "L"]
+        for net, taps in self.taps.items():
+            for ty, _, side in taps:
+                if side == "R":
+                    for other_y, other_x in left_taps:
+                        assert abs(ty - other_y) > 0.7 or place[net] > other_x + 0.7, \
+                            f"track of {net} at {ty} meets a left track"
+
         for net in returns + others:
-            width, step = (RETURN, RETURN_STEP) if net in returns else (BUS, BUS_STEP)
+            width = RETURN if net in returns else BUS
+            x = place[net]
             taps = self.taps[net]
-            for ty, right in taps:
-                d.box("m3", right - 0.2, ty - TRACK / 2, x + 0.2, ty + TRACK / 2)
+            for ty, end, side in taps:
+                if side == "L":
+                    d.box("m3", end - 0.2, ty - TRACK / 2, x + 0.2, ty + TRACK / 2)
+                else:
+                    d.box("m3", x - 0.2, ty - TRACK / 2, end + 0.2, ty + TRACK / 2)
                 via3(d, x, ty)
-            low = join_y if net in returns else min(t for t, _ in taps) - 0.3
-            high = max(t for t, _ in taps) + 0.3
+            low = join_y if net in returns else spans[net][0]
+            high = max(t for t, _, _ in taps) + 0.3
             d.box("m4", x - width / 2, low, x + width / 2, high)
             if net in ports:
                 d.label(net, x, high - 0.2)
-            if net == returns[-1]:
-                last = x
-            if net == "VSS@ref":
-                centre = x
-            x += step
 
-        # the one VSS join, labelled at its centre
+        # the one VSS join, labelled at the reference's return
+        first, last = place[left_returns[0]], place[right_returns[-1]]
         d.box("m4", first - 1.0, join_y - JOIN, last + 1.0, join_y)
-        d.label("VSS", centre, join_y - JOIN / 2)
+        d.label("VSS", place["VSS@ref"], join_y - JOIN / 2)
+
+
+def strip(d, x1, y1, x2, y2, kind, inset=0.0):
+    """Tap strip, horizontal or vertical, with li and met1 over it.
+
+    A vertical strip keeps its contacts inset from its ends, clear of the
+    contacts of the strips that it meets.
+    """
+    d.box("tap", x1, y1, x2, y2)
+    d.box("psdm" if kind == "p" else "nsdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    d.box("li", x1 + 0.04, y1 + 0.04, x2 - 0.04, y2 - 0.04)
+    d.box("m1", x1 + 0.04, y1 + 0.04, x2 - 0.04, y2 - 0.04)
+    if x2 - x1 > y2 - y1:
+        ys = [(y1 + y2) / 2]
+        licons = [(x, ys[0]) for x in column(x1, x2, 0.17, 0.34, 0.12)]
+        mcons = [(x, ys[0]) for x in column(x1 + 0.04, x2 - 0.04, 0.17, 0.36, 0.06)]
+    else:
+        x = (x1 + x2) / 2
+        licons = [(x, y) for y in column(y1 + inset, y2 - inset, 0.17, 0.34, 0.12)]
+        mcons = [(x, y) for y in column(y1 + inset, y2 - inset, 0.17, 0.36, 0.06)]
+    for cx, cy in licons:
+        d.square("licon", snap(cx), cy, 0.17)
+    for cx, cy in mcons:
+        d.square("mcon", snap(cx), cy, 0.17)
+
+
+def ring(d, x1, y1, x2, y2, kind):
+    """Tap ring 0.41 wide whose outer edge is the box given."""
+    w = 0.41
+    strip(d, x1, y1, x2, y1 + w, kind)
+    strip(d, x1, y2 - w, x2, y2, kind)
+    strip(d, x1, y1, x1 + w, y2, kind, inset=w + 0.3)
+    strip(d, x2 - w, y1, x2, y2, kind, inset=w + 0.3)
+
+
+def rings(d, x1, tap_y, x2, y2, pins):
+    """Guard rings of a 5 V row: its p+ tie ring, then an n-well ring on VDD.
+
+    The row's substrate tie becomes the p+ ring, so the ring keeps the row's
+    own return. Returns the top of the n-well ring.
+    """
+    px1, py1, px2, py2 = x1 - 0.7, tap_y - 0.205, x2 - 0.2, y2
+    ring(d, px1, py1, px2, py2, "p")
+    hx1, hy1, hx2, hy2 = px1 - 0.7, py1 - 0.7, px2 + 0.7, py2 + 0.7
+    d.box("hvi", hx1, hy1, hx2, hy2)
+    nx1, ny1, nx2, ny2 = hx1 - 2.9, hy1 - 2.9, hx2 + 2.9, hy2 + 2.9
+    d.box("nwell", nx1, ny1, nx2, ny1 + 1.4)
+    d.box("nwell", nx1, ny2 - 1.4, nx2, ny2)
+    d.box("nwell", nx1, ny1, nx1 + 1.4, ny2)
+    d.box("nwell", nx2 - 1.4, ny1, nx2, ny2)
+    ring(d, nx1 + 0.495, ny1 + 0.495, nx2 - 0.495, ny2 - 0.495, "n")
+    pins.append(Pin("VDD", nx1 + 0.7, ny2 - 0.7))
+    return ny2
 
 
 # ------------------------------------------------------------------------------
@@ -387,78 +503,90 @@ def unit(drain, gate, source):
     return ("n", 12, 3, 2, drain, gate, source)
 
 
-def sink_misc():
-    """Hold timer, follower bias, VG follower, hold switch and reference cascode.
+def sink_rows():
+    """Rest of the sink cell in four rows, each listed from the spine outward.
 
-    The follower, the hold switch and the reference cascode end the row, next
-    to the bus lines of VG, IDAC and VREFD. The timer's nets take the lowest
-    tracks of the channel, below the VDD and VSS tracks, because their edges
-    at the hand-over would otherwise reach IBN and IDAC through the tracks
-    beside them.
+    The hold switches, MRC and the follower bias take the row next to the
+    array, beside the lines of VG, IDAC and VREFD. MND and the timer's
+    drivers start the next row, so WKB, WKDB and WKDD reach their gates on
+    short tracks. The
+    follower's loads are split into halves, crossed over two rows. The timer's
+    nets take the lowest tracks of a channel, below the VDD and VSS tracks,
+    because their edges at the hand-over would otherwise reach IBN and IDAC
+    through the tracks beside them.
     """
-    return [
-        ("cap", 32, 16, "s.WKD", "VSS@misc"),                   # CD
-        ("p", 0.42, 3, 1, "s.WKD", "s.PB", "WK", "WK"),         # MPD
-        ("n", 0.42, 0.15, 1, "s.WKD", "WKB", "VSS@misc"),       # MND
-        ("n", 3, 3, 1, "s.TN", "VG", "VSS@misc"),               # MTN
-        ("p", 2, 2, 1, "s.TN", "s.TN", "WK", "WK"),             # MTP
-        ("p", 2, 2, 1, "s.WKD", "s.TN", "WK", "WK"),            # MTQ
-        ("p", 1, 0.5, 1, "s.N1", "s.WKD", "VDD", "VDD"),        # MV1P
-        ("n", 0.5, 0.5, 1, "s.N1", "s.WKD", "VSS@misc"),        # MV1N
-        ("p", 2.4, 0.5, 1, "s.N2", "s.N1", "VDD", "VDD"),       # MV3P
-        ("n", 0.42, 0.5, 1, "s.N2", "s.N1", "VSS@misc"),        # MV3N
-        ("p", 0.84, 0.5, 1, "s.WKDB", "s.N2", "VDD", "VDD"),    # MV4P
-        ("n", 1.2, 0.5, 1, "s.WKDB", "s.N2", "VSS@misc"),       # MV4N
-        ("p", 3, 0.5, 1, "s.WKDD", "s.WKDB", "VDD", "VDD"),     # MV2P
-        ("n", 2, 0.15, 1, "s.WKDD", "s.WKDB", "VSS@misc"),      # MV2N
+    hold = [
+        ("n", 40, 1, 4, "IDAC", "IBN", "VREFD"),                # MRC
+        ("n", 0.42, 0.5, 1, "IDAC", "WKB", "VG"),               # MH2
+        ("diode", "WKB"),                                       # DA
+        ("n", 1, 0.15, 1, "IDAC", "s.WKDD", "VG"),              # MH
+        ("n", 2, 0.15, 1, "s.OUTS", "s.WKDB", "VG"),            # MSW
+        ("n", 4, 0.15, 1, "s.OUT", "WK", "s.OUTS"),             # MSW2
         ("n", 3.2, 0.5, 1, "IBN", "IBN", "s.NX"),               # MBC
-        ("n", 2, 10.75, 1, "s.NX", "IBN", "VSS@misc"),         # MBB
+        ("n", 2, 10.75, 1, "s.NX", "IBN", "VSS@misc"),          # MBB
         ("n", 3.2, 0.5, 1, "s.PB", "IBN", "s.NQ"),              # MBP
-        ("n", 2, 10.75, 1, "s.NQ", "IBN", "VSS@misc"),         # MBQ
+        ("n", 2, 10.75, 1, "s.NQ", "IBN", "VSS@misc"),          # MBQ
         ("p", 2, 2, 1, "s.PB", "s.PB", "VDD", "VDD"),           # MPB
         ("p", 36, 2, 4, "s.TAIL", "s.PB", "VDD", "VDD"),        # MPT
         ("p", 2, 2, 1, "s.VCAS", "s.PB", "VDD", "VDD"),         # MPC
         ("n", 0.42, 2, 1, "s.VCAS", "s.VCAS", "VSS@misc"),      # MNC
+    ]
+    timer = [
+        ("n", 0.42, 0.15, 1, "s.WKD", "WKB", "VSS@misc"),       # MND
+        ("n", 2, 0.15, 1, "s.WKDD", "s.WKDB", "VSS@misc"),      # MV2N
+        ("p", 3, 0.5, 1, "s.WKDD", "s.WKDB", "VDD", "VDD"),     # MV2P
+        ("n", 1.2, 0.5, 1, "s.WKDB", "s.N2", "VSS@misc"),       # MV4N
+        ("p", 0.84, 0.5, 1, "s.WKDB", "s.N2", "VDD", "VDD"),    # MV4P
+        ("n", 0.42, 0.5, 1, "s.N2", "s.N1", "VSS@misc"),        # MV3N
+        ("p", 2.4, 0.5, 1, "s.N2", "s.N1", "VDD", "VDD"),       # MV3P
+        ("n", 0.5, 0.5, 1, "s.N1", "s.WKD", "VSS@misc"),        # MV1N
+        ("p", 1, 0.5, 1, "s.N1", "s.WKD", "VDD", "VDD"),        # MV1P
+        ("p", 0.42, 3, 1, "s.WKD", "s.PB", "WK", "WK"),         # MPD
+        ("p", 2, 2, 1, "s.WKD", "s.TN", "WK", "WK"),            # MTQ
+        ("p", 2, 2, 1, "s.TN", "s.TN", "WK", "WK"),             # MTP
+        ("n", 3, 3, 1, "s.TN", "VG", "VSS@misc"),               # MTN
+        ("cap", 32, 16, "s.WKD", "VSS@misc"),                   # CD
+    ]
+    follower = [
         ("pl", 16, 4, 2, "s.BA", "IDAC", "s.TAIL", "VDD"),      # MIA
         ("pl", 16, 4, 2, "s.OUT", "s.OUT", "s.TAIL", "VDD"),    # MIB
         ("n", 48, 0.5, 4, "s.BA", "s.VCAS", "s.XA"),            # MCA
         ("n", 48, 0.5, 4, "s.OUT", "s.VCAS", "s.XB"),           # MCB
-        ("n", 480, 1, 48, "s.XA", "s.BA", "VSS@misc"),          # MLA
-        ("n", 480, 1, 48, "s.XB", "s.BA", "VSS@misc"),          # MLB
-        ("n", 4, 0.15, 1, "s.OUT", "WK", "s.OUTS"),             # MSW2
-        ("n", 2, 0.15, 1, "s.OUTS", "s.WKDB", "VG"),            # MSW
-        ("n", 1, 0.15, 1, "IDAC", "s.WKDD", "VG"),              # MH
-        ("n", 40, 1, 4, "IDAC", "IBN", "VREFD"),                # MRC
-        ("n", 0.42, 0.5, 1, "IDAC", "WKB", "VG"),               # MH2
-        ("diode", "WKB"),                                       # DA
+        ("n", 240, 1, 24, "s.XA", "s.BA", "VSS@misc"),          # MLA, first half
+        ("n", 240, 1, 24, "s.XB", "s.BA", "VSS@misc"),          # MLB, first half
     ]
+    loads = [
+        ("n", 240, 1, 24, "s.XB", "s.BA", "VSS@misc"),          # MLB, second half
+        ("n", 240, 1, 24, "s.XA", "s.BA", "VSS@misc"),          # MLA, second half
+    ]
+    return [hold, timer, follower, loads]
 
 
 def ota(k):
-    """One regulation op-amp; its own nets carry the prefix o<k>.
+    """One regulation op-amp in two rows; its own nets carry the prefix o<k>.
 
-    The output stage and the inputs end the row next to the capacitor and the
-    bus lines, which keeps G_k, D_k and VREFD short.
+    The bias row holds the bias branches, the tail source and the capacitor.
+    The signal row ends at the spine with the output stage, every enable
+    switch and the antenna diodes, so it stays low and its small gates see
+    short risers and short EN and ENB tracks.
     """
     n = lambda name: f"o{k}.{name}"
     vss = f"VSS@ota{k}"
-    return [
-        ("n", 1, 0.15, 1, n("NB"), f"EN{k}", f"IB{k}"),         # MSW
-        ("n", 0.42, 0.15, 1, n("NB"), f"ENB{k}", vss),          # MNO
+    bias = [
         ("n", 2, 4, 1, n("NB"), n("NB"), vss),                  # MN0
         ("n", 2, 4, 1, n("PB"), n("NB"), vss),                  # MN3
         ("n", 2, 4, 1, n("VCP"), n("NB"), vss),                 # MN4
         ("n", 0.42, 8, 1, n("VCN"), n("VCN"), vss),             # MNB
-        ("p", 0.42, 0.15, 1, n("PB"), f"EN{k}", "VDD", "VDD"),  # MPO1
-        ("p", 0.42, 0.15, 1, n("VCP"), f"EN{k}", "VDD", "VDD"), # MPO3
         ("p", 2, 2, 1, n("PB"), n("PB"), "VDD", "VDD"),         # MP0
         ("p", 0.5, 2, 1, n("VCP"), n("VCP"), "VDD", "VDD"),     # MPB
         ("p", 2, 2, 1, n("VCN"), n("PB"), "VDD", "VDD"),        # MP5
         ("p", 8, 2, 4, n("TAIL"), n("PB"), "VDD", "VDD"),       # MPT
+        ("cap", 22, 22, f"G{k}", vss),                          # CC
+    ]
+    signal = [
         ("n", 6, 4, 3, n("X1"), n("NB"), vss),                  # MN1
         ("n", 6, 4, 3, n("X2"), n("NB"), vss),                  # MN2
         ("n", 2, 0.5, 1, n("Y1"), n("VCN"), n("X1")),           # MNC1
-        ("p", 0.42, 0.15, 1, n("Y1"), f"EN{k}", "VDD", "VDD"),  # MPO2
         ("p", 2, 2, 1, n("Z1"), n("Y1"), "VDD", "VDD"),         # MP1
         ("p", 2, 2, 1, n("Z2"), n("Y1"), "VDD", "VDD"),         # MP2
         ("p", 2, 0.5, 1, n("Y1"), n("VCP"), n("Z1"), "VDD"),    # MPC1
@@ -466,11 +594,16 @@ def ota(k):
         ("pl", 2, 2, 1, n("X2"), f"D{k}", n("TAIL"), n("TAIL")),  # MIB
         ("n", 2, 0.5, 1, f"G{k}", n("VCN"), n("X2")),           # MNC2
         ("p", 2, 0.5, 1, f"G{k}", n("VCP"), n("Z2"), "VDD"),    # MPC2
+        ("n", 1, 0.15, 1, n("NB"), f"EN{k}", f"IB{k}"),         # MSW
+        ("n", 0.42, 0.15, 1, n("NB"), f"ENB{k}", vss),          # MNO
+        ("p", 0.42, 0.15, 1, n("PB"), f"EN{k}", "VDD", "VDD"),  # MPO1
+        ("p", 0.42, 0.15, 1, n("VCP"), f"EN{k}", "VDD", "VDD"), # MPO3
         ("n", 0.42, 0.15, 1, f"G{k}", f"ENB{k}", vss),          # MOFF
+        ("p", 0.42, 0.15, 1, n("Y1"), f"EN{k}", "VDD", "VDD"),  # MPO2
         ("diode", f"EN{k}"),                                    # DEN
         ("diode", f"ENB{k}"),                                   # DENB
-        ("cap", 22, 22, f"G{k}", vss),                          # CC
     ]
+    return bias, signal
 
 
 def cascodes():
@@ -480,36 +613,70 @@ def cascodes():
 
 
 # ------------------------------------------------------------------------------
-# Floorplan, bottom to top: VSS join, array, cascodes, sink, op-amps
+# Floorplan: op-amps and cascodes left of the spine, array and sink right
 # ------------------------------------------------------------------------------
 
-def build():
-    core = Core()
-    core.bus_nets = set(PORTS) | {"VREFD", "VG", "D0", "D1", "D2", "D3"}
-    plan = array_plan()
+def nets_of(devices):
+    return {arg for device in devices for arg in device[1:] if isinstance(arg, str)}
 
-    units = [[unit("VSS", "VSS", "VSS")] * 7]
-    core.edge = max(core.width(units[0], pitch=UNIT_PITCH), core.width(cascodes(), hv=True),
-                    core.width(sink_misc()), core.width(ota(0)))
+
+def array_rows():
+    """Seven rows of mirror units, the plan inside a ring of dummies."""
+    plan = array_plan()
+    rows = []
     for r in range(-1, 6):
-        base = 8.0 + (r + 1) * ARRAY_PITCH
         units = []
         for c in range(-1, 6):
             who = plan.get((r, c))
             if who is None:
-                units.append(unit(f"VSS@dummy{r + 1}", f"VSS@dummy{r + 1}", f"VSS@dummy{r + 1}"))
+                units.append(unit("VSS@dummy", "VSS@dummy", "VSS@dummy"))
             elif who == "R":
                 units.append(unit("VREFD", "IDAC", "VSS@ref"))
             else:
                 units.append(unit(f"D{who}", "VG", f"VSS@u{r}{c}"))
-        y = core.row(base, units, f"VSS@dummy{r + 1}", pitch=UNIT_PITCH)
-        assert r == 5 or y <= base + ARRAY_PITCH, "array rows overlap"
-    y = core.row(y + 1.5, cascodes(), "VSS@cascode", hv=True)
-    y = core.row(y + 1.5, sink_misc(), "VSS@misc")
-    for k in range(4):
-        y = core.row(y, ota(k), f"VSS@ota{k}")
+        rows.append(units)
+    return rows
+
+
+def place(spine):
+    core = Core(spine)
+    otas = [ota(k) for k in range(4)]
+    sink = sink_rows()
+    every = [devices for pair in otas for devices in pair] + sink + [cascodes()] + array_rows()
+    seen = {}
+    for devices in every:
+        for net in nets_of(devices):
+            seen[net] = seen.get(net, 0) + 1
+    core.bus_nets = (set(PORTS) | {"VREFD", "VG", "D0", "D1", "D2", "D3"}
+                     | {net for net, count in seen.items() if count > 1})
+
+    # left: op-amps 1 and 0, the cascodes, op-amps 2 and 3, signal rows inward
+    # Rows may stand beside the join, as long as their channels clear it.
+    core.side = "L"
+    y = -14.5
+    for k in (1, 0):
+        y = core.row(y, otas[k][0], f"VSS@ota{k}")
+        y = core.row(y, otas[k][1], f"VSS@ota{k}")
+    y = core.row(y + 7.2, cascodes(), "VSS@cascode", hv=True)
+    y += 0.5
+    for k in (2, 3):
+        y = core.row(y, otas[k][1], f"VSS@ota{k}")
+        y = core.row(y, otas[k][0], f"VSS@ota{k}")
+
+    # right: the array on the join, the sink rows above it
+    core.side = "R"
+    for r, units in enumerate(array_rows()):
+        base = -4.0 + r * ARRAY_PITCH
+        y = core.row(base, units, "VSS@dummy", pitch=UNIT_PITCH)
+        assert r == 6 or y <= base + ARRAY_PITCH, "array rows overlap"
+    for devices in sink:
+        y = core.row(y + 1.5, devices, "VSS@misc")
     core.buses(PORTS, 2.0)
     return core
+
+
+def build():
+    return place(place(0.0).spine_end + 2.0)
 
 
 def main():
