@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import sys
+from itertools import permutations
 from pathlib import Path
 
 import klayout.db as db
@@ -37,7 +38,7 @@ RETURN_STEP = 1.20
 JOIN        = 20.0     # height of the VSS join plate
 UNIT_PITCH  = 10.0     # mirror array
 ARRAY_PITCH = 17.5
-GAP         = 1.50     # between devices of a row
+GAP         = 1.00     # between devices of a row
 GAP_HV      = 2.00
 
 # hand-over lines kept off the analog tracks by the supply tracks
@@ -365,6 +366,19 @@ class Core:
         order = lambda net: 0 if net in SWITCHING or net in ENABLES else 2 if net in SENSITIVE else 1
         groups[0].sort(key=order)
         groups[2].sort(key=lambda net: -order(net))
+        # Shared lines in an order where no right-hand track reaches past a
+        # left-hand one at the same height.
+        def height(net, side):
+            return [t for t, _, s in self.taps[net] if s == side]
+
+        def meets(order):
+            return any(abs(left - right) <= 0.7
+                       for i, a in enumerate(order) for b in order[:i]
+                       for left in height(a, "L") for right in height(b, "R"))
+
+        groups[1] = next((list(order) for order in permutations(groups[1]) if not meets(order)), None)
+        assert groups[1] is not None, "no order of the shared lines keeps the columns apart"
+
         groups = [(groups[0], BUS_STEP), (left_returns, RETURN_STEP), (groups[1], BUS_STEP),
                   (right_returns, RETURN_STEP), (groups[2], BUS_STEP)]
 
@@ -510,7 +524,8 @@ def sink_rows():
     array, beside the lines of VG, IDAC and VREFD. MND and the timer's
     drivers start the next row, so WKB, WKDB and WKDD reach their gates on
     short tracks. The
-    follower's loads are split into halves, crossed over two rows. The timer's
+    follower's loads are split into halves, crossed over two rows, with the
+    load cascodes beside the second halves. The timer's
     nets take the lowest tracks of a channel, below the VDD and VSS tracks,
     because their edges at the hand-over would otherwise reach IBN and IDAC
     through the tracks beside them.
@@ -550,12 +565,12 @@ def sink_rows():
     follower = [
         ("pl", 16, 4, 2, "s.BA", "IDAC", "s.TAIL", "VDD"),      # MIA
         ("pl", 16, 4, 2, "s.OUT", "s.OUT", "s.TAIL", "VDD"),    # MIB
-        ("n", 48, 0.5, 4, "s.BA", "s.VCAS", "s.XA"),            # MCA
-        ("n", 48, 0.5, 4, "s.OUT", "s.VCAS", "s.XB"),           # MCB
         ("n", 240, 1, 24, "s.XA", "s.BA", "VSS@misc"),          # MLA, first half
         ("n", 240, 1, 24, "s.XB", "s.BA", "VSS@misc"),          # MLB, first half
     ]
     loads = [
+        ("n", 48, 0.5, 4, "s.BA", "s.VCAS", "s.XA"),            # MCA
+        ("n", 48, 0.5, 4, "s.OUT", "s.VCAS", "s.XB"),           # MCB
         ("n", 240, 1, 24, "s.XB", "s.BA", "VSS@misc"),          # MLB, second half
         ("n", 240, 1, 24, "s.XA", "s.BA", "VSS@misc"),          # MLA, second half
     ]
