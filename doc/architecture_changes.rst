@@ -109,13 +109,17 @@ dummy switch against the hand-over charge helped at ss_hot but took ss_cold to 5
 9 Core floorplan
 ================
 
-The architecture places each op-amp beside its own cascode and the follower and hold switch beside
-the reference unit. The drawn core stacks the four op-amp rows above the sink row, and the follower
-and hold switch end the sink row, so the drain and gate lines of the four segments differ in
-length (190.9 fF to 223.9 fF on D0 to D3 in the extraction). The source returns follow the
-architecture, each unit and each op-amp on its own metal to one join (Core layout, section 3).
-With the extracted capacitances on the loop bench the regulation loops keep 77 degrees of margin
-and a unity-gain frequency of 1.13 MHz at ss_hot (sign-off run of commit ab4de2e).
+The architecture places the mirror array below the cascode row and the four op-amps about the
+array's axes, each beside its own cascode. The drawn core puts the op-amps and the cascode row in
+one column and the array with the rest of the sink cell in another, with a spine of met4 lines
+between them, because every track of a row runs to one spine and two columns facing it never
+cross. Op-amps 0 and 1 stand below the cascode row and op-amps 2 and 3 above it, mirrored, and the
+array's rows face the cascode row across the spine. Op-amps 1 and 3 stand one op-amp away from
+the cascode row, so G1 and G3 run about 100 um in the spine against 45 um and 55 um for G0 and G2
+(Core layout, section 1). The source returns follow the architecture, each unit and each op-amp on
+its own metal to one join (Core layout, section 3). With the extracted capacitances on the loop
+bench the regulation loops keep 80 degrees of margin at code 1 at tt (``signoff sim`` of the loop
+bench on commit 90aff2f, whose extraction is within 5 fF of the present one on these lines).
 
 10 Model bench
 ==============
@@ -154,7 +158,7 @@ it gives VG at opening meets both halves of MH's. The buffer's loads are cascode
 bias VCAS from MPC and MNC), which brings its offset at code 63 from 4.5 mV to 0.7 mV to 1.0 mV
 in operating points of the buffer alone at ss_cold and ff_hot, and MSW2
 and MSW are short (0.15 um) and wide, so VG follows the buffer through the wake kicks. In the
-drawn core the timer's lines take the lowest tracks of the sink row's channel, below VDD and VSS,
+drawn core the timer's lines take the lowest tracks of the hold row's channel, below VDD and VSS,
 and a switch between a timer line and an analog net has its gate contact set 1.5 um clear of the
 analog riser (Core layout, section 1). The wake rows then read 1.2 us to 2.4 us at every corner
 and code, and standby at ff_hot stays at 61 nA (commit 0eeb67d, Design faults, section 5.7).

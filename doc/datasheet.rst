@@ -210,8 +210,9 @@ prints them with every run.
 9 Layout
 ========
 
-The drawn core, 463 um by 393 um (0.182 mm2) at commit 04bb1cd, is shown below (Core layout).
-The architecture's target of 0.05 mm2, with the op-amps beside their cascodes and guard rings
-around the 5 V row, is not drawn yet.
+The drawn core, 261 um by 237 um (0.062 mm2) at commit b2f3eab, is shown below (Core layout). It
+places two op-amps on each side of the cascode row, rings the 5 V row with a p+ and an n-well
+ring, and misses the architecture's target of 0.05 mm2 by 24 %. Every other cell is simulated
+from its schematic.
 
 .. image:: ona_core_layout.png

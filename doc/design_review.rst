@@ -305,10 +305,14 @@ run or test that covers it.
        row, away from their cascodes (D_k lines of 210 um to 331 um), and the 5 V cascode row had
        no guard ring.
      - moderate
-     - Not drawn yet. A sink row folded in two gave 0.139 mm2, but the antenna diodes that it
-       needed on the hold timer's lines stopped the code-latch bench (Design faults, section
-       2.13), so the core stays at 0.182 mm2 with the op-amps stacked, 0.13 mm2 over the target.
-     - open, listed in the pending list; DRC and LVS of ``signoff/ona_core.toml``
+     - Redrawn at 261 um by 237 um (0.062 mm2, 11.4 % in devices, commit b2f3eab): op-amps 0 and
+       1 below the cascode row and 2 and 3 above it, mirrored, with their signal rows facing it;
+       the array and the rest of the sink cell, folded into four rows, across a met4 spine; a p+
+       ring on the row's own return and an n-well ring on VDD. D_k runs 87 um to 155 um and G_k
+       45 um to 104 um in the spine, with 116 fF to 143 fF and 88 fF to 96 fF extracted (Core
+       layout). The area misses the target by 24 %, mostly spine and capacitors.
+     - ``core_area`` in the pending list; DRC, LVS, fullscale_core and the layout fault of
+       ``signoff/ona_core.toml``; ``make antenna``
    * - D8
      - A single pulse lay within 1.2 % to 1.4 % at 3 sigma. The op-amp's 2 um by 2 um input pair
        (offset sigma 7.6 mV, 0.040 % of segment current a millivolt) gave 41 % of the variance and

@@ -206,6 +206,18 @@ by 392.6 um (0.182 mm2). The same bench then stopped where WAKE falls at ss_hot,
 floating behind the open bridge, until its charge tolerance went from 1 fC to 10 fC, which moves
 its figure by 0.0001 percentage points (commit 04bb1cd).
 
+2.14 Small gates in tall rows over the antenna ratio
+----------------------------------------------------
+The first cut of the present floorplan (0.083 mm2) failed the antenna check at six gates. MPO2 of
+each op-amp, a gate 0.42 um by 0.15 um at the end of the signal row, which also held the 22 um by
+22 um capacitor, reached its channel on a met2 riser of about 36 um, a ratio of 412 against 400.
+MND, whose WKB track crossed the 31 um of unit returns to reach its line in the spine, read 2,257
+on met3, and MH on WKDD 786. The capacitor moved to the bias row and every enable switch with the
+two diodes to the spine end of the low signal row. In the spine the returns now stand between the
+shared lines and the lines that only one column uses, and MND and the timer's drivers start the
+timer row, so WKB, WKDB and WKDD reach their gates on tracks of a few microns and need no diode
+of their own. ``make antenna`` then reported no violation (commits 90aff2f and b2f3eab).
+
 3 Control and level shifters
 ============================
 

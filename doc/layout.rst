@@ -10,59 +10,89 @@ Core layout
 ===========
 
 ``ona_core`` holds the mirror array, the four cascodes and the shield, the rest of the sink cell
-and the four regulation op-amps in one flat cell of 462.6 um by 392.6 um (0.182 mm2). It is drawn
-by one Python script on klayout.db (``make layout``), with its own transistor, tap, contact and
-MIM capacitor functions. Devices stand in rows. Each row has its substrate tie below it and a
-channel of met3 tracks above it, one track a net, reached by met2 risers from the device
-terminals. The tracks of nets that leave a row end on met4 lines at the right-hand side, one line
-a net, where every port is labelled. The rows end at a common right edge, so the tracks to the
-lines are short.
+and the four regulation op-amps in one flat cell of 260.6 um by 237.4 um (0.062 mm2), of which
+11.4 % is device diffusion and capacitor. It is drawn by one Python script on klayout.db (``make
+layout``), with its own transistor, tap, contact and MIM capacitor functions. Devices stand in
+rows. Each row has its substrate tie below it and a channel of met3 tracks above it, one track a
+net, reached by met2 risers from the device terminals. The rows stand in two columns with a spine
+of met4 lines between them, one line a net, where every port is labelled. Rows of the left column
+end at the spine and rows of the right column start at it, so every track to the spine is short,
+and a line serves only the rows that it joins, so lines whose spans do not overlap share a place in
+the spine. Lines of nets that only one column uses sit on that column's side of the spine, and the
+script checks that no track of one column meets a track of the other.
 
-In the sink row the hold timer's lines (WKD, N1, N2, WKDB, WKDD, TN, WK and WKB) take the lowest
-tracks of the channel, with the VDD and VSS tracks above them and the analog nets above those. A
-switch between a timer line and an analog net has its gate contact set 1.5 um further out, so its
-gate riser does not run beside the analog riser up to the channel. Before this the hold switch's
-gate line ran 38 um beside the IDAC riser and the IBN track (3.4 fF and 19 fF). In the extraction
-of commit 0eeb67d it couples 0.7 fF to IDAC and 0.2 fF to IBN (Design faults, section 5.7).
+The left column holds the op-amps and the cascode row. Op-amps 0 and 1 stand below the cascode row
+and op-amps 2 and 3 above it, mirrored, so that each op-amp's signal row (input pair, output stage,
+enable switches) faces the cascode row and op-amps 0 and 2 touch it. The right column holds the
+mirror array on the VSS join and above it the rest of the sink cell, folded into four rows. The
+array's rows face the cascode row across the spine, so the drain lines D0 to D3 run 87 um to 155 um
+in the spine and the gate lines G0 to G3 45 um to 104 um (against 210 um to 331 um and 92 um to
+212 um in the earlier drawing).
+
+The cascode row is ringed by its substrate tie, drawn as a p+ ring on the row's own return, inside
+the thick-oxide layer, and by an n-well ring on VDD 1.5 um outside that layer, which collects
+carriers between the 5 V row and the 1.8 V devices.
+
+In the hold row the hold timer's lines (WKDB, WKDD, WK and WKB) take the lowest tracks of the
+channel, with the VDD and VSS tracks above them and the analog nets above those. A switch between
+a timer line and an analog net has its gate contact set 1.5 um further out, so its gate riser does
+not run beside the analog riser up to the channel. In the spine the lines of the timer are kept on
+the far side of the right column's lines from IDAC, VG and IBN.
 
 .. image:: ona_core_layout.png
    :width: 60%
 
-The rows are listed below from the bottom of the cell.
+The rows are listed below, each column from the bottom of the cell.
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 45 30
+   :widths: 22 48 30
 
    * - Row
      - Contents
      - Note
    * - VSS join
-     - met4 plate, 61.2 um by 20 um
-     - every return ends on it, VSS label at its centre
-   * - mirror array, 7 rows
+     - met4 plate, 20 um high, below the spine
+     - every return ends on it, VSS label at MR's return
+   * - left: op-amps 1 and 0
+     - two rows each: the bias row (bias branches, tail source and the 22 um by 22 um
+       compensation capacitor) and the signal row (input pair, folded cascode, output stage,
+       every enable switch and the antenna diodes on EN_k and ENB_k)
+     - signal row next to the cascode row
+   * - left: cascode row
+     - MC0 to MC3, then MSH, p+ ring, thick oxide, n-well ring
+     - between the op-amps
+   * - left: op-amps 2 and 3
+     - as op-amps 0 and 1, rows in the reverse order
+     - signal row next to the cascode row
+   * - right: mirror array, 7 rows
      - 24 mirror units and the reference unit MR in a 5 by 5 plan, ring of 24 dummies
-     - unit pitch 10 um by 20.5 um
-   * - cascode row
-     - MC0 to MC3, then MSH
-     - thick oxide (hvi) over the row and its tie
-   * - sink row
-     - hold timer with CD, follower bias and load cascodes, follower, MSW2, MSW, MH, MRC, MH2, antenna
-       diode on WKB
-     - follower, hold switch and MRC next to the lines of VG, IDAC and VREFD
-   * - op-amp rows 0 to 3
-     - one op-amp each with its 22 um by 22 um compensation capacitor, antenna diodes on EN_k
-       and ENB_k
-     - drawn alike, inputs and output stage next to the capacitor
+     - unit pitch 10 um by 17.5 um
+   * - right: hold row
+     - MRC, MH2 with the antenna diode on WKB, MH, MSW, MSW2, follower bias
+     - next to the lines of VG, IDAC and VREFD
+   * - right: timer row
+     - MND, the timer's inverters MV2 to MV1, MPD, MTQ, MTP, MTN and CD
+     - drivers of WKDB and WKDD beside the spine
+   * - right: follower row
+     - MIA, MIB, MCA, MCB and the first halves of MLA and MLB
+     -
+   * - right: load row
+     - the second halves of MLB and MLA
+     - halves crossed over the two rows
 
-The Onastim architecture (section 7) places each op-amp beside its own cascode and the follower
-and hold switch beside the reference unit. In this first layout the op-amp rows are stacked above
-the sink row, and the follower and hold switch end the sink row, so the drain and gate lines of
-the four segments differ in length (section 4).
+The small gates of the enable switches sit in the low signal row next to the spine and the
+capacitor in the bias row, because a tall row gives each gate a long met2 riser (Design faults,
+section 2.14). MLA and MLB are each drawn as two halves of 24 fingers, which extraction joins into
+the schematic's 48.
 
 MSH takes its width and fingers from two constants at the top of the script and ends its row, so
 a change of its size redraws MSH alone and the cascodes keep their shape and spacing. It is drawn
 at W = 60 um with six fingers, a cascode's width.
+
+The core misses the architecture's 0.05 mm2 by 24 %. The spine takes 75 um of the width, 30 um of
+it the 25 unit and reference returns that the single-point return asks for, and the four
+capacitors, one in each bias row, set most of the left column's height.
 
 2 Mirror array
 ==============
@@ -73,7 +103,7 @@ pulse within 0.5% at 3 sigma, but they and the larger op-amp input pair broke th
 (Design faults, sections 2.9 and 2.11), so the drawing keeps the earlier units. The two units of
 each pair sit point-symmetrically about MR at the centre, so every
 segment's six units share MR's centroid. The plan below gives the segment of each unit, row 4 at
-the top.
+the top and column 0 next to the spine.
 
 .. list-table::
    :header-rows: 1
@@ -116,66 +146,67 @@ the top.
      - 3
      - 2
 
-A ring of dummy units with gate, source and drain on VSS surrounds the plan, so every active unit
-sees the same neighbours. The array rows stand at one pitch, so the pairs stay symmetric in both
+A ring of dummy units with gate, source and drain on one VSS return of their own surrounds the
+plan, so every active unit sees the same neighbours. The array rows stand at one pitch, so the pairs stay symmetric in both
 directions.
 
 3 Source returns
 ================
 
 Every unit's source, MR's source and every op-amp's VSS run on their own metal to the join: the
-source bar (met1), one met2 riser, one met3 track and one met4 return 1 um wide. No metal is
+source bar (met1), one met2 riser, one met3 track and one met4 return 0.8 um wide. No metal is
 shared between segments before the join, where the returns land side by side at a pitch of
-1.6 um. The unit returns are ordered as the array, so the two units of a pair land
-symmetrically about MR's return at the centre of the plate. Six dummy-row ties land at the left,
-and the seventh, the cascode row, the sink row and the op-amps at the right. The level above must
-take VSS from the centre of the plate.
-
-The estimate below was made on the drawing of commit 0eeb67d, whose array and returns the present
-drawing keeps unchanged.
+1.2 um. The unit returns are ordered as the array, so the two units of a pair land
+symmetrically about MR's return. The op-amps and the cascode row land at the left end of the
+plate, beyond the lines of D0 to D3, VREFD and VDD, and the dummies and the rest of the sink cell
+at the right end. The level above must take VSS from the plate at MR's return, where the VSS
+label stands.
 
 Capacitance-only extraction cannot show a shared resistance, so it is estimated here from the
-sheet and contact resistances of the kit's Magic extraction rules (met4 47 mOhm a square, via
-4.5 Ohm, via2 and via3 3.41 Ohm, diffusion contact 185 Ohm, mcon 9.3 Ohm). The plate carries
-3.76 mOhm a pitch between landings. At code 63 every unit carries 6.3 uA, and the section next
-to the k-th landing from one end of the units carries k units' current.
+sheet and contact resistances of the kit's Magic extraction rules (met3 and met4 47 mOhm a square,
+via 4.5 Ohm, via2 and via3 3.41 Ohm, diffusion contact 185 Ohm, mcon 9.3 Ohm) and the drawing of
+commit b2f3eab. The plate carries 2.82 mOhm a pitch between landings. At code 63 every unit
+carries 6.3 uA, and the section next to the k-th landing from one end of the units carries the
+current of the active units beyond it. The op-amps' current crosses the twelve landings of the
+left half on its way to MR's return.
 
 .. list-table::
    :header-rows: 1
    :widths: 50 25 25
 
-   * - Shared path at the outermost unit landing
+   * - Shared path at the outermost unit landing, left half
      - Four segments
      - One segment
    * - units landing on the same half of the plate
-     - 1.85 uV
-     - 0.14 uV to 0.78 uV
-   * - four op-amps at about 10 uA each, across twelve pitches
-     - 1.80 uV
-     - 0.45 uV
+     - 1.39 uV
+     - 0.32 uV to 0.37 uV
+   * - op-amps at about 10 uA each, across twelve pitches
+     - 1.35 uV
+     - 0.34 uV
 
 The op-amp current is taken from its device ratios (1 uA in each of four bias branches, 3 uA in
-each folding branch). The sink row's own current does not depend on the segments. The drop at
-the far unit therefore changes by at most 3.1 uV with the number of active segments, which moves
-its current by 0.004% at a gm/Id of 12 per volt, against 0.095% for a met1 strap of 1.25 Ohm a
-pitch shared by five units (design review, case C4).
+each folding branch). The current of the cascode row and the rest of the sink cell does not
+depend on the segments. The drop at the far unit therefore changes by at most 2.1 uV with the
+number of active segments, which moves its current by 0.003% at a gm/Id of 12 per volt, against
+0.095% for a met1 strap of 1.25 Ohm a pitch shared by five units (design review, case C4). The
+right half carries the units' term alone (1.39 uV and 0.32 uV to 0.37 uV).
 
 Each unit's own return is not shared but is not small. For the unit farthest from the join it is
-about 44 Ohm (diffusion contacts 5.4 Ohm, mcon 0.3 Ohm, vias 11.3 Ohm, the met2 riser up to
-6.7 Ohm, 104 um of met3 track 14.3 Ohm, 119 um of met4 return 5.6 Ohm), which drops 275 uV at
+about 39 Ohm (diffusion contacts 5.4 Ohm, mcon 0.3 Ohm, vias 11.3 Ohm, the met2 riser up to
+6.9 Ohm, 68 um of met3 track 9.4 Ohm, 96 um of met4 return 5.7 Ohm), which drops 246 uV at
 6.3 uA and lowers that unit's current by about 0.3%. That drop follows the unit's own current
 only, so it is the same in the cathodic and anodic phases and for any number of active segments.
-The track and the return grow linearly across the array, so the two units of a pair carry the
-same total and every segment sees the same source resistance. MR's return is about the average
-of a pair's, which keeps the mirror ratio.
+The track grows with the unit's column and the return with its row, so the track and return of
+the two units of a pair add up to 24.1 Ohm to 24.2 Ohm for every pair and every segment sees the same source
+resistance. MR's track and return come to 12.1 Ohm, half a pair's, which keeps the mirror ratio.
 
 4 Extracted capacitance
 =======================
 
-Magic extracts 3979 fF of wiring capacitance in all, without resistance (``signoff run
-signoff/ona_core.toml`` at commit 04bb1cd). The table below gives the wiring capacitance of the
-nets that the sink cell used to load with wire estimates, summed over every coupling capacitor on
-the net.
+Magic extracts 2948 fF of wiring capacitance in all, without resistance (``signoff run
+signoff/ona_core.toml`` at commit b2f3eab, against 3979 fF in the earlier drawing). The table below
+gives the wiring capacitance of the nets that the sink cell used to load with wire estimates,
+summed over every coupling capacitor on the net.
 
 .. list-table::
    :header-rows: 1
@@ -187,20 +218,20 @@ the net.
      - Extracted, to VSS
    * - SINK
      - 30 fF
-     - 26.9 fF
-     - 9.1 fF
+     - 13.5 fF
+     - 2.8 fF
    * - SHIELD
      - 30 fF
-     - 52.4 fF
-     - 4.1 fF
+     - 56.3 fF
+     - 5.3 fF
    * - VREFD
      - 15 fF
-     - 174.5 fF
-     - 62.4 fF
+     - 119.5 fF
+     - 41.1 fF
    * - VG
      - 50 fF
-     - 327.9 fF
-     - 208.2 fF
+     - 226.9 fF
+     - 162.1 fF
 
 The drain and gate lines of each segment are given in the next table from the same extraction.
 
@@ -214,35 +245,34 @@ The drain and gate lines of each segment are given in the next table from the sa
      - G_k, all couplings
      - G_k, to VSS
    * - 0
-     - 190.9 fF
-     - 86.4 fF
-     - 123.3 fF
-     - 66.0 fF
+     - 131.3 fF
+     - 68.5 fF
+     - 91.0 fF
+     - 53.4 fF
    * - 1
-     - 198.6 fF
-     - 86.8 fF
-     - 130.0 fF
-     - 63.1 fF
+     - 132.5 fF
+     - 72.2 fF
+     - 94.2 fF
+     - 56.4 fF
    * - 2
-     - 190.1 fF
-     - 64.5 fF
-     - 138.5 fF
-     - 63.2 fF
+     - 116.3 fF
+     - 50.8 fF
+     - 87.7 fF
+     - 52.3 fF
    * - 3
-     - 223.0 fF
-     - 106.4 fF
-     - 133.7 fF
-     - 67.5 fF
+     - 143.1 fF
+     - 88.3 fF
+     - 96.4 fF
+     - 53.7 fF
 
-Of the 26.9 fF on SINK, part couples to SHG and SHIELD inside MSH, whose drain
-strips run between its gates and its source strips. MSH's drain diffusion is drawn with 0.29 um
-strips, 8.7 um2 in all, which is the area that the schematic assumes. The drain lines carry far
-more than their former estimates, because each runs through five array rows, most of it beside
-source returns, and up the stack of op-amp rows. D3 reaches the highest op-amp row and carries
-the most. The gate lines G0 to G3 carry nearly the same capacitance to VSS whatever their length,
-so most of it sits in the op-amp row itself, at the output devices and the capacitor's plates.
-The loop bench's wire loads were read from the drawing of commit ab4de2e (D_k 191 fF to 224 fF,
-VREFD 176 fF), within 1% of this drawing's. The loop step bench simulates the extracted core
+Most of SHIELD's capacitance couples to the drain lines, SINK and the cascode gates inside the
+cascodes and MSH, whose drain strips run between their gates and source strips. MSH's drain diffusion is
+drawn with 0.29 um strips, 8.7 um2 in all, which is the area that the schematic assumes. The
+drain lines carry more than their former estimates, because each reaches three to five array rows
+and crosses the right-hand returns to the spine. D3 reaches the most array rows and carries the
+most. The gate lines G0 to G3 carry nearly the same capacitance whatever their length, so most of
+it sits in the op-amp rows, at the output devices and the capacitor's plates. The loop bench's
+wire loads are the totals of this table. The loop step bench simulates the extracted core
 itself.
 
 5 Antenna check
@@ -254,8 +284,11 @@ Magic reads the cell's GDS, extracts it and runs ``antennacheck``, and any viola
 layout or a run that stops before the check has finished fails the target. The enable lines EN0
 to EN3 and ENB0 to ENB3 and the sleep line WKB reach small gates on long met3 tracks, so each has
 a diode_pw2nd_05v5 of 1.5 um by 1.5 um in the row of those gates, and in the schematics. Magic
-reports no violation (commit 04bb1cd). Without the diodes it reported nine, with ratios of 1,326 to 3,702 against the limit of
-400 (Onastim design review, section 4, case D6).
+reports no violation (commit b2f3eab). Without the diodes the earlier drawing had nine, with
+ratios of 1,326 to 3,702 against the limit of 400 (Onastim design review, section 4, case D6).
+The enable switches of each op-amp and its diodes stand together at the spine end of its signal
+row, and MND starts the timer row, so WKDB, WKDD and the enable lines of the signal rows need no
+diodes of their own.
 
 6 Simulation views
 ==================
@@ -271,7 +304,7 @@ VREFD from the table above as its wire loads.
 7 Verification
 ==============
 
-The size above and the runs below are from commit 04bb1cd (``signoff run
+The size above and the runs below are from commit b2f3eab (``signoff run
 signoff/ona_core.toml`` and ``make antenna``).
 
 .. list-table::
