@@ -361,8 +361,9 @@ class Core:
                   [net for net in others if sides[net] == {"L", "R"}],
                   [net for net in others if sides[net] == {"R"}]]
 
-        # Lines of small gates next to their column, so their tracks stay short,
-        # and the returns between those lines and the shared ones.
+        # Lines of small gates next to their column, so their tracks stay short.
+        # The unit and dummy returns stand last, beside the array, and end below
+        # the sink rows, which therefore start beside the sink cell's return.
         order = lambda net: 0 if net in SWITCHING or net in ENABLES else 2 if net in SENSITIVE else 1
         groups[0].sort(key=order)
         groups[2].sort(key=lambda net: -order(net))
@@ -380,7 +381,8 @@ class Core:
         assert groups[1] is not None, "no order of the shared lines keeps the columns apart"
 
         groups = [(groups[0], BUS_STEP), (left_returns, RETURN_STEP), (groups[1], BUS_STEP),
-                  (right_returns, RETURN_STEP), (groups[2], BUS_STEP)]
+                  (groups[2] + ["VSS@misc"], BUS_STEP), (right_returns, RETURN_STEP)]
+        right_returns.remove("VSS@misc")
 
         spans = {net: (min(t for t, _, _ in self.taps[net]) - 0.3,
                        max(t for t, _, _ in self.taps[net]) + 0.3) for net in others}
@@ -405,8 +407,10 @@ class Core:
                     columns.append((x, [(low, high)]))
                     place[net] = x
                     x += step
+            if group is groups[3][0]:
+                self.lines_end = x - step + BUS / 2
             x += 0.6
-        self.spine_end = x - BUS_STEP - 0.6 + BUS / 2
+        self.spine_end = x - RETURN_STEP - 0.6 + RETURN / 2
         self.place = place
 
         # tracks of the two columns must not meet inside the spine
@@ -653,7 +657,7 @@ def array_rows():
     return rows
 
 
-def place(spine):
+def place(spine, upper):
     core = Core(spine)
     otas = [ota(k) for k in range(4)]
     sink = sink_rows()
@@ -684,6 +688,7 @@ def place(spine):
         base = -4.0 + r * ARRAY_PITCH
         y = core.row(base, units, "VSS@dummy", pitch=UNIT_PITCH)
         assert r == 6 or y <= base + ARRAY_PITCH, "array rows overlap"
+    core.spine = upper
     for devices in sink:
         y = core.row(y + 1.5, devices, "VSS@misc")
     core.buses(PORTS, 2.0)
@@ -691,7 +696,8 @@ def place(spine):
 
 
 def build():
-    return place(place(0.0).spine_end + 2.0)
+    first = place(0.0, 0.0)
+    return place(first.spine_end + 2.0, first.lines_end + 2.0)
 
 
 def main():
