@@ -119,7 +119,8 @@ the cascode row, so G1 and G3 run about 100 um in the spine against 45 um and 55
 (Core layout, section 1). The source returns follow the architecture, each unit and each op-amp on
 its own metal to one join (Core layout, section 3). With the extracted capacitances on the loop
 bench the regulation loops keep 80 degrees of margin at code 1 at tt (``signoff sim`` of the loop
-bench on commit 90aff2f, whose extraction is within 5 fF of the present one on these lines).
+bench on commit 90aff2f, whose extraction is within 5 fF of the present one on G_k and within
+9 fF on D_k and VREFD).
 
 10 Model bench
 ==============

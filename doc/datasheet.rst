@@ -210,9 +210,9 @@ prints them with every run.
 9 Layout
 ========
 
-The drawn core, 261 um by 237 um (0.062 mm2) at commit b2f3eab, is shown below (Core layout). It
+The drawn core, 237 um by 237 um (0.056 mm2) at commit 78169df, is shown below (Core layout). It
 places two op-amps on each side of the cascode row, rings the 5 V row with a p+ and an n-well
-ring, and misses the architecture's target of 0.05 mm2 by 24 %. Every other cell is simulated
+ring, and misses the architecture's target of 0.05 mm2 by 12 %. Every other cell is simulated
 from its schematic.
 
 .. image:: ona_core_layout.png

@@ -213,10 +213,9 @@ each op-amp, a gate 0.42 um by 0.15 um at the end of the signal row, which also 
 22 um capacitor, reached its channel on a met2 riser of about 36 um, a ratio of 412 against 400.
 MND, whose WKB track crossed the 31 um of unit returns to reach its line in the spine, read 2,257
 on met3, and MH on WKDD 786. The capacitor moved to the bias row and every enable switch with the
-two diodes to the spine end of the low signal row. In the spine the returns now stand between the
-shared lines and the lines that only one column uses, and MND and the timer's drivers start the
-timer row, so WKB, WKDB and WKDD reach their gates on tracks of a few microns and need no diode
-of their own. ``make antenna`` then reported no violation (commits 90aff2f and b2f3eab).
+two diodes to the spine end of the low signal row. In the spine the unit returns no longer stand
+between the right column and its lines, and MND and the timer's drivers start the timer row, so WKB, WKDB and WKDD reach their gates on tracks of a few microns and need no diode
+of their own. ``make antenna`` then reported no violation (commits 90aff2f to 78169df).
 
 3 Control and level shifters
 ============================

@@ -10,8 +10,8 @@ Core layout
 ===========
 
 ``ona_core`` holds the mirror array, the four cascodes and the shield, the rest of the sink cell
-and the four regulation op-amps in one flat cell of 260.6 um by 237.4 um (0.062 mm2), of which
-11.4 % is device diffusion and capacitor. It is drawn by one Python script on klayout.db (``make
+and the four regulation op-amps in one flat cell of 236.5 um by 237.4 um (0.056 mm2), of which
+12.5 % is device diffusion and capacitor. It is drawn by one Python script on klayout.db (``make
 layout``), with its own transistor, tap, contact and MIM capacitor functions. Devices stand in
 rows. Each row has its substrate tie below it and a channel of met3 tracks above it, one track a
 net, reached by met2 risers from the device terminals. The rows stand in two columns with a spine
@@ -19,7 +19,9 @@ of met4 lines between them, one line a net, where every port is labelled. Rows o
 end at the spine and rows of the right column start at it, so every track to the spine is short,
 and a line serves only the rows that it joins, so lines whose spans do not overlap share a place in
 the spine. Lines of nets that only one column uses sit on that column's side of the spine, and the
-script checks that no track of one column meets a track of the other.
+script checks that no track of one column meets a track of the other. The unit and dummy returns
+stand last in the spine, beside the array, and end below the sink rows, so those rows start over
+them.
 
 The left column holds the op-amps and the cascode row. Op-amps 0 and 1 stand below the cascode row
 and op-amps 2 and 3 above it, mirrored, so that each op-amp's signal row (input pair, output stage,
@@ -36,8 +38,8 @@ carriers between the 5 V row and the 1.8 V devices.
 In the hold row the hold timer's lines (WKDB, WKDD, WK and WKB) take the lowest tracks of the
 channel, with the VDD and VSS tracks above them and the analog nets above those. A switch between
 a timer line and an analog net has its gate contact set 1.5 um further out, so its gate riser does
-not run beside the analog riser up to the channel. In the spine the lines of the timer are kept on
-the far side of the right column's lines from IDAC, VG and IBN.
+not run beside the analog riser up to the channel. In the spine the timer's lines stand at the far
+end of the right column's lines, away from IDAC, VG and IBN.
 
 .. image:: ona_core_layout.png
    :width: 60%
@@ -75,10 +77,10 @@ The rows are listed below, each column from the bottom of the cell.
      - MND, the timer's inverters MV2 to MV1, MPD, MTQ, MTP, MTN and CD
      - drivers of WKDB and WKDD beside the spine
    * - right: follower row
-     - MIA, MIB, MCA, MCB and the first halves of MLA and MLB
+     - MIA, MIB and the first halves of MLA and MLB
      -
    * - right: load row
-     - the second halves of MLB and MLA
+     - MCA, MCB and the second halves of MLB and MLA
      - halves crossed over the two rows
 
 The small gates of the enable switches sit in the low signal row next to the spine and the
@@ -90,9 +92,9 @@ MSH takes its width and fingers from two constants at the top of the script and 
 a change of its size redraws MSH alone and the cascodes keep their shape and spacing. It is drawn
 at W = 60 um with six fingers, a cascode's width.
 
-The core misses the architecture's 0.05 mm2 by 24 %. The spine takes 75 um of the width, 30 um of
-it the 25 unit and reference returns that the single-point return asks for, and the four
-capacitors, one in each bias row, set most of the left column's height.
+The core misses the architecture's 0.05 mm2 by 12 %. Beside the array the spine takes 73 um of the
+width, 30 um of it the 25 unit and reference returns that the single-point join asks for, and the
+four capacitors, one in each bias row, set most of the left column's height.
 
 2 Mirror array
 ==============
@@ -158,14 +160,14 @@ source bar (met1), one met2 riser, one met3 track and one met4 return 0.8 um wid
 shared between segments before the join, where the returns land side by side at a pitch of
 1.2 um. The unit returns are ordered as the array, so the two units of a pair land
 symmetrically about MR's return. The op-amps and the cascode row land at the left end of the
-plate, beyond the lines of D0 to D3, VREFD and VDD, and the dummies and the rest of the sink cell
-at the right end. The level above must take VSS from the plate at MR's return, where the VSS
+plate, beyond the lines of D0 to D3, VREFD and VDD, the rest of the sink cell just left of the
+units, and the dummies at the right end. The level above must take VSS from the plate at MR's return, where the VSS
 label stands.
 
 Capacitance-only extraction cannot show a shared resistance, so it is estimated here from the
 sheet and contact resistances of the kit's Magic extraction rules (met3 and met4 47 mOhm a square,
 via 4.5 Ohm, via2 and via3 3.41 Ohm, diffusion contact 185 Ohm, mcon 9.3 Ohm) and the drawing of
-commit b2f3eab. The plate carries 2.82 mOhm a pitch between landings. At code 63 every unit
+commit 78169df. The plate carries 2.82 mOhm a pitch between landings. At code 63 every unit
 carries 6.3 uA, and the section next to the k-th landing from one end of the units carries the
 current of the active units beyond it. The op-amps' current crosses the twelve landings of the
 left half on its way to MR's return.
@@ -192,19 +194,19 @@ number of active segments, which moves its current by 0.003% at a gm/Id of 12 pe
 right half carries the units' term alone (1.39 uV and 0.32 uV to 0.37 uV).
 
 Each unit's own return is not shared but is not small. For the unit farthest from the join it is
-about 39 Ohm (diffusion contacts 5.4 Ohm, mcon 0.3 Ohm, vias 11.3 Ohm, the met2 riser up to
-6.9 Ohm, 68 um of met3 track 9.4 Ohm, 96 um of met4 return 5.7 Ohm), which drops 246 uV at
+about 37 Ohm (diffusion contacts 5.4 Ohm, mcon 0.3 Ohm, vias 11.3 Ohm, the met2 riser up to
+6.9 Ohm, 55 um of met3 track 7.5 Ohm, 96 um of met4 return 5.7 Ohm), which drops 234 uV at
 6.3 uA and lowers that unit's current by about 0.3%. That drop follows the unit's own current
 only, so it is the same in the cathodic and anodic phases and for any number of active segments.
 The track grows with the unit's column and the return with its row, so the track and return of
-the two units of a pair add up to 24.1 Ohm to 24.2 Ohm for every pair and every segment sees the same source
-resistance. MR's track and return come to 12.1 Ohm, half a pair's, which keeps the mirror ratio.
+the two units of a pair add up to 20.4 Ohm to 20.5 Ohm for every pair and every segment sees the same source
+resistance. MR's track and return come to 10.3 Ohm, half a pair's, which keeps the mirror ratio.
 
 4 Extracted capacitance
 =======================
 
-Magic extracts 2948 fF of wiring capacitance in all, without resistance (``signoff run
-signoff/ona_core.toml`` at commit b2f3eab, against 3979 fF in the earlier drawing). The table below
+Magic extracts 2928 fF of wiring capacitance in all, without resistance (``signoff run
+signoff/ona_core.toml`` at commit 78169df, against 3979 fF in the earlier drawing). The table below
 gives the wiring capacitance of the nets that the sink cell used to load with wire estimates,
 summed over every coupling capacitor on the net.
 
@@ -226,12 +228,12 @@ summed over every coupling capacitor on the net.
      - 5.3 fF
    * - VREFD
      - 15 fF
-     - 119.5 fF
-     - 41.1 fF
+     - 115.2 fF
+     - 37.3 fF
    * - VG
      - 50 fF
-     - 226.9 fF
-     - 162.1 fF
+     - 248.0 fF
+     - 168.4 fF
 
 The drain and gate lines of each segment are given in the next table from the same extraction.
 
@@ -245,23 +247,23 @@ The drain and gate lines of each segment are given in the next table from the sa
      - G_k, all couplings
      - G_k, to VSS
    * - 0
-     - 131.3 fF
-     - 68.5 fF
+     - 127.9 fF
+     - 59.2 fF
      - 91.0 fF
      - 53.4 fF
    * - 1
-     - 132.5 fF
-     - 72.2 fF
+     - 127.6 fF
+     - 62.9 fF
      - 94.2 fF
      - 56.4 fF
    * - 2
-     - 116.3 fF
-     - 50.8 fF
+     - 115.4 fF
+     - 42.4 fF
      - 87.7 fF
      - 52.3 fF
    * - 3
-     - 143.1 fF
-     - 88.3 fF
+     - 141.1 fF
+     - 72.4 fF
      - 96.4 fF
      - 53.7 fF
 
@@ -284,7 +286,7 @@ Magic reads the cell's GDS, extracts it and runs ``antennacheck``, and any viola
 layout or a run that stops before the check has finished fails the target. The enable lines EN0
 to EN3 and ENB0 to ENB3 and the sleep line WKB reach small gates on long met3 tracks, so each has
 a diode_pw2nd_05v5 of 1.5 um by 1.5 um in the row of those gates, and in the schematics. Magic
-reports no violation (commit b2f3eab). Without the diodes the earlier drawing had nine, with
+reports no violation (commit 78169df). Without the diodes the earlier drawing had nine, with
 ratios of 1,326 to 3,702 against the limit of 400 (Onastim design review, section 4, case D6).
 The enable switches of each op-amp and its diodes stand together at the spine end of its signal
 row, and MND starts the timer row, so WKDB, WKDD and the enable lines of the signal rows need no
@@ -304,7 +306,7 @@ VREFD from the table above as its wire loads.
 7 Verification
 ==============
 
-The size above and the runs below are from commit b2f3eab (``signoff run
+The size above and the runs below are from commit 78169df (``signoff run
 signoff/ona_core.toml`` and ``make antenna``).
 
 .. list-table::
