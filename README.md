@@ -135,9 +135,11 @@ the charging of the SINK and terminal capacitance.
 
 ![Electrode current and capacitor voltage](doc/channel_tt.png)
 
-The drawn core, 24 mirror units and the reference unit in a 5 by 5 array inside a ring of dummies,
-the cascode row, the four op-amps and the follower, is shown below (`make layout-png`). Its floorplan
-and return paths are described in the document Core layout.
+The drawn core (236.5 um by 237.4 um, 0.056 mm2 at commit 78169df) is shown below (`make
+layout-png`). The four op-amps stand above and below the ringed cascode row on the left, and the
+24 mirror units with the reference unit in a 5 by 5 array inside a ring of dummies, with the rest
+of the sink cell above them, on the right, across a spine of met4 lines. Its floorplan and return
+paths are described in the document Core layout.
 
 ![Layout of ona_core](doc/ona_core_layout.png)
 
