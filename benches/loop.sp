@@ -59,15 +59,15 @@ xota3 vdd 0 d3 vrefd o3 ib3 en enb ona_ota
 
 * Wire loads taken from the capacitance extraction of the drawn core, since
 * these schematics carry none
-Cx_d0 d0 0 127.9f
-Cx_d1 d1 0 127.6f
-Cx_d2 d2 0 115.4f
-Cx_d3 d3 0 141.1f
-Cx_g0 g0 0 91.0f
-Cx_g1 g1 0 94.2f
-Cx_g2 g2 0 87.7f
-Cx_g3 g3 0 96.4f
-Cx_vrefd vrefd 0 115.2f
+Cx_d0 d0 0 119.1f
+Cx_d1 d1 0 118.9f
+Cx_d2 d2 0 108.2f
+Cx_d3 d3 0 130.1f
+Cx_g0 g0 0 90.6f
+Cx_g1 g1 0 93.6f
+Cx_g2 g2 0 87.4f
+Cx_g3 g3 0 95.7f
+Cx_vrefd vrefd 0 111.9f
 
 * compliance comparator on the cascode gates, as in the macro
 Vcref vcr 0 1.30

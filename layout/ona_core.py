@@ -30,13 +30,13 @@ GRID        = 0.005
 SD          = 0.29     # source or drain strip, as the schematic areas assume
 RISER       = 0.30     # met2 riser width
 TRACK       = 0.34     # met3 track width
-TRACK_STEP  = 0.70
-BUS         = 0.60     # met4 bus line width
-BUS_STEP    = 1.20
-RETURN      = 0.80     # met4 VSS return of one unit or block
-RETURN_STEP = 1.20
+TRACK_STEP  = 0.65
+BUS         = 0.40     # met4 bus line width
+BUS_STEP    = 0.90
+RETURN      = 0.50     # met4 VSS return of one unit or block
+RETURN_STEP = 0.90
 JOIN        = 20.0     # height of the VSS join plate
-UNIT_PITCH  = 10.0     # mirror array
+UNIT_PITCH  = 9.2      # mirror array
 ARRAY_PITCH = 17.5
 GAP         = 1.00     # between devices of a row
 GAP_HV      = 2.00
@@ -129,6 +129,10 @@ def via3(d, x, y):
 # Devices
 # ------------------------------------------------------------------------------
 
+class Crossing(Exception):
+    pass
+
+
 class Pin:
     def __init__(self, net, x, y, layer="m1"):
         self.net, self.x, self.y, self.layer = net, snap(x), snap(y), layer
@@ -219,7 +223,7 @@ def diode(d, x0, net, size=1.5):
 
 
 def mim(d, x0, width, length, top, bottom):
-    """MIM capacitor on met3 with its plates brought to met2 pins above."""
+    """MIM capacitor on met3, top plate pinned on met4, bottom plate on met2."""
     d.box("m3", x0, 0, x0 + width + 0.4, length + 0.4)
     d.box("capm", x0 + 0.2, 0.2, x0 + 0.2 + width, 0.2 + length)
     for vx in column(x0 + 0.2, x0 + 0.2 + width, 0.2, 2.0, 0.5):
@@ -227,20 +231,14 @@ def mim(d, x0, width, length, top, bottom):
             d.square("via3", vx, vy, 0.2)
     d.box("m4", x0 + 0.2, 0.2, x0 + 0.2 + width, 0.2 + length)
 
-    # top plate: met4 strap up past the bottom plate, down to met2
+    # The top plate reaches its track on a met4 strap and the bottom plate
+    # through a met3 tab at the right.
     tx = x0 + 2.0
-    d.box("m4", tx - 0.5, length, tx + 0.5, length + 2.2)
-    via3(d, tx, length + 1.95)
-    d.square("m3", tx, length + 1.95, 0.5)
-    d.square("via2", tx, length + 1.95, 0.2)
-    d.box("m2", tx - 0.15, length + 1.76, tx + 0.15, length + 2.14)
-
-    # bottom plate: met3 tab at the right, via2 to met2
     bx = x0 + width + 0.4
     d.box("m3", bx - 0.2, length - 0.6, bx + 0.8, length + 0.4)
     via2(d, bx + 0.45, length - 0.1)
-    pins = [Pin(top, tx, length + 1.95, "m2"), Pin(bottom, bx + 0.45, length - 0.1, "m2")]
-    return pins, bx + 1.3, length + 2.2
+    pins = [Pin(top, tx, length, "m4"), Pin(bottom, bx + 0.45, length - 0.1, "m2")]
+    return pins, bx + 1.3, length + 0.4
 
 
 # ------------------------------------------------------------------------------
@@ -323,9 +321,13 @@ class Core:
         nets.sort(key=lambda net: 0 if net in SWITCHING else 1 if net in SHIELDS else 2)
         track_y = {net: snap(y_low + 0.5 + i * TRACK_STEP) for i, net in enumerate(nets)}
         for pin in pins:
+            ty = track_y[pin.net]
+            if pin.layer == "m4":
+                d.box("m4", pin.x - 0.25, pin.y, pin.x + 0.25, ty + 0.165)
+                via3(d, pin.x, ty)
+                continue
             if pin.layer == "m1":
                 via1(d, pin.x, pin.y)
-            ty = track_y[pin.net]
             d.box("m2", pin.x - RISER / 2, pin.y - 0.185, pin.x + RISER / 2, ty + 0.185)
             via2(d, pin.x, ty)
         for net in nets:
@@ -373,12 +375,18 @@ class Core:
             return [t for t, _, s in self.taps[net] if s == side]
 
         def meets(order):
-            return any(abs(left - right) <= 0.7
+            return any(abs(left - right) < TRACK + 0.3
                        for i, a in enumerate(order) for b in order[:i]
                        for left in height(a, "L") for right in height(b, "R"))
 
+        # a line's own vias from the two columns must coincide or stand apart
+        if any(0 < abs(left - right) < TRACK + 0.3 for net in groups[1]
+               for left in height(net, "L") for right in height(net, "R")):
+            raise Crossing("the two columns' tracks of one line nearly meet")
+
         groups[1] = next((list(order) for order in permutations(groups[1]) if not meets(order)), None)
-        assert groups[1] is not None, "no order of the shared lines keeps the columns apart"
+        if groups[1] is None:
+            raise Crossing("no order of the shared lines keeps the columns apart")
 
         groups = [(groups[0], BUS_STEP), (left_returns, RETURN_STEP), (groups[1], BUS_STEP),
                   (groups[2] + ["VSS@misc"], BUS_STEP), (right_returns, RETURN_STEP)]
@@ -414,13 +422,17 @@ class Core:
         self.place = place
 
         # tracks of the two columns must not meet inside the spine
-        left_taps = [(t, place[n]) for n, taps in self.taps.items() for t, _, s in taps if s == "L"]
+        left_taps = [(n, t) for n, taps in self.taps.items() for t, _, s in taps if s == "L"]
         for net, taps in self.taps.items():
             for ty, _, side in taps:
                 if side == "R":
-                    for other_y, other_x in left_taps:
-                        assert abs(ty - other_y) > 0.7 or place[net] > other_x + 0.7, \
-                            f"track of {net} at {ty} meets a left track"
+                    for other, other_y in left_taps:
+                        apart = abs(ty - other_y) >= TRACK + 0.3
+                        if other == net:
+                            assert apart or ty == other_y, f"vias of {net} at {ty} overlap"
+                        else:
+                            assert apart or place[net] > place[other] + 0.7, \
+                                f"track of {net} at {ty} meets a track of {other}"
 
         for net in returns + others:
             width = RETURN if net in returns else BUS
@@ -657,7 +669,7 @@ def array_rows():
     return rows
 
 
-def place(spine, upper):
+def place(spine, upper, lift):
     core = Core(spine)
     otas = [ota(k) for k in range(4)]
     sink = sink_rows()
@@ -685,7 +697,7 @@ def place(spine, upper):
     # right: the array on the join, the sink rows above it
     core.side = "R"
     for r, units in enumerate(array_rows()):
-        base = -4.0 + r * ARRAY_PITCH
+        base = -4.0 + lift + r * ARRAY_PITCH
         y = core.row(base, units, "VSS@dummy", pitch=UNIT_PITCH)
         assert r == 6 or y <= base + ARRAY_PITCH, "array rows overlap"
     core.spine = upper
@@ -696,8 +708,15 @@ def place(spine, upper):
 
 
 def build():
-    first = place(0.0, 0.0)
-    return place(first.spine_end + 2.0, first.lines_end + 2.0)
+    """Both passes of the floorplan, the right column lifted until the tracks clear."""
+    for step in range(20):
+        lift = step * 0.05
+        try:
+            first = place(0.0, 0.0, lift)
+            return place(first.spine_end + 2.0, first.lines_end + 2.0, lift)
+        except Crossing:
+            continue
+    raise Crossing("no lift of the right column keeps the columns apart")
 
 
 def main():
