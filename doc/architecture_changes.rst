@@ -115,12 +115,11 @@ one column and the array with the rest of the sink cell in another, with a spine
 between them, because every track of a row runs to one spine and two columns facing it never
 cross. Op-amps 0 and 1 stand below the cascode row and op-amps 2 and 3 above it, mirrored, and the
 array's rows face the cascode row across the spine. Op-amps 1 and 3 stand one op-amp away from
-the cascode row, so G1 and G3 run about 100 um in the spine against 45 um and 55 um for G0 and G2
+the cascode row, so G1 and G3 run about 95 um in the spine against 44 um and 51 um for G0 and G2
 (Core layout, section 1). The source returns follow the architecture, each unit and each op-amp on
 its own metal to one join (Core layout, section 3). With the extracted capacitances on the loop
 bench the regulation loops keep 80 degrees of margin at code 1 at tt (``signoff sim`` of the loop
-bench on commit 90aff2f, whose extraction is within 5 fF of the present one on G_k and within
-9 fF on D_k and VREFD).
+bench on commit a4ff4cc).
 
 10 Model bench
 ==============

@@ -210,9 +210,9 @@ prints them with every run.
 9 Layout
 ========
 
-The drawn core, 237 um by 237 um (0.056 mm2) at commit 78169df, is shown below (Core layout). It
-places two op-amps on each side of the cascode row, rings the 5 V row with a p+ and an n-well
-ring, and misses the architecture's target of 0.05 mm2 by 12 %. Every other cell is simulated
+The drawn core, 220 um by 224 um (0.049 mm2) at commit a4ff4cc, is shown below (Core layout). It
+places two op-amps on each side of the cascode row and rings the 5 V row with a p+ and an n-well
+ring. Every other cell is simulated
 from its schematic.
 
 .. image:: ona_core_layout.png

@@ -305,13 +305,13 @@ run or test that covers it.
        row, away from their cascodes (D_k lines of 210 um to 331 um), and the 5 V cascode row had
        no guard ring.
      - moderate
-     - Redrawn at 237 um by 237 um (0.056 mm2, 12.5 % in devices, commit 78169df): op-amps 0 and
+     - Redrawn at 220 um by 224 um (0.049 mm2, 14.3 % in devices, commit a4ff4cc): op-amps 0 and
        1 below the cascode row and 2 and 3 above it, mirrored, with their signal rows facing it;
        the array and the rest of the sink cell, folded into four rows, across a met4 spine; a p+
-       ring on the row's own return and an n-well ring on VDD. D_k runs 87 um to 155 um and G_k
-       45 um to 104 um in the spine, with 115 fF to 141 fF and 88 fF to 96 fF extracted (Core
-       layout). The area misses the target by 12 %, mostly spine and capacitors.
-     - ``core_area`` in the pending list; DRC, LVS, fullscale_core and the layout fault of
+       ring on the row's own return and an n-well ring on VDD. D_k runs 81 um to 145 um and G_k
+       44 um to 97 um in the spine, with 108 fF to 130 fF and 87 fF to 96 fF extracted (Core
+       layout). The area meets the target.
+     - DRC, LVS, fullscale_core, the area goal and the layout fault of
        ``signoff/ona_core.toml``; ``make antenna``
    * - D8
      - A single pulse lay within 1.2 % to 1.4 % at 3 sigma. The op-amp's 2 um by 2 um input pair

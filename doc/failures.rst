@@ -215,7 +215,7 @@ MND, whose WKB track crossed the 31 um of unit returns to reach its line in the 
 on met3, and MH on WKDD 786. The capacitor moved to the bias row and every enable switch with the
 two diodes to the spine end of the low signal row. In the spine the unit returns no longer stand
 between the right column and its lines, and MND and the timer's drivers start the timer row, so WKB, WKDB and WKDD reach their gates on tracks of a few microns and need no diode
-of their own. ``make antenna`` then reported no violation (commits 90aff2f to 78169df).
+of their own. ``make antenna`` then reported no violation (commits 90aff2f to a4ff4cc).
 
 3 Control and level shifters
 ============================

@@ -10,8 +10,8 @@ Core layout
 ===========
 
 ``ona_core`` holds the mirror array, the four cascodes and the shield, the rest of the sink cell
-and the four regulation op-amps in one flat cell of 236.5 um by 237.4 um (0.056 mm2), of which
-12.5 % is device diffusion and capacitor. It is drawn by one Python script on klayout.db (``make
+and the four regulation op-amps in one flat cell of 219.7 um by 224.4 um (0.049 mm2), of which
+14.3 % is device diffusion and capacitor. It is drawn by one Python script on klayout.db (``make
 layout``), with its own transistor, tap, contact and MIM capacitor functions. Devices stand in
 rows. Each row has its substrate tie below it and a channel of met3 tracks above it, one track a
 net, reached by met2 risers from the device terminals. The rows stand in two columns with a spine
@@ -19,16 +19,18 @@ of met4 lines between them, one line a net, where every port is labelled. Rows o
 end at the spine and rows of the right column start at it, so every track to the spine is short,
 and a line serves only the rows that it joins, so lines whose spans do not overlap share a place in
 the spine. Lines of nets that only one column uses sit on that column's side of the spine, and the
-script checks that no track of one column meets a track of the other. The unit and dummy returns
-stand last in the spine, beside the array, and end below the sink rows, so those rows start over
-them.
+script checks that no track of one column meets a track of the other. Where the shared lines of
+D0 to D3, VREFD and VDD admit no order that keeps the two columns' tracks apart, the script lifts
+the right column in steps of 50 nm until one does. The unit and dummy returns stand last in the
+spine, beside the array, and end below the sink rows, so those rows start over them. Tracks stand
+at a pitch of 0.65 um, lines at 0.9 um.
 
 The left column holds the op-amps and the cascode row. Op-amps 0 and 1 stand below the cascode row
 and op-amps 2 and 3 above it, mirrored, so that each op-amp's signal row (input pair, output stage,
 enable switches) faces the cascode row and op-amps 0 and 2 touch it. The right column holds the
 mirror array on the VSS join and above it the rest of the sink cell, folded into four rows. The
-array's rows face the cascode row across the spine, so the drain lines D0 to D3 run 87 um to 155 um
-in the spine and the gate lines G0 to G3 45 um to 104 um (against 210 um to 331 um and 92 um to
+array's rows face the cascode row across the spine, so the drain lines D0 to D3 run 81 um to 145 um
+in the spine and the gate lines G0 to G3 44 um to 97 um (against 210 um to 331 um and 92 um to
 212 um in the earlier drawing).
 
 The cascode row is ringed by its substrate tie, drawn as a p+ ring on the row's own return, inside
@@ -39,7 +41,8 @@ In the hold row the hold timer's lines (WKDB, WKDD, WK and WKB) take the lowest 
 channel, with the VDD and VSS tracks above them and the analog nets above those. A switch between
 a timer line and an analog net has its gate contact set 1.5 um further out, so its gate riser does
 not run beside the analog riser up to the channel. In the spine the timer's lines stand at the far
-end of the right column's lines, away from IDAC, VG and IBN.
+end of the right column's lines, away from IDAC, VG and IBN. In the extraction of commit a4ff4cc
+WKDD, the hold switch's gate line, couples 0.5 fF to IDAC and 0.1 fF to IBN.
 
 .. image:: ona_core_layout.png
    :width: 60%
@@ -69,7 +72,7 @@ The rows are listed below, each column from the bottom of the cell.
      - signal row next to the cascode row
    * - right: mirror array, 7 rows
      - 24 mirror units and the reference unit MR in a 5 by 5 plan, ring of 24 dummies
-     - unit pitch 10 um by 17.5 um
+     - unit pitch 9.2 um by 17.5 um
    * - right: hold row
      - MRC, MH2 with the antenna diode on WKB, MH, MSW, MSW2, follower bias
      - next to the lines of VG, IDAC and VREFD
@@ -92,9 +95,11 @@ MSH takes its width and fingers from two constants at the top of the script and 
 a change of its size redraws MSH alone and the cascodes keep their shape and spacing. It is drawn
 at W = 60 um with six fingers, a cascode's width.
 
-The core misses the architecture's 0.05 mm2 by 12 %. Beside the array the spine takes 73 um of the
-width, 30 um of it the 25 unit and reference returns that the single-point join asks for, and the
-four capacitors, one in each bias row, set most of the left column's height.
+Each capacitor's top plate reaches its track in the channel on a met4 strap, so a bias row is no
+taller than its capacitor's plates. The core's area of 49,294 um2 is within the architecture's
+0.05 mm2, and the core's own configuration holds it there as a goal. Beside the array the spine
+takes 56 um of the width, 22 um of it the 25 unit and reference returns that the single-point
+join asks for, and the four capacitors set most of the left column's height.
 
 2 Mirror array
 ==============
@@ -156,9 +161,9 @@ directions.
 ================
 
 Every unit's source, MR's source and every op-amp's VSS run on their own metal to the join: the
-source bar (met1), one met2 riser, one met3 track and one met4 return 0.8 um wide. No metal is
+source bar (met1), one met2 riser, one met3 track and one met4 return 0.5 um wide. No metal is
 shared between segments before the join, where the returns land side by side at a pitch of
-1.2 um. The unit returns are ordered as the array, so the two units of a pair land
+0.9 um. The unit returns are ordered as the array, so the two units of a pair land
 symmetrically about MR's return. The op-amps and the cascode row land at the left end of the
 plate, beyond the lines of D0 to D3, VREFD and VDD, the rest of the sink cell just left of the
 units, and the dummies at the right end. The level above must take VSS from the plate at MR's return, where the VSS
@@ -167,7 +172,7 @@ label stands.
 Capacitance-only extraction cannot show a shared resistance, so it is estimated here from the
 sheet and contact resistances of the kit's Magic extraction rules (met3 and met4 47 mOhm a square,
 via 4.5 Ohm, via2 and via3 3.41 Ohm, diffusion contact 185 Ohm, mcon 9.3 Ohm) and the drawing of
-commit 78169df. The plate carries 2.82 mOhm a pitch between landings. At code 63 every unit
+commit a4ff4cc. The plate carries 2.12 mOhm a pitch between landings. At code 63 every unit
 carries 6.3 uA, and the section next to the k-th landing from one end of the units carries the
 current of the active units beyond it. The op-amps' current crosses the twelve landings of the
 left half on its way to MR's return.
@@ -180,33 +185,34 @@ left half on its way to MR's return.
      - Four segments
      - One segment
    * - units landing on the same half of the plate
-     - 1.39 uV
-     - 0.32 uV to 0.37 uV
+     - 1.03 uV
+     - 0.24 uV to 0.28 uV
    * - op-amps at about 10 uA each, across twelve pitches
-     - 1.35 uV
-     - 0.34 uV
+     - 1.02 uV
+     - 0.25 uV
 
 The op-amp current is taken from its device ratios (1 uA in each of four bias branches, 3 uA in
 each folding branch). The current of the cascode row and the rest of the sink cell does not
-depend on the segments. The drop at the far unit therefore changes by at most 2.1 uV with the
-number of active segments, which moves its current by 0.003% at a gm/Id of 12 per volt, against
+depend on the segments. The drop at the far unit therefore changes by at most 1.6 uV with the
+number of active segments, which moves its current by 0.002% at a gm/Id of 12 per volt, against
 0.095% for a met1 strap of 1.25 Ohm a pitch shared by five units (design review, case C4). The
-right half carries the units' term alone (1.39 uV and 0.32 uV to 0.37 uV).
+right half carries the units' term alone (1.04 uV and 0.24 uV to 0.28 uV).
 
 Each unit's own return is not shared but is not small. For the unit farthest from the join it is
-about 37 Ohm (diffusion contacts 5.4 Ohm, mcon 0.3 Ohm, vias 11.3 Ohm, the met2 riser up to
-6.9 Ohm, 55 um of met3 track 7.5 Ohm, 96 um of met4 return 5.7 Ohm), which drops 234 uV at
+about 40 Ohm (diffusion contacts 5.4 Ohm, mcon 0.3 Ohm, vias 11.3 Ohm, the met2 riser up to
+6.6 Ohm, 50 um of met3 track 6.9 Ohm, 96 um of met4 return 9.0 Ohm), which drops 249 uV at
 6.3 uA and lowers that unit's current by about 0.3%. That drop follows the unit's own current
 only, so it is the same in the cathodic and anodic phases and for any number of active segments.
 The track grows with the unit's column and the return with its row, so the track and return of
-the two units of a pair add up to 20.4 Ohm to 20.5 Ohm for every pair and every segment sees the same source
-resistance. MR's track and return come to 10.3 Ohm, half a pair's, which keeps the mirror ratio.
+the two units of a pair add up to 22.7 Ohm to 22.9 Ohm for every pair and every segment sees the
+same source resistance. MR's track and return come to 11.5 Ohm, half a pair's, which keeps the
+mirror ratio.
 
 4 Extracted capacitance
 =======================
 
-Magic extracts 2928 fF of wiring capacitance in all, without resistance (``signoff run
-signoff/ona_core.toml`` at commit 78169df, against 3979 fF in the earlier drawing). The table below
+Magic extracts 2870 fF of wiring capacitance in all, without resistance (``signoff run
+signoff/ona_core.toml`` at commit a4ff4cc, against 3979 fF in the earlier drawing). The table below
 gives the wiring capacitance of the nets that the sink cell used to load with wire estimates,
 summed over every coupling capacitor on the net.
 
@@ -220,20 +226,20 @@ summed over every coupling capacitor on the net.
      - Extracted, to VSS
    * - SINK
      - 30 fF
-     - 13.5 fF
+     - 13.6 fF
      - 2.8 fF
    * - SHIELD
      - 30 fF
-     - 56.3 fF
+     - 56.5 fF
      - 5.3 fF
    * - VREFD
      - 15 fF
-     - 115.2 fF
-     - 37.3 fF
+     - 111.9 fF
+     - 25.7 fF
    * - VG
      - 50 fF
-     - 248.0 fF
-     - 168.4 fF
+     - 238.4 fF
+     - 160.2 fF
 
 The drain and gate lines of each segment are given in the next table from the same extraction.
 
@@ -247,25 +253,25 @@ The drain and gate lines of each segment are given in the next table from the sa
      - G_k, all couplings
      - G_k, to VSS
    * - 0
-     - 127.9 fF
-     - 59.2 fF
-     - 91.0 fF
-     - 53.4 fF
+     - 119.1 fF
+     - 52.5 fF
+     - 90.6 fF
+     - 52.5 fF
    * - 1
-     - 127.6 fF
-     - 62.9 fF
-     - 94.2 fF
-     - 56.4 fF
+     - 118.9 fF
+     - 56.2 fF
+     - 93.6 fF
+     - 55.3 fF
    * - 2
-     - 115.4 fF
-     - 42.4 fF
-     - 87.7 fF
-     - 52.3 fF
+     - 108.2 fF
+     - 37.7 fF
+     - 87.4 fF
+     - 51.4 fF
    * - 3
-     - 141.1 fF
-     - 72.4 fF
-     - 96.4 fF
-     - 53.7 fF
+     - 130.1 fF
+     - 63.9 fF
+     - 95.7 fF
+     - 52.7 fF
 
 Most of SHIELD's capacitance couples to the drain lines, SINK and the cascode gates inside the
 cascodes and MSH, whose drain strips run between their gates and source strips. MSH's drain diffusion is
@@ -286,7 +292,7 @@ Magic reads the cell's GDS, extracts it and runs ``antennacheck``, and any viola
 layout or a run that stops before the check has finished fails the target. The enable lines EN0
 to EN3 and ENB0 to ENB3 and the sleep line WKB reach small gates on long met3 tracks, so each has
 a diode_pw2nd_05v5 of 1.5 um by 1.5 um in the row of those gates, and in the schematics. Magic
-reports no violation (commit 78169df). Without the diodes the earlier drawing had nine, with
+reports no violation (commit a4ff4cc). Without the diodes the earlier drawing had nine, with
 ratios of 1,326 to 3,702 against the limit of 400 (Onastim design review, section 4, case D6).
 The enable switches of each op-amp and its diodes stand together at the spine end of its signal
 row, and MND starts the timer row, so WKDB, WKDD and the enable lines of the signal rows need no
@@ -306,7 +312,7 @@ VREFD from the table above as its wire loads.
 7 Verification
 ==============
 
-The size above and the runs below are from commit 78169df (``signoff run
+The size above and the runs below are from commit a4ff4cc (``signoff run
 signoff/ona_core.toml`` and ``make antenna``).
 
 .. list-table::
@@ -328,6 +334,9 @@ signoff/ona_core.toml`` and ``make antenna``).
    * - signoff run on ona_core, fullscale_core, bench core
      - 151.16 uA to 151.18 uA at the four corners, limits 143.64 uA to 158.76 uA
      - Magic extraction, capacitance only
+   * - signoff run on ona_core, goal on ona_core.area_um2
+     - 49,294 um2, at most 50,000 um2
+     - build/layout/ona_core.gds
    * - signoff run on ona_core, fault layout_segment_pair
      - caught by LVS (segment 0 with four units, segment 1 with eight)
      - patched script

@@ -135,7 +135,7 @@ the charging of the SINK and terminal capacitance.
 
 ![Electrode current and capacitor voltage](doc/channel_tt.png)
 
-The drawn core (236.5 um by 237.4 um, 0.056 mm2 at commit 78169df) is shown below (`make
+The drawn core (219.7 um by 224.4 um, 0.049 mm2 at commit a4ff4cc) is shown below (`make
 layout-png`). The four op-amps stand above and below the ringed cascode row on the left, and the
 24 mirror units with the reference unit in a 5 by 5 array inside a ring of dummies, with the rest
 of the sink cell above them, on the right, across a spine of met4 lines. Its floorplan and return
