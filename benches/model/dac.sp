@@ -20,9 +20,7 @@ Rcref vcr   vcref 10k
 * Code lines through 1 kOhm, one code a step of the slot source
 * ------------------------------------------------------------------------------
 * Slots 0 to 6 hold codes 0, 1, 2, 4, 8, 16 and 32, and the DAC's bit inputs
-* are active low, so bit b is low in slot b + 1 alone. Every code's operating
-* point ends in gmin stepping, so the first Newton attempt is skipped
-* (noopiter).
+* are active low, so bit b is low in slot b + 1 alone.
 Vslot slot 0 0
 .func low(bit) 'abs(v(slot) - bit - 1) < 0.5'
 Bd0 d0s 0 v = '{vdd}*(1 - low(0))'
@@ -51,7 +49,12 @@ xcomp vdd 0 g0 g1 g2 g3 vcref ibc wk wkb comp ona_comp
 Ccomp comp 0 20f
 Vsink sink 0 2.5
 
-.options reltol=1e-5 abstol=1e-15 gmin=1e-15 noopiter
+* Newton fails at every code, even from the last code's solution, and each
+* operating point ends in gmin stepping, so the first attempt is skipped
+* (noopiter). Gmin steps of at most a factor 3 that give up after 20
+* iterations take half the iterations of the default steps (factor 10, 50
+* iterations), with the same currents to nine digits.
+.options reltol=1e-5 abstol=1e-15 gmin=1e-15 noopiter gminfactor=3 itl2=20
 .save i(vout)
 
 .control
