@@ -67,9 +67,11 @@ Nsink code0 code1 code2 code3 code4 code5 wake seg0 seg1 seg2 seg3 cath anod sin
 * step at a level shifter in 8 of 50 mismatch samples, and the channel deck's
 * charge tolerance of 1 fC in 21 of 50. The truncation factor is the channel
 * deck's (below), which takes a third of the points off a pulse and moves its
-* imbalance by 0.00002 percentage points against a factor of 7 (tt).
+* imbalance by 0.00002 percentage points against a factor of 7 (tt). The
+* trapezoidal rule at a factor of 20 took a fifth fewer iterations, but
+* stopped at GS1 on too small a step as WAKE rose in 24 of 50 samples.
 .options reltol=1e-4 abstol=1e-13 chgtol=1e-16
-.save i(vie) v(nc) v(e1) v(wake) v(cath) v(anod) v(seg0) v(seg1) v(seg2) v(seg3) v(sink)
+.save i(vie) v(nc) v(e1) v(wake) v(cath) v(anod) v(seg0) v(seg1) v(seg2) v(seg3)
 
 .control
 set num_threads=1
