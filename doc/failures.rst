@@ -543,3 +543,18 @@ clone) it stopped with too small a time step at the level shifter's output GS2, 
 cathodic phase, in eight of the 50 mismatch samples, so ``imbalance_mismatch`` had no figure. The
 same eight decks with the tolerance of 1e-4 of the channel bench ran through, and the bench is
 back at 1e-4.
+
+6.5 Trapezoidal rule stopped the model's pulse runs at a level shifter
+---------------------------------------------------------------------
+With the trapezoidal rule and a truncation factor of 20, the model's four-pulse run took a fifth
+fewer Newton iterations than Gear at a factor of 28, and came closer to the imbalance of a factor
+of 7 at tt (0.009307 % against 0.009313 %, Gear at 28 giving 0.009293 %). In the 50 mismatch
+samples at tt, however, 24 runs stopped on too small a step at the level shifter's node GS1 as
+WAKE rose in the third pulse (610.5 us). Damping the rule (xmu of 0.45 or 0.4) moved the failure
+to other samples instead of removing it, and a relative tolerance of 2e-4 stopped sample 1 at
+70.5 us. The pulse runs keep Gear at 28. The model's block runs now take gmin steps of a factor 3
+at most, and the DAC sweep gives up a step after 20 iterations, which halves the sweep's
+iterations and takes a seventh off the core runs', with every parameter within 7e-11 of the
+earlier runs over the 50 samples (``signoff sim`` of the model bench at tt, commit 7086cde). The
+four-pulse run through the transistor bridge, about 9,400 time points of which three quarters
+fall at the 28 phase edges, still takes about two thirds of a sample's 40 CPU seconds.
