@@ -130,13 +130,13 @@ A single pulse carries its anodic segment's mismatch, which only the next three 
 Single-pulse imbalance is a measured figure. On transistors, the whole channel run at five fixed
 mismatch seeds at tt gave single pulses from -0.57% to +0.82% and four-pulse figures from
 0.0092% to 0.0113% (Segment mismatch and rotation, commit ab4de2e). The core mismatch bench gives
-a segment-share sigma over mean of 0.0039 to 0.0052 over 50 samples (sign-off run of commit
-04bb1cd), about 1.2% to 1.6% for a single pulse at 3 sigma, above the 0.5% that the architecture
+a segment-share sigma over mean of 0.0043 to 0.0054 over 50 samples (sign-off run of commit
+840151a), about 1.3% to 1.7% for a single pulse at 3 sigma, above the 0.5% that the architecture
 now sets. Larger op-amp input pairs and mirror units reached 0.0015 but broke the wake at code 1,
 so they are not built (Design faults, sections 2.9 and 2.11). The model, with its parameters taken
-from each of the 50 samples of the same run, gave single pulses from -1.72% to +1.31% with a sigma
-of 0.45%, so a single pulse lies within 1.37% of the mean at 3 sigma, while the four-pulse figure
-of the same samples stays between 0.0082% and 0.0117% (section 5).
+from each of the 50 samples of the same run, gave single pulses from -1.39% to +1.31% with a sigma
+of 0.48%, so a single pulse lies within 1.45% of the mean at 3 sigma, while the four-pulse figure
+of the same samples stays between 0.0080% and 0.0111% (section 5).
 
 The channel's four pulses at tt are shown below.
 

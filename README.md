@@ -72,60 +72,60 @@ time, and a change while WAKE is high takes effect at the next wake.
 ## 2 Results
 
 <!-- results: made by tools/results_table.py -->
-The table below was made by `tools/results_table.py` from `signoff run signoff/onastim.toml` in `.ci/run` on a clean clone of commit 678140b, under a folder whose path holds a capital letter, with an empty HOME, with `ona_core` simulated from the capacitance-only extraction of its layout and every other cell from its schematic netlist (the loop and DAC benches use the schematics of the sink and op-amps, because the drawn core joins each op-amp to its cascode gate inside, and the loop step bench gives the second view of the loops on the extracted core). Model rows come from the Verilog-A model inside the transistor bridge, with parameters from block runs at the same corner and sample, and the sequencer rows from Icarus and the stock OpenROAD flow. Each corner gives the worst value there, or the range over segments, pulses and samples. The verdict was SIGNOFF OPEN, with every failing row on the pending list, and the whole of `.ci/run` exited 0 after 129.7 CPU minutes and 18.1 minutes on 8 cores, within the CPU budget of 150 minutes (the run of commit 04bb1cd, before the DAC bench took its real bias loads, took 123.8 CPU minutes and 19.1 minutes). In the drawn core's own configuration, `signoff run signoff/ona_core.toml` passed (SIGNOFF PASS): DRC clean in both decks, LVS matched, and fullscale_core within its limits at the four corners, and `make antenna` found no antenna violation. The four planted faults (a DAC bit, a core unit drawn narrow, a sequencer stop one pulse early, and a layout pair moved to the wrong segment) were caught. The status words are the sign-off tool's own, which says "on the schematic" for every run in which any cell is simulated from its schematic.
+The table below was made by `tools/results_table.py` from `signoff run signoff/onastim.toml` in `.ci/run` on a clean clone of commit 840151a, under a folder whose path holds a capital letter, with an empty HOME, with `ona_core` simulated from the capacitance-only extraction of its layout and every other cell from its schematic netlist (the loop and DAC benches use the schematics of the sink and op-amps, because the drawn core joins each op-amp to its cascode gate inside, and the loop step bench gives the second view of the loops on the extracted core). Model rows come from the Verilog-A model inside the transistor bridge, with parameters from block runs at the same corner and sample, and the sequencer rows from Icarus and the stock OpenROAD flow. Each corner gives the worst value there, or the range over segments, pulses and samples. The verdict was SIGNOFF OPEN, with every failing row on the pending list, and the whole of `.ci/run` exited 0 after 73.0 CPU minutes and 10.3 minutes on 8 cores, within the CPU budget of 150 minutes. The run of commit 678140b took 129.7 CPU minutes and 18.1 minutes on the same machine, whose speed drifts (the model bench's unchanged four-pulse deck took a median of 28 s of CPU in one run of its 50 samples and 18 s in another), so only part of the difference comes from the design. In the drawn core's own configuration, `signoff run signoff/ona_core.toml` passed (SIGNOFF PASS): DRC clean in both decks, LVS matched, fullscale_core within its limits at the four corners and the area of 49,294 um2 within its goal of 50,000 um2, and `make antenna` found no antenna violation. The four planted faults (a DAC bit, a core unit drawn narrow, a sequencer stop one pulse early, and a layout pair moved to the wrong segment) were caught. The status words are the sign-off tool's own, which says "on the schematic" for every run in which any cell is simulated from its schematic.
 
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
 | function_tt | >= 4 | pulses | 4 |  |  |  | met on the schematic |
 | function | >= 4 | pulses | 4 | 4 | 4 | 4 | met on the schematic |
 | fullscale | >= 143.64 and <= 158.76 | uA | 150.4 | 150 | 150.4 | 150.6 | met on the schematic |
-| droop | <= 0.1 | % |  | 0.0009333 |  |  | met on the schematic |
-| imbalance | >= -0.1 and <= 0.1 | % | 0.009496 | 0.008615 | 0.008962 | 0.0006413 | met on the schematic |
-| imbalance_mismatch | >= -0.1 and <= 0.1 | % | 0.007323, 0.01192 (3sigma of 50 samples) |  |  |  | met on the schematic |
-| wake | <= 5 | us | 1.931 (code 1), 1.345 (code 63) | 2.027 (code 1), 1.721 (code 63) | 2.13 (code 1), 1.541 (code 63) | 1.925 (code 1), 1.261 (code 63) | met on the schematic |
+| droop | <= 0.1 | % |  | 0.0008 |  |  | met on the schematic |
+| imbalance | >= -0.1 and <= 0.1 | % | 0.009362 | 0.008522 | 0.008709 | 0.0004343 | met on the schematic |
+| imbalance_mismatch | >= -0.1 and <= 0.1 | % | 0.006996, 0.01166 (3sigma of 50 samples) |  |  |  | met on the schematic |
+| wake | <= 5 | us | 1.757 (code 1), 1.334 (code 63) | 1.839 (code 1), 1.686 (code 63) | 1.906 (code 1), 1.511 (code 63) | 1.772 (code 1), 1.229 (code 63) | met on the schematic |
 | standby | <= 200 | nA |  |  |  | 60.89 | met on the schematic |
-| overhead | <= 120 | uA | 57.68 |  |  |  | met on the schematic |
-| phase_margin | >= 55 | deg | 77.88 to 78.95 (code 1), 87.8 to 87.82 (code 63) | 78.74 to 79.71 (code 1), 87.73 to 87.75 (code 63) | 78.3 to 79.33 (code 1), 87.94 to 87.97 (code 63) | 77 to 78.18 (code 1), 87.72 to 87.75 (code 63) | met on the schematic |
-| model_agreement | <= 2 | % | 0.0055 | 0.0052 | 0.0048 | 0.0041 | met on the schematic |
+| overhead | <= 120 | uA | 57.67 |  |  |  | met on the schematic |
+| phase_margin | >= 55 | deg | 80.36 to 81.03 (code 1), 87.78 to 87.79 (code 63) | 81.03 to 81.64 (code 1), 87.72 to 87.73 (code 63) | 80.76 to 81.42 (code 1), 87.94 to 87.94 (code 63) | 79.73 to 80.47 (code 1), 87.7 to 87.71 (code 63) | met on the schematic |
+| model_agreement | <= 2 | % | 0.0053 | 0.005 | 0.0051 | 0.0059 | met on the schematic |
 | sequencer_bench | <= 0 |  | 0 |  |  |  | met |
 | sequencer_reset | <= 0 |  | 0 |  |  |  | met |
 | flow_violations | <= 0 |  | 0 |  |  |  | met |
 | flow_setup | >= 0 | ns | 3996, 3999 |  |  |  | met |
 | flow_hold | >= 0 | ns | 0.4041, 0.1196 |  |  |  | met |
-| imbalance_stretch | >= -0.02 and <= 0.02 | % | 0.009496 | 0.008615 | 0.008962 | 0.0006413 | met on the schematic (stretch) |
-| imbalance_mismatch_stretch | >= -0.02 and <= 0.02 | % | 0.007323, 0.01192 (3sigma of 50 samples) |  |  |  | met on the schematic (stretch) |
+| imbalance_stretch | >= -0.02 and <= 0.02 | % | 0.009362 | 0.008522 | 0.008709 | 0.0004343 | met on the schematic (stretch) |
+| imbalance_mismatch_stretch | >= -0.02 and <= 0.02 | % | 0.006996, 0.01166 (3sigma of 50 samples) |  |  |  | met on the schematic (stretch) |
 | dnl | <= 0.5 | LSB | 0.0704 to 0.4322 (30 samples) |  |  |  | met on the schematic (stretch) |
-| comp_rise | <= 2 | us | 0.7776 | 0.6731 | 0.5464 | 0.8022 | met on the schematic |
-| comp_fall | <= 2 | us | 0.2889 | 0.1621 | 0.1956 | 0.4025 | met on the schematic |
+| comp_rise | <= 2 | us | 0.7635 | 0.6648 | 0.536 | 0.7872 | met on the schematic |
+| comp_fall | <= 2 | us | 0.2834 | 0.1616 | 0.1894 | 0.3935 | met on the schematic |
 | comp_quiet | <= 0 |  | 0 | 0 | 0 | 0 | met on the schematic |
-| comp_rise_ff_cold | <= 2 | us |  |  |  | 0.2612 (temp=0 vlow=0 vstim=4.5) | met on the schematic |
-| comp_fall_ff_cold | <= 2 | us |  |  |  | 0.4414 (temp=0 vlow=0 vstim=4.5) | met on the schematic |
+| comp_rise_ff_cold | <= 2 | us |  |  |  | 0.2531 (temp=0 vlow=0 vstim=4.5) | met on the schematic |
+| comp_fall_ff_cold | <= 2 | us |  |  |  | 0.4315 (temp=0 vlow=0 vstim=4.5) | met on the schematic |
 | comp_quiet_ff_cold | <= 0 |  |  |  |  | 0 (temp=0 vlow=0 vstim=4.5) | met on the schematic |
-| wake_ff_cold | <= 5 | us |  |  |  | 1.78 (code 1 temp=0 vstim=4.5), 1.242 (code 63 temp=0 vstim=4.5) | met on the schematic |
+| wake_ff_cold | <= 5 | us |  |  |  | 2.142 (code 1 temp=0 vstim=4.5), 1.227 (code 63 temp=0 vstim=4.5) | met on the schematic |
 | vrefd_ff_cold | >= 0.15 and <= 0.2 | V |  |  |  | 0.1582 (temp=0 vstim=4.5) | met on the schematic |
 | gate_headroom | <= 1.2 | V |  | 1.077 |  |  | met on the schematic |
 | gate_below_vcref | >= 30 | mV | 309.5 | 223.4 | 276.9 | 410.2 | met on the schematic |
 | vrefd | >= 0.15 and <= 0.2 | V | 0.1716 | 0.1643 | 0.1919 | 0.185 | met on the schematic |
-| ugf | >= 1 and <= 3 | MHz | 1.297 to 1.313 (code 1), 1.316 to 1.333 (code 63) | 1.272 to 1.286 (code 1), 1.284 to 1.298 (code 63) | 1.107 to 1.12 (code 1), 1.12 to 1.132 (code 63) | 1.286 to 1.303 (code 1), 1.282 to 1.3 (code 63) | met on the schematic |
-| loop_overshoot | <= 13 | % | 0.2626 to 0.6188 (code 1), 0 (code 63) | 0.404, 0 (code 1), 0 (code 63) | 0.1461 to 0.4057 (code 1), 0 (code 63) | 0.3516 to 0.8036 (code 1), 0 (code 63) | met on the schematic |
-| powerup_charge | >= -1 and <= 1 | pC | -0.008663 | -0.007585 | -0.01135 | -0.01485 | met on the schematic |
-| code_latch | >= -1 and <= 1 | % | 0.00847 | 0.007666 | 0.008379 | -0.0005044 | met on the schematic |
-| sink_level_cathodic | >= -50 and <= 50 | mV | 1.278 |  |  |  | met on the schematic |
-| sink_level_anodic | >= -50 and <= 50 | mV | -2.993 |  |  |  | met on the schematic |
+| ugf | >= 1 and <= 3 | MHz | 1.354 to 1.366 (code 1), 1.365 to 1.375 (code 63) | 1.322 to 1.332 (code 1), 1.327 to 1.336 (code 63) | 1.151 to 1.16 (code 1), 1.157 to 1.165 (code 63) | 1.348 to 1.361 (code 1), 1.335 to 1.346 (code 63) | met on the schematic |
+| loop_overshoot | <= 13 | % | 0.01875, 0.01875 (code 1), 0 (code 63) | 0 (code 1), 0 (code 63) | 0.01623 to 0.03246 (code 1), 0 (code 63) | 0.01674, 0.03348 (code 1), 0 (code 63) | met on the schematic |
+| powerup_charge | >= -1 and <= 1 | pC | -0.008661 | -0.007585 | -0.01133 | -0.01484 | met on the schematic |
+| code_latch | >= -1 and <= 1 | % | 0.008284 | 0.007533 | 0.008007 | -0.0007965 | met on the schematic |
+| sink_level_cathodic | >= -50 and <= 50 | mV | 1.28 |  |  |  | met on the schematic |
+| sink_level_anodic | >= -50 and <= 50 | mV | -2.995 |  |  |  | met on the schematic |
 | comp_false | <= 0 |  | 0 | 0 | 0 | 0 | met on the schematic |
-| charge_check | >= -0.005 and <= 0.005 | % | 0.0001213 | 8.234e-05 | 0.0001113 | 0.000116 | met on the schematic |
-| window_cathodic | >= -3 and <= 3 | ns | 3.231 to 3.316 | 2.721 to 2.772 | 3.361 to 3.372 | 3.787 to 3.845 | pending |
-| window_anodic | >= -3 and <= 3 | ns | -0.5952 to -0.5817 | -0.265 to -0.2621 | -2.193 to -2.176 | -0.6446 to -0.6411 | met on the schematic |
-| model_channel | >= -0.005 and <= 0.005 | pp | 0.000123 | 0.000345 | -4e-06 | 0.000361 | met on the schematic |
-| model_single | >= -0.1 and <= 0.1 | % | 0.009599 to 0.009672 | 0.00894 to 0.00901 | 0.008937 to 0.009012 | 0.000982 to 0.001015 | met on the schematic |
-| wake_long_sleep | <= 5 | us | 2.413 (code 1), 1.33 (code 63) | 2.005 (code 1), 1.692 (code 63) | 2.105 (code 1), 1.53 (code 63) | 1.913 (code 1), 1.256 (code 63) | met on the schematic |
+| charge_check | >= -0.005 and <= 0.005 | % | 0.0001793 | 0.0001396 | 0.000199 | 0.0002086 | met on the schematic |
+| window_cathodic | >= -3 and <= 3 | ns | 3.092 to 3.176 | 2.611 to 2.655 | 3.154 to 3.168 | 3.626 to 3.689 | pending |
+| window_anodic | >= -3 and <= 3 | ns | -0.8797 to -0.8655 | -0.5653 to -0.5393 | -2.519 to -2.497 | -0.9278 to -0.9186 | met on the schematic |
+| model_channel | >= -0.005 and <= 0.005 | pp | -1.6e-05 | 0.000238 | -0.000195 | 0.000286 | met on the schematic |
+| model_single | >= -0.1 and <= 0.1 | % | 0.009317 to 0.009378 | 0.008702 to 0.008791 | 0.008433 to 0.008573 | 0.000689 to 0.000734 | met on the schematic |
+| wake_long_sleep | <= 5 | us | 1.762 (code 1), 1.33 (code 63) | 1.846 (code 1), 1.701 (code 63) | 1.93 (code 1), 1.53 (code 63) | 1.762 (code 1), 1.251 (code 63) | met on the schematic |
 | function_low | >= 4 | pulses | 4 (code 8), 4 (code 16), 4 (code 32) | 4 (code 8), 4 (code 16), 4 (code 32) | 4 (code 8), 4 (code 16), 4 (code 32) | 4 (code 8), 4 (code 16), 4 (code 32) | met on the schematic |
-| imbalance_low | >= -0.1 and <= 0.1 | % | 0.07248 (code 8), 0.03623 (code 16), 0.01842 (code 32) | 0.06644 (code 8), 0.03309 (code 16), 0.01678 (code 32) | 0.07425 (code 8), 0.03648 (code 16), 0.01805 (code 32) | 0.003407 (code 8), 0.0015 (code 16), 0.001065 (code 32) | met on the schematic |
-| core_share_0 | <= 0.0017 |  | 0.004689 (sigma/mean of 50 samples) |  |  |  | pending |
-| core_share_1 | <= 0.0017 |  | 0.00428 (sigma/mean of 50 samples) |  |  |  | pending |
-| core_share_2 | <= 0.0017 |  | 0.005171 (sigma/mean of 50 samples) |  |  |  | pending |
-| core_share_3 | <= 0.0017 |  | 0.003856 (sigma/mean of 50 samples) |  |  |  | pending |
-| core_rotation | >= -0.01 and <= 0.01 | % | -0.0004257 to -0.0001568 (50 samples) |  |  |  | met on the schematic |
+| imbalance_low | >= -0.1 and <= 0.1 | % | 0.06992 (code 8), 0.03502 (code 16), 0.01785 (code 32) | 0.06451 (code 8), 0.03219 (code 16), 0.01633 (code 32) | 0.07064 (code 8), 0.03475 (code 16), 0.01721 (code 32) | -0.0004236 (code 8), -0.0003305 (code 16), 0.0002157 (code 32) | met on the schematic |
+| core_share_0 | <= 0.0017 |  | 0.00428 (sigma/mean of 50 samples) |  |  |  | pending |
+| core_share_1 | <= 0.0017 |  | 0.005126 (sigma/mean of 50 samples) |  |  |  | pending |
+| core_share_2 | <= 0.0017 |  | 0.004445 (sigma/mean of 50 samples) |  |  |  | pending |
+| core_share_3 | <= 0.0017 |  | 0.005378 (sigma/mean of 50 samples) |  |  |  | pending |
+| core_rotation | >= -0.01 and <= 0.01 | % | -0.0004473 to -0.000156 (50 samples) |  |  |  | met on the schematic |
 <!-- /results -->
 
 The electrode current and the voltage on the 7 nF capacitor over the four pulses of the channel
