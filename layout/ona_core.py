@@ -130,7 +130,7 @@ def via3(d, x, y):
 # ------------------------------------------------------------------------------
 
 class Crossing(Exception):
-    pass
+    """The two columns' tracks would meet in the spine."""
 
 
 class Pin:
@@ -369,6 +369,7 @@ class Core:
         order = lambda net: 0 if net in SWITCHING or net in ENABLES else 2 if net in SENSITIVE else 1
         groups[0].sort(key=order)
         groups[2].sort(key=lambda net: -order(net))
+
         # Shared lines in an order where no right-hand track reaches past a
         # left-hand one at the same height.
         def height(net, side):
@@ -419,7 +420,6 @@ class Core:
                 self.lines_end = x - step + BUS / 2
             x += 0.6
         self.spine_end = x - RETURN_STEP - 0.6 + RETURN / 2
-        self.place = place
 
         # tracks of the two columns must not meet inside the spine
         left_taps = [(n, t) for n, taps in self.taps.items() for t, _, s in taps if s == "L"]
@@ -539,9 +539,8 @@ def sink_rows():
     The hold switches, MRC and the follower bias take the row next to the
     array, beside the lines of VG, IDAC and VREFD. MND and the timer's
     drivers start the next row, so WKB, WKDB and WKDD reach their gates on
-    short tracks. The
-    follower's loads are split into halves, crossed over two rows, with the
-    load cascodes beside the second halves. The timer's
+    short tracks. The follower's loads are split into halves, crossed over
+    two rows, with the load cascodes beside the second halves. The timer's
     nets take the lowest tracks of a channel, below the VDD and VSS tracks,
     because their edges at the hand-over would otherwise reach IBN and IDAC
     through the tracks beside them.
