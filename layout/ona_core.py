@@ -96,16 +96,28 @@ def diff_contacts(d, x, y1, y2):
     d.box("m1", x - 0.115, y1 - 0.03, x + 0.115, y2 + 0.03)
 
 
-def tap_strip(d, x1, x2, y, kind):
-    """Horizontal tap 0.41 high centred on y with its met1 strip."""
-    d.box("tap", x1, y - 0.205, x2, y + 0.205)
-    d.box("psdm" if kind == "p" else "nsdm", x1 - 0.125, y - 0.33, x2 + 0.125, y + 0.33)
-    d.box("li", x1 + 0.04, y - 0.085, x2 - 0.04, y + 0.085)
-    for x in column(x1, x2, 0.17, 0.34, 0.13):
-        d.square("licon", x, y, 0.17)
-    for x in column(x1 + 0.04, x2 - 0.04, 0.17, 0.36, 0.03):
-        d.square("mcon", x, y, 0.17)
-    d.box("m1", x1, y - 0.15, x2, y + 0.15)
+def strip(d, x1, y1, x2, y2, kind, inset=0.0):
+    """Tap strip, horizontal or vertical, with li and met1 over it.
+
+    A vertical strip keeps its contacts inset from its ends, clear of the
+    contacts of the strips that it meets.
+    """
+    d.box("tap", x1, y1, x2, y2)
+    d.box("psdm" if kind == "p" else "nsdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    d.box("li", x1 + 0.04, y1 + 0.04, x2 - 0.04, y2 - 0.04)
+    d.box("m1", x1 + 0.04, y1 + 0.04, x2 - 0.04, y2 - 0.04)
+    if x2 - x1 > y2 - y1:
+        ys = [(y1 + y2) / 2]
+        licons = [(x, ys[0]) for x in column(x1, x2, 0.17, 0.34, 0.12)]
+        mcons = [(x, ys[0]) for x in column(x1 + 0.04, x2 - 0.04, 0.17, 0.36, 0.06)]
+    else:
+        x = (x1 + x2) / 2
+        licons = [(x, y) for y in column(y1 + inset, y2 - inset, 0.17, 0.34, 0.12)]
+        mcons = [(x, y) for y in column(y1 + inset, y2 - inset, 0.17, 0.36, 0.06)]
+    for cx, cy in licons:
+        d.square("licon", snap(cx), cy, 0.17)
+    for cx, cy in mcons:
+        d.square("mcon", snap(cx), cy, 0.17)
 
 
 def via1(d, x, y):
@@ -197,7 +209,7 @@ def mos(d, x0, kind, width, length, fingers, drain, gate, source, body=None):
     else:
         d.box("psdm", x - 0.125, -0.125, right + 0.125, finger + 0.125)
         d.box("nwell", x0 - 0.2, -2.25, right + 0.3, finger + 0.4)
-        tap_strip(d, x0 + 0.2, right, -1.7, "n")
+        strip(d, x0 + 0.2, -1.905, right, -1.495, "n")
         pins.append(Pin(body, x0 + 0.4, -1.7))
         if kind == "pl":
             d.box("lvtn", x - 0.18, -0.18, right + 0.18, finger + 0.18)
@@ -275,14 +287,7 @@ class Core:
         if hv:
             top = rings(d, -0.8, tap_y, x, top + 0.9, pins)
         else:
-            d.box("tap", -0.8, tap_y - 0.205, x, tap_y + 0.205)
-            d.box("psdm", -0.925, tap_y - 0.33, x + 0.125, tap_y + 0.33)
-            d.box("li", -0.76, tap_y - 0.085, x - 0.04, tap_y + 0.085)
-            for cx in column(-0.8, x, 0.17, 0.34, 0.13):
-                d.square("licon", cx, tap_y, 0.17)
-            for cx in column(-0.76, x - 0.04, 0.17, 0.36, 0.03):
-                d.square("mcon", cx, tap_y, 0.17)
-            d.box("m1", -0.8, tap_y - 0.15, x, tap_y + 0.15)
+            strip(d, -0.8, tap_y - 0.205, x, tap_y + 0.205, "p")
         pins.append(Pin(tie, -0.5, tap_y))
         top = self.channel(pins, top + 1.0)
         d.shift = 0.0
@@ -454,30 +459,6 @@ class Core:
         first, last = place[left_returns[0]], place[right_returns[-1]]
         d.box("m4", first - 1.0, join_y - JOIN, last + 1.0, join_y)
         d.label("VSS", place["VSS@ref"], join_y - JOIN / 2)
-
-
-def strip(d, x1, y1, x2, y2, kind, inset=0.0):
-    """Tap strip, horizontal or vertical, with li and met1 over it.
-
-    A vertical strip keeps its contacts inset from its ends, clear of the
-    contacts of the strips that it meets.
-    """
-    d.box("tap", x1, y1, x2, y2)
-    d.box("psdm" if kind == "p" else "nsdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
-    d.box("li", x1 + 0.04, y1 + 0.04, x2 - 0.04, y2 - 0.04)
-    d.box("m1", x1 + 0.04, y1 + 0.04, x2 - 0.04, y2 - 0.04)
-    if x2 - x1 > y2 - y1:
-        ys = [(y1 + y2) / 2]
-        licons = [(x, ys[0]) for x in column(x1, x2, 0.17, 0.34, 0.12)]
-        mcons = [(x, ys[0]) for x in column(x1 + 0.04, x2 - 0.04, 0.17, 0.36, 0.06)]
-    else:
-        x = (x1 + x2) / 2
-        licons = [(x, y) for y in column(y1 + inset, y2 - inset, 0.17, 0.34, 0.12)]
-        mcons = [(x, y) for y in column(y1 + inset, y2 - inset, 0.17, 0.36, 0.06)]
-    for cx, cy in licons:
-        d.square("licon", snap(cx), cy, 0.17)
-    for cx, cy in mcons:
-        d.square("mcon", snap(cx), cy, 0.17)
 
 
 def ring(d, x1, y1, x2, y2, kind):
