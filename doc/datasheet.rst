@@ -52,7 +52,7 @@ CATH      input     1.8 V logic    cathodic phase, E2 to VSTIM and E1 to the sin
 ANOD      input     1.8 V logic    anodic phase, E1 to VDD and E2 to the sink
 SEG[3:0]  input     1.8 V logic    segment enables, all four cathodic and one anodic
 E1, E2    inout     0 V to VSTIM   electrode, E1 stimulating and E2 return
-COMP      output    1.8 V logic    high while a cascode gate is above VCREF
+COMP      output    1.8 V logic    high while a cascode gate is above VCREF, valid while CATH or ANOD is high
 ========= ========= ============== ===============================================================
 
 The sequencer's pins are CLK, RST_N and RUN in, and WAKE, CATH, ANOD, SEG[3:0] and ROT[1:0] out.
@@ -161,6 +161,10 @@ held by no row.
 
 .. image:: wake_standby.png
 
+With mismatch, the wake at code 1 fails the 5 us figure in some samples, because the VG follower's
+offset leaves the mirror gates off their final level at the handover, so WAKE must lead CATH by the
+10 us that the sequencer gives.
+
 7.2 Reset inside a phase
 ------------------------
 
@@ -176,7 +180,9 @@ electrode was not simulated on transistors.
 --------------
 
 COMP rises while a cascode gate is above VCREF, which happens when the electrode cannot take the
-programmed current from VSTIM. Its rise and fall times are in section 5. COMP is a flag for a
+programmed current from VSTIM. COMP also rises for a short time after each WAKE, before the
+cathodic phase, while the bridge is open and the clamp lifts SINK, so it flags compliance only
+while CATH or ANOD is high. Its rise and fall times are in section 5. COMP is a flag for a
 stimulus supply that can be raised and does not change the pulse. Note that COMP follows the loss
 of current, not a SINK level. At ff, 0 C, 1.98 V and 4.5 V the sink still carries its whole
 current with SINK at 0.15 V, and COMP stays low until the output falls further.

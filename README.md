@@ -64,7 +64,7 @@ The macro's pins are given in the following table.
 | ANOD      | input     | 1.8 V logic    | anodic phase, E1 to VDD and E2 to the sink                    |
 | SEG[3:0]  | input     | 1.8 V logic    | segment enables, all four cathodic and one anodic             |
 | E1, E2    | inout     | 0 V to VSTIM   | electrode, E1 stimulating and E2 return                       |
-| COMP      | output    | 1.8 V logic    | high while a cascode gate is above VCREF                      |
+| COMP      | output    | 1.8 V logic    | high while a cascode gate is above VCREF, valid while CATH or ANOD is high |
 
 CATH and ANOD together, or either without WAKE, leave the bridge open. CODE may change at any
 time, and a change while WAKE is high takes effect at the next wake.
